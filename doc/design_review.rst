@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in writing it and were given only the requirements and the plan. They looked for faults that can be shown, working concrete cases through the design at the worst corner with real loads and parasitics (headroom, range, stability, start-up) and recomputing its budgets. No finding changed the plan until it had been confirmed, either by recomputing it or by an ngspice run with the kit's models on an idealised schematic (ideal sine gate drive, the Q = 10 inductor model, no extraction). Every fix changes the design or the flow, and no requirement was eased.
+
+Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Only step 1 (repository, CI and the switch pair) is built so far, so no covering test exists yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 1
+     - Without a cascode, the driver half circuit at tt (M2 of 150 um, gm2 about 20 mS, Cgd2 68 fF, about 3.0 mS at the mirror input and 2.08 mS at the output) has K = 0.66 at 2.4 GHz, and K falls further above that frequency.
+     - high
+     - M2 and M4 are cascoded, which removes the feedback path through Cgd2. Neutralisation was rejected because the switched legs change Cgd2 with the code.
+     - sp bench rows k_factor and b1f, with the hand K of the cascoded driver beside the .sp result in the design study
+     - Not built yet (step 5), listed in signoff/pending as katrf:review-1
+   * - 2
+     - A gate biased near VTH (0.70 V) and driven with 1.4 V through C5 swings to -0.47 V, so an off switch whose drain reaches pi x 1.1 V sees 3.93 V from drain to gate. Keeping the gate at or above 0 V instead limits the on-state VGS to about 1.4 V and roughly doubles Ron. The check run at the plan's study point peaked at 2.76 V only because of the Q = 10 losses, and no row judged the drain-gate voltage.
+     - high
+     - The switch gate waveform (about 1.0 V of bias and 1.1 V of amplitude) is the design target. The binding row peak_vdg stands beside peak_vds in the specification table.
+     - tran at VDD_PA = 1.1 V, rows peak_vds and peak_vdg
+     - Not built yet (step 5), listed in signoff/pending as katrf:review-2
+   * - 3
+     - With the Miller charge of its 0.27 pF Cgd against a 1.57 V drain swing, the switch input is about 1.41 pF, or 1.22 pF at drvp with C5 in series, so the planned 4.2 nH tunes to 2.22 GHz. Retuned to 3.6 nH the node is about 425 ohm, and 1.4 V then needs 3.3 mA of signal from an output biased at 3 mA, so M2 cuts off at every peak. At VDD_DRV = 2.0 V the drain of M2 falls to 0.32 V.
+     - high
+     - The gate amplitude of 1.1 V is the target, and drvp is budgeted with the Miller charge and the C5 divider. The outputs carry about 4.5 mA each at code 7 and VDD_DRV is 2.5 V. The driver power (about 27 mW) is counted in PAE.
+     - tran rows on the core schematic in the design study, with the gate amplitude printed
+     - Not built yet (step 5), listed in signoff/pending as katrf:review-3
+   * - 4
+     - Every bench at three corners with its windows, plus the three faults that re-simulate rows, comes to about 98 transient-equivalents. At 60 s each that is 49 minutes on 2 cores and a CI of about 80 minutes, against the 60 minutes allowed.
+     - high
+     - The spec stage is budgeted by bench in transient-equivalents. CI runs five sweep points after one settle, the ctrl codes share one settle, and the full sweep runs only in ``make characterise``. That is about 54 transient-equivalents, with a ceiling of 30 s for one extracted transient on one core.
+     - run count closed on the core schematic, extracted transient time measured on the first layout and recorded in the design document
+     - Not built yet (steps 5 and 6), listed in signoff/pending as katrf:review-4
+   * - 5
+     - In the core every device lies inside its group ring, which lies inside the outer ring. A check that only asks whether each device is enclosed still passes with the outer ring removed, or with one group ring removed, so the guard-ring fault entry fails.
+     - high
+     - The check also requires a closed ptap ring in the top cell around every device and every inner ring, and requires the innermost ring of each device to lie within a stated distance of it. The fault is planted both ways. Case 3 of the second review shows that the distance rule alone is not enough.
+     - check tests with nested rings, and two fault entries (outer ring, one group ring)
+     - Not built yet (step 2, the core's entries in step 6), listed in signoff/pending as katrf:review-5
+   * - 6
+     - The tran bench prints vdg_peak, which needs the switch gate nets behind C5 and C6. Under a layout fault signoff can probe only nets labelled in the top cell, so the faulted run has no gate vector and is void, and a crash counts as no catch. All three faults that re-simulate rows would fail.
+     - high
+     - Every net that a bench probes is labelled on metal in the top cell (gatep and gaten are ports).
+     - every fault entry run once on the first layout, showing that it fails its item rather than crashing
+     - Not built yet (step 6), listed in signoff/pending as katrf:review-6
+   * - 7
+     - At the mirror input, about 3.0 mS in parallel with the 0.24 pF gate capacitance of M1 and M2 (3.6 mS at 2.4 GHz) gives a current ratio of 4.3 instead of 8, which is 47 % low, and the Miller charge of Cgd2 takes it down to 1.4. A test of Eq. 2 of "Current-Mode Amp Powers 2.4 GHz" against AC analysis at 2.4 GHz within 25 % fails.
+     - medium
+     - Eq. 2 is compared where it holds, at 100 MHz with a resistive Z_p, within 10 %. The hand analysis also gives the ratio with the input pole.
+     - hand analysis test at 100 MHz, and the ratio with the input pole against AC analysis at 2.4 GHz in the design study
+     - Not built yet (steps 4 and 5), listed in signoff/pending as katrf:review-7
+   * - 8
+     - Stepping 25 ohm per side up to 50 ohm with a series Cs needs about 2.65 pF, which is 1.33 pF in parallel at each drain. A 4 nH choke resonates only 1.10 pF at 2.4 GHz, so with the switch capacitance added the drains tune near 1.8 GHz. The earlier figure of 13.4 dBm at 62 % came from an ideal 100 ohm resistor.
+     - medium
+     - The chokes are sized from the whole drain capacitance. The confirming ngspice run with the real network (Cs = 2.65 pF, 2.4 nH chokes at Q = 10, W = 600 um, gate drive 1.0 V plus or minus 1.1 V) gave 13.3 dBm at 56 % at tt, and the plan now quotes that figure.
+     - design study with the real step-up network
+     - Not built yet (step 5), listed in signoff/pending as katrf:review-8
+   * - 9
+     - With 8 nH across the drains (120.6 ohm at 2.4 GHz) and 50 ohm directly across them, the loaded Q is 0.40. The 3rd, 5th and 7th harmonics carry 22.8 %, 9.2 % and 4.9 % of the fundamental voltage, about 6.5 % of the power, so the v times i power exceeds the FFT fundamental by 0.27 dB at every tank corner, more than pout_agreement allows.
+     - medium
+     - The direct load is dropped. The step-up network has a loaded Q near 0.8 and a difference of about 0.11 dB.
+     - tran bench, row pout_agreement
+     - Not built yet (step 5), listed in signoff/pending as katrf:review-9
+   * - 10
+     - A 5 kohm bias resistor with 6.3 pF is 31.5 ns (76 cycles). The nonlinear gate capacitance moves the average gate voltage by about 60 mV once drive starts, and 73 % of that shift remains after 24 cycles. The in-run check compares two halves only 16 cycles apart and sees about a fifth of the drift, so a record can pass with Pout still about 0.2 dB low.
+     - medium
+     - The bias time constant is kept short (2 kohm with 6 pF, 29 cycles). Every settle lasts at least three time constants or starts from a precharged state that a test shows to agree within 0.05 dB.
+     - bench test comparing the record with one taken a time constant later, repeated whenever the bias network changes
+     - Not built yet (step 5), listed in signoff/pending as katrf:review-10
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan found three further cases. Their figures are as reported from that reading. None of the three has been simulated yet, and nothing was run for them in this step. The fix of each is a rule for its part, to be applied when that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 1
+     - With pd low and no RF input, the 1.0 V gate bias holds both 600 um switches in saturation at gm near 60 mS each, and the floating 50 ohm load gives no common-mode damping. Each drain (2.4 nH, about 0.5 pF) and each gate (3.6 nH through C5), coupled by the 0.27 pF Cgd, form a Hartley oscillator near 2.5 GHz that starts at about 10 mS. The study used ideal gate drive, the sp bench sees only the differential two-port and every tran row is driven, so every row can pass.
+     - high
+     - Common-mode damping that the differential signal does not see, sized at the idle bias.
+     - undriven transient with a common-mode kick, and a common-mode loop-gain run, both at every corner
+     - Not built yet (step 5), listed in signoff/pending as katrf:review2-1
+   * - 2
+     - At code 6, rated drive and VDD_DRV = 2.5 V, the disabled leg on each side has its cascode gate at vss while its drain stays on drvp or drvn. The amplitude drops only from 1.3 V to about 1.14 V, so that drain and its drain-gate voltage peak at 3.64 V, and at about 3.9 V with VDD_DRV = 2.75 V. The peak_vds and peak_vdg rows judge only M8 and M9.
+     - high
+     - The cascode gate of a disabled leg is held at a low bias that keeps it off (about 0.5 V) instead of at vss.
+     - project check of the driver device voltages at every code and at VDD_DRV = 2.75 V
+     - Not built yet (step 7), listed in signoff/pending as katrf:review2-2
+   * - 3
+     - The distance rule finds a missing group ring only when some device then lies farther than one stated distance from the next ring out, and that distance must exceed the depth of the deepest device in the largest intact group (15 um, for example). A small group at the lower edge of the block (M5/M6 and R3), with its deepest device 5 um inside its ring and the outer ring 5 um beyond, passes all three rules with its own ring removed.
+     - high
+     - Each group declares the ring it expects, by a marker shape or by a list kept apart from the ring drawing, and the check requires a closed ring for every declared group. The fault entries remove every group ring in turn.
+     - check test with a small group beside the outer ring and its ring removed, and one fault entry for each group ring
+     - Not built yet (step 2), listed in signoff/pending as katrf:review2-3
+
+Later work that changes the architecture is reviewed in the same way, and its findings are added here.

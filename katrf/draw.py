@@ -1,0 +1,61 @@
+"""Boxes, via arrays and labels in um on a klayout.db cell."""
+
+import math
+
+import klayout.db as db
+
+from . import kit
+
+
+def nm(value):
+    return kit.to_nm(value)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise ValueError(f"empty {layer} box {x0},{y0} {x1},{y1}")
+        shape = db.Box(nm(x0), nm(y0), nm(x1), nm(y1))
+        self.cell.shapes(kit.layer(self.layout, layer)).insert(shape)
+        return shape
+
+    def pin(self, layer, name, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        self.cell.shapes(kit.layer(self.layout, layer, kit.PIN_DATATYPE)).insert(
+            db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+        text = db.Text(name, db.Trans(db.Vector(nm((x0 + x1) / 2), nm((y0 + y1) / 2))))
+        self.cell.shapes(kit.layer(self.layout, layer, kit.TEXT_DATATYPE)).insert(text)
+
+    def place(self, child, x=0.0, y=0.0, mirror=False):
+        trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, db.Vector(nm(x), nm(y)))
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def cut_positions(start, stop, size, space, enclosure):
+    """Centres of as many cuts as fit in a row from start to stop."""
+    room = stop - start - 2 * enclosure
+    if room < size - 1e-9:
+        return []
+    count = int(math.floor((room + space) / (size + space) + 1e-9))
+    span = count * size + (count - 1) * space
+    first = start + (stop - start - span) / 2 + size / 2
+    return [snap(first + index * (size + space)) for index in range(count)]
+
+
+def cut_array(canvas, layer, x0, y0, x1, y1, size, space, enclosure_x, enclosure_y):
+    """Fill a rectangle with a grid of square cuts; returns how many were drawn."""
+    columns = cut_positions(x0, x1, size, space, enclosure_x)
+    rows = cut_positions(y0, y1, size, space, enclosure_y)
+    half = size / 2
+    for x in columns:
+        for y in rows:
+            canvas.box(layer, snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+    return len(columns) * len(rows)

@@ -1,0 +1,147 @@
+"""Access to the IHP SG13G2 kit: SG13_dev PCells, layers and design rules."""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT_NAME = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+GRID_NM = 5
+FINGER_GRID_NM = 10
+FINGER_MIN_UM = 0.3
+
+# gds layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root(name=KIT_NAME):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / name
+    if not (root / "libs.tech" / "klayout").is_dir():
+        raise KitError(f"no kit '{name}' under {pdk_root}")
+    return root
+
+
+def klayout_tech(name=KIT_NAME):
+    return kit_root(name) / "libs.tech" / "klayout"
+
+
+def load_rules(name=KIT_NAME):
+    path = klayout_tech(name) / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    try:
+        params = json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError) as error:
+        raise KitError(f"cannot read design rules from {path}: {error}") from None
+    return params
+
+
+_rules = None
+
+
+def rule(key):
+    """One design rule of the kit, in um."""
+    global _rules
+    if _rules is None:
+        _rules = load_rules()
+    try:
+        value = _rules[key]
+    except KeyError:
+        raise KitError(f"the kit gives no rule '{key}'") from None
+    if not isinstance(value, (int, float)):
+        raise KitError(f"rule '{key}' is not a number: {value!r}")
+    return float(value)
+
+
+def load_pcells(name=KIT_NAME):
+    """Register the SG13_dev library in this process and return it."""
+    library = db.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+    tech = klayout_tech(name)
+    for folder in (tech / "python", tech / "python" / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+
+    # the kit's library imports pya, which the klayout module only gives in this form
+    import pya  # noqa: F401
+    import sg13g2_pycell_lib  # noqa: F401
+
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise KitError(f"the kit did not register the {LIBRARY} library")
+    return library
+
+
+def new_layout():
+    load_pcells()
+    layout = db.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    return layout
+
+
+def to_nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def check_finger_width(width_um):
+    """Refuse finger widths that the kit's PCells draw broken."""
+    try:
+        if isinstance(width_um, bool):
+            raise TypeError
+        width = float(width_um)
+    except (TypeError, ValueError):
+        raise ValueError(f"finger width {width_um!r} is not a number") from None
+    if not math.isfinite(width):
+        raise ValueError(f"finger width {width_um!r} is not a finite number")
+    nm = width * 1000
+    if width < FINGER_MIN_UM - 1e-9:
+        raise ValueError(f"finger width {width} um is under the {FINGER_MIN_UM} um minimum")
+    if abs(nm - round(nm / FINGER_GRID_NM) * FINGER_GRID_NM) > 1e-6:
+        raise ValueError(f"finger width {width} um is off the {FINGER_GRID_NM} nm grid")
+    return width
+
+
+def pcell(layout, name, **params):
+    """A variant of a SG13_dev PCell; parameters are given as the kit's strings (such as '2u')."""
+    load_pcells()
+    cell = layout.create_cell(name, LIBRARY, {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise KitError(f"the kit has no PCell '{name}'")
+    return cell
+
+
+def layer(layout, name, datatype=None):
+    number, default = LAYERS[name]
+    return layout.layer(number, default if datatype is None else datatype)

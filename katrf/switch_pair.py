@@ -1,0 +1,250 @@
+"""Multi-finger RF switch pair on the kit's nmosHV and pmosHV PCells."""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import kit, straps
+from .draw import Canvas, cut_array, cut_positions, snap
+
+DEVICES = {"nmos": ("nmosHV", "sg13_hv_nmos", 0.45), "pmos": ("pmosHV", "sg13_hv_pmos", 0.4)}
+STRIP_LAYERS = ("Metal1", "Metal2", "Metal3")
+BUS_LAYERS = ("Metal4", "Metal5", "TopMetal1")
+GATE_LAYERS = ("Metal1", "Metal2")
+VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+               ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
+               ("Metal5", "TopMetal1"): "TopVia1"}
+
+
+@dataclass
+class Currents:
+    """RMS currents of one device of the pair, in mA."""
+
+    drain: float
+    source: float
+    gate: float
+
+
+@dataclass
+class SwitchPair:
+    kind: str = "nmos"
+    fingers: int = 24
+    finger_width: float = 5.0
+    length: float | None = None
+    currents: Currents = field(default_factory=lambda: Currents(10.0, 10.0, 1.0))
+    gate_contacts: str = "both"
+    gap: float = 4.0
+    bus_width: float = 4.0
+    max_strip_width: float | None = None
+    max_gate_bus_width: float = 2.0
+    names: tuple = ("outp", "outn", "gatep", "gaten", "vss")
+
+    def __post_init__(self):
+        if self.kind not in DEVICES:
+            raise ValueError(f"device kind {self.kind!r} is neither nmos nor pmos")
+        self.pcell_name, self.model, default_length = DEVICES[self.kind]
+        if self.length is None:
+            self.length = default_length
+        kit.check_finger_width(self.finger_width)
+        if not isinstance(self.fingers, int) or self.fingers < 2 or self.fingers % 2:
+            raise ValueError(f"finger count {self.fingers!r} must be an even number of at least 2")
+        if self.gate_contacts not in ("both", "one"):
+            raise ValueError(f"gate contacts {self.gate_contacts!r} must be 'both' or 'one'")
+        self.plan = self._size()
+
+    # sizing
+    def _size(self):
+        pitch = self._pitch()
+        room = self.max_strip_width or (pitch - kit.rule("Mn_b"))
+        strips = self.fingers // 2
+        strip_currents = {self.names[0]: self.currents.drain / strips,
+                          self.names[4]: self.currents.source / strips}
+        strip = straps.shared_width(strip_currents, list(STRIP_LAYERS), room, min_width_um=0.29)
+        strip_net, strip_current = straps.largest(strip_currents)
+
+        # past the channel the riser to its bus is Metal3 alone
+        riser = straps.single_width(strip_net, strip_current, STRIP_LAYERS[-1], room)
+        strip = max(strip, riser)
+        per_strip = len(cut_positions(0, self.finger_width, 0.19, kit.rule("V1_b"), 0.05))
+        vias = {}
+        for lower, upper in zip(STRIP_LAYERS, STRIP_LAYERS[1:]):
+            cut = VIA_BETWEEN[(lower, upper)]
+            vias[cut] = straps.cut_count(self.names[0], strip_current, cut, room=per_strip)
+        contacts = len(cut_positions(0, self.finger_width, 0.16, kit.rule("Cnt_b"), kit.rule("Cnt_c")))
+        straps.cut_count(self.names[0], strip_current, "Cont", room=contacts)
+        drain_bus = straps.stack_width(self.names[0], self.currents.drain, list(BUS_LAYERS), self.bus_width,
+                                       min_width_um=straps.METALS["TopMetal1"].min_width_um)
+        source_bus = straps.stack_width(self.names[4], 2 * self.currents.source, list(BUS_LAYERS),
+                                        self.bus_width, min_width_um=straps.METALS["TopMetal1"].min_width_um)
+        # cuts into the buses, counted as they are drawn
+        riser_vias = len(cut_positions(0, strip, 0.19, kit.rule("Vn_b"), 0.005)) * \
+            len(cut_positions(0, min(drain_bus, source_bus), 0.19, kit.rule("Vn_b"), 0.05))
+        vias["Via3"] = straps.cut_count(strip_net, strip_current, "Via3", room=riser_vias)
+        length = pitch * self.fingers
+        for cut, size, space, enclosure in (("Via4", 0.19, kit.rule("Vn_b1"), 0.05),
+                                            ("TopVia1", 0.42, kit.rule("TV1_b"), 0.42)):
+            room = len(cut_positions(0, length, size, space, enclosure)) * \
+                len(cut_positions(0, min(drain_bus, source_bus), size, space, enclosure))
+            vias[cut] = straps.cut_count(self.names[0], self.currents.drain, cut, room=room)
+
+        # the pin feeds one row, so every row and link is sized for the whole gate current
+        gate_share = self.currents.gate
+        gate_bus = straps.stack_width(self.names[2], gate_share, list(GATE_LAYERS), self.max_gate_bus_width,
+                                      min_width_um=0.6)
+        gate_link = straps.single_width(self.names[2], gate_share, "Metal2", self.max_gate_bus_width)
+        gate_link = max(gate_link, 0.6)
+        rows = len(cut_positions(0, gate_bus, 0.19, kit.rule("V1_b1"), 0.05))
+        columns = len(cut_positions(0, length, 0.19, kit.rule("V1_b1"), 0.05))
+        vias["gate Via1"] = straps.cut_count(self.names[2], gate_share, "Via1", room=rows * columns)
+        return {"pitch": pitch, "strip": strip, "strip_current": strip_current, "vias": vias,
+                "drain_bus": drain_bus, "source_bus": source_bus, "gate_bus": gate_bus,
+                "gate_link": gate_link,
+                "gate_share": gate_share}
+
+    def _pitch(self):
+        layout = kit.new_layout()
+        device = kit.pcell(layout, self.pcell_name, w=f"{self.finger_width * 2:.3f}u", l=f"{self.length}u", ng=2)
+        strips = sorted(box.left for box in self._boxes(layout, device, "Metal1"))
+        return (strips[1] - strips[0]) / 1000
+
+    @staticmethod
+    def _boxes(layout, cell, name):
+        boxes = []
+        iterator = cell.begin_shapes_rec(kit.layer(layout, name))
+        while not iterator.at_end():
+            boxes.append(iterator.shape().bbox().transformed(iterator.trans()))
+            iterator.next()
+        return boxes
+
+    # drawing
+    def draw(self, layout, name="switch_pair"):
+        top = layout.create_cell(name)
+        canvas = Canvas(layout, top)
+        half = layout.create_cell(f"{name}_half")
+        device = kit.pcell(layout, self.pcell_name, w=f"{self.finger_width * self.fingers:.3f}u",
+                           l=f"{self.length}u", ng=self.fingers)
+        width = self._draw_half(layout, half, device)
+        canvas.place(half, 0, 0)
+        canvas.place(half, 2 * width + self.gap, 0, mirror=True)
+        self._draw_shared(canvas, width)
+        return top
+
+    def _draw_half(self, layout, cell, device):
+        canvas = Canvas(layout, cell)
+        canvas.place(device)
+        plan = self.plan
+        wf = self.finger_width
+        metal_space = max(kit.rule("M1_b"), kit.rule("Mn_b"))
+        strips = sorted(self._boxes(layout, device, "Metal1"), key=lambda box: box.left)
+        polys = sorted(self._boxes(layout, device, "GatPoly"), key=lambda box: box.left)
+        active = self._boxes(layout, device, "Activ")
+        left = min(box.left for box in active) / 1000
+        right = max(box.right for box in active) / 1000
+
+        # gate contact rows above and below the channel
+        bus = plan["gate_bus"]
+        top_bus = (wf + metal_space, wf + metal_space + bus)
+        bottom_bus = (-metal_space - bus, -metal_space)
+        sides = [top_bus] if self.gate_contacts == "one" else [top_bus, bottom_bus]
+        for y0, y1 in sides:
+            for poly in polys:
+                x0, x1 = poly.left / 1000, poly.right / 1000
+                canvas.box("GatPoly", x0, min(y0, 0) - 0.07 if y0 < 0 else wf, x1,
+                           y1 + 0.07 if y0 > 0 else 0)
+                cut_array(canvas, "Cont", x0, y0, x1, y1, 0.16, kit.rule("Cnt_b"), 0.07, 0.05)
+        strip = plan["strip"]
+        link = plan["gate_link"]
+        first = (strips[0].left + strips[0].right) / 2000 - strip / 2
+        last = (strips[-1].left + strips[-1].right) / 2000 + strip / 2
+        gate_left = snap(first - 0.3 - link)
+        gate_right = snap(last + 0.3 + link)
+        for y0, y1 in sides:
+            for metal in GATE_LAYERS:
+                canvas.box(metal, gate_left, y0, gate_right, y1)
+            cut_array(canvas, "Via1", gate_left, y0, gate_right, y1, 0.19, kit.rule("V1_b1"), 0.05, 0.05)
+        if self.gate_contacts == "both":
+            for x0 in (gate_left, gate_right - link):
+                canvas.box("Metal2", x0, bottom_bus[0], x0 + link, top_bus[1])
+
+        # source and drain strips
+        bus_gap = 1.0
+        drain_bus = (top_bus[1] + bus_gap, top_bus[1] + bus_gap + plan["drain_bus"])
+        low = bottom_bus[0] if self.gate_contacts == "both" else -metal_space - bus
+        source_bus = (low - bus_gap - plan["source_bus"], low - bus_gap)
+        source_strips = []
+        for index, box in enumerate(strips):
+            centre = (box.left + box.right) / 2000
+            x0, x1 = snap(centre - strip / 2), snap(centre + strip / 2)
+            canvas.box("Metal1", x0, 0, x1, wf)
+            canvas.box("Metal2", x0, 0, x1, wf)
+            cut_array(canvas, "Via1", x0, 0, x1, wf, 0.19, kit.rule("V1_b"), 0.01, 0.05)
+            cut_array(canvas, "Via2", x0, 0, x1, wf, 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+            if index % 2:
+                canvas.box("Metal3", x0, 0, x1, drain_bus[1])
+                cut_array(canvas, "Via3", x0, drain_bus[0], x1, drain_bus[1], 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+            else:
+                source_strips.append((x0, x1))
+                canvas.box("Metal3", x0, source_bus[0], x1, wf)
+                cut_array(canvas, "Via3", x0, source_bus[0], x1, source_bus[1], 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+
+        # buses on Metal4, Metal5 and TopMetal1
+        bus_left = snap(min(box.left for box in strips) / 1000 - 0.5)
+        bus_right = snap(max(box.right for box in strips) / 1000 + 0.5)
+        self._bus(canvas, bus_left, drain_bus[0], bus_right, drain_bus[1])
+        self.geometry = {"left": gate_left, "right": gate_right, "bus_left": bus_left, "bus_right": bus_right,
+                         "drain_bus": drain_bus, "source_bus": source_bus, "top_bus": top_bus,
+                         "bottom_bus": bottom_bus, "active": (left, right),
+                         "source_strips": source_strips}
+        return gate_right
+
+    def _bus(self, canvas, x0, y0, x1, y1):
+        for metal in BUS_LAYERS:
+            canvas.box(metal, x0, y0, x1, y1)
+        cut_array(canvas, "Via4", x0, y0, x1, y1, 0.19, kit.rule("Vn_b1"), 0.05, 0.05)
+        cut_array(canvas, "TopVia1", x0, y0, x1, y1, 0.42, kit.rule("TV1_b"), 0.42, 0.42)
+
+    def _draw_shared(self, canvas, width):
+        geometry = self.geometry
+        total = 2 * width + self.gap
+        drain = geometry["drain_bus"]
+        source = geometry["source_bus"]
+        top = geometry["top_bus"]
+
+        # common source bus and substrate tie across the pair
+        self._bus(canvas, geometry["bus_left"], source[0], total - geometry["bus_left"], source[1])
+        self._tie(canvas, total)
+        canvas.pin("TopMetal1", self.names[4], total / 2 - 0.8, source[0], total / 2 + 0.8, source[1])
+        canvas.pin("TopMetal1", self.names[0], geometry["bus_left"], drain[0], geometry["bus_left"] + 1.64, drain[1])
+        canvas.pin("TopMetal1", self.names[1], total - geometry["bus_left"] - 1.64, drain[0],
+                   total - geometry["bus_left"], drain[1])
+        link = self.plan["gate_link"]
+        canvas.pin("Metal2", self.names[2], geometry["left"], top[0], geometry["left"] + link, top[1])
+        canvas.pin("Metal2", self.names[3], total - geometry["left"] - link, top[0], total - geometry["left"], top[1])
+
+    def _tie(self, canvas, total):
+        geometry = self.geometry
+        source = geometry["source_bus"]
+        length = snap(total - 2 * geometry["bus_left"])
+        tie = kit.pcell(canvas.layout, "ptap1" if self.kind == "nmos" else "ntap1", w=f"{length:.3f}u", l="0.78u")
+        y0 = snap((source[0] + source[1]) / 2 - 0.39)
+        canvas.place(tie, geometry["bus_left"], y0)
+
+        # one well from the tap over both devices
+        if self.kind == "pmos":
+            well = kit.rule("NW_c") + 0.31
+            canvas.box("NWell", geometry["bus_left"] - well, y0 - well, total - geometry["bus_left"] + well,
+                       self.finger_width + 0.62)
+        for x0, x1 in geometry["source_strips"]:
+            for mirrored in (False, True):
+                left, right = (total - x1, total - x0) if mirrored else (x0, x1)
+                canvas.box("Metal1", left, y0 + 0.12, right, y0 + 0.66)
+                canvas.box("Metal2", left, y0 + 0.12, right, y0 + 0.66)
+                cut_array(canvas, "Via1", left, y0 + 0.12, right, y0 + 0.66, 0.19, kit.rule("V1_b"), 0.01, 0.05)
+                cut_array(canvas, "Via2", left, y0 + 0.12, right, y0 + 0.66, 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+
+    def report(self):
+        plan = self.plan
+        return {"strip_width_um": plan["strip"], "strip_current_ma": round(plan["strip_current"], 4),
+                "drain_bus_um": plan["drain_bus"], "source_bus_um": plan["source_bus"],
+                "gate_bus_um": plan["gate_bus"], "vias_needed": plan["vias"]}

@@ -1,0 +1,139 @@
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from katrf import kit
+from katrf.build import build
+from katrf.straps import SizingError
+from katrf.switch_pair import Currents, SwitchPair
+
+CASES = Path(__file__).resolve().parent / "cases"
+PORTS = {"outp", "outn", "gatep", "gaten", "vss"}
+METALS = [name for name in kit.LAYERS if "Metal" in name]
+FINGERS = 48
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    cells = {}
+    for name in ("switch_pair", "switch_pair_oneside"):
+        start = time.monotonic()
+        path, _ = build(CASES / name / "layout.toml", out)
+        seconds = time.monotonic() - start
+        layout = db.Layout()
+        layout.read(str(path))
+        cells[name] = (layout, seconds)
+    return cells
+
+
+def region(layout, cell, name):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*kit.LAYERS[name])))
+
+
+def gate_ends(layout, cell):
+    activ, poly = region(layout, cell, "Activ"), region(layout, cell, "GatPoly")
+    contacts = [shape.bbox() for shape in region(layout, cell, "Cont").inside(poly).outside(activ).each()]
+    ends = []
+    for channel in (poly & activ).each():
+        box = channel.bbox()
+        over = [cut for cut in contacts if box.left <= cut.left and cut.right <= box.right]
+        ends.append((any(cut.bottom >= box.top for cut in over), any(cut.top <= box.bottom for cut in over)))
+    return ends
+
+
+# refused before drawing
+
+@pytest.mark.parametrize("width", [0.29, 0.305])
+def test_bad_finger_width(width):
+    with pytest.raises(ValueError, match=str(width)):
+        SwitchPair(finger_width=width)
+
+
+@pytest.mark.parametrize("fingers", [23, 1, 0, "24"])
+def test_bad_finger_count(fingers):
+    with pytest.raises(ValueError, match="finger count"):
+        SwitchPair(fingers=fingers)
+
+
+@pytest.mark.parametrize("options", [{"kind": "cmos"}, {"gate_contacts": "none"}])
+def test_bad_options(options):
+    with pytest.raises(ValueError):
+        SwitchPair(**options)
+
+
+@pytest.mark.parametrize("currents, net", [
+    (Currents(1000.0, 10.0, 1.0), "outp"),
+    (Currents(10.0, 1000.0, 1.0), "vss"),
+    (Currents(10.0, 10.0, 100.0), "gatep"),
+])
+def test_current_too_large(currents, net):
+    layout = kit.new_layout()
+    with pytest.raises(SizingError, match=net):
+        SwitchPair(currents=currents).draw(layout)
+    assert layout.cells() == 0
+
+
+def test_strip_current_limit():
+    # 0.83 um pitch less 0.21 um space leaves 0.62 um, and the Metal3 riser alone carries
+    # 2 mA/um, so 12 drain strips carry at most 12 x 0.62 x 2 = 14.88 mA
+    assert SwitchPair(currents=Currents(14.88, 10.0, 1.0)).plan["strip"] == pytest.approx(0.62)
+    with pytest.raises(SizingError, match="outp: 1.24083 mA.*Metal3"):
+        SwitchPair(currents=Currents(14.89, 10.0, 1.0))
+
+
+# test cells
+
+@pytest.mark.parametrize("name", ["switch_pair", "switch_pair_oneside"])
+def test_cell_and_ports(built, name):
+    layout, seconds = built[name]
+    assert seconds < 10
+    assert [cell.name for cell in layout.top_cells()] == [name]
+    top = layout.cell(name)
+
+    labels = {}
+    for metal in METALS:
+        number, _ = kit.LAYERS[metal]
+        for shape in top.shapes(layout.layer(number, kit.TEXT_DATATYPE)).each():
+            labels[shape.text_string] = (metal, shape.text.trans.disp)
+    assert set(labels) == PORTS
+    for port, (metal, point) in labels.items():
+        mark = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not region(layout, top, metal).interacting(mark).is_empty(), port
+
+
+def test_gate_contacts_both_ends(built):
+    layout, _ = built["switch_pair"]
+    ends = gate_ends(layout, layout.cell("switch_pair"))
+    assert len(ends) == FINGERS
+    assert all(above and below for above, below in ends)
+
+
+def test_gate_contacts_one_end(built):
+    layout, _ = built["switch_pair_oneside"]
+    ends = gate_ends(layout, layout.cell("switch_pair_oneside"))
+    assert len(ends) == FINGERS
+    assert all(above and not below for above, below in ends)
+
+
+def test_drain_riser_width(built):
+    # 10 mA over 12 drain strips is 0.833 mA on Metal3 alone, past 0.6 mA, so 0.833 / 2 = 0.42 um
+    layout, _ = built["switch_pair"]
+    top = layout.cell("switch_pair")
+    activ = region(layout, top, "Activ")
+    risers = region(layout, top, "Metal3") - activ - region(layout, top, "Metal4")
+    channel_top = max(shape.bbox().top for shape in (activ & region(layout, top, "GatPoly")).each())
+    widths = [shape.bbox().width() for shape in risers.each() if shape.bbox().bottom >= channel_top]
+    assert len(widths) == 24
+    assert min(widths) >= 420
+
+
+def test_pmos_pair():
+    pair = SwitchPair(kind="pmos")
+    layout = kit.new_layout()
+    top = pair.draw(layout, "pmos_pair")
+    assert not top.bbox().empty()
+    assert not region(layout, top, "NWell").is_empty()
+    assert len(gate_ends(layout, top)) == FINGERS

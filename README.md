@@ -1,0 +1,49 @@
+# katrf-primitives
+
+katrf is a Python layout library for the thick-oxide devices of IHP SG13G2
+(sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd). It draws with klayout.db, places
+the kit's SG13_dev PCells and adds what RF layout needs on top of them: gate
+contacts on both ends of every finger, drain and source straps sized by current
+density, interdigitated ratioed mirrors, closed guard rings and MIM capacitor
+arrays. A 2.4 GHz current-mode class-D driver and output stage, built from these
+primitives and signed off after extraction, is the proof of the library.
+
+## Quick start
+
+On a fresh machine, from the repository root:
+
+    make        # builds every layout, netlist and compiled model into build/
+    make test   # the test command, which CI calls
+
+`make` needs Python 3.11 or newer with the packages of pyproject.toml
+(`pip install -e .` in a virtual environment; `.ci/run` makes one in `.venv`),
+and the kit under `$PDK_ROOT/ihp-sg13g2`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and the benches on the extracted netlists, configured in signoff/*.toml |
+| KLayout 0.30 and its Python module | drawing, the kit's PCells and the kit's DRC and LVS decks |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| ngspice 45 | every bench, with the kit's models |
+
+`signoff run signoff/NAME.toml` runs every check of a configuration. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in signoff/pending with its reason, which CI prints.
+
+Every package that pyproject.toml names (klayout, numpy, scikit-rf, matplotlib,
+pytest) is served by the package index, so none is replaced.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| katrf/ | kit access, strap sizing and the primitives |
+| tests/cases/ | test cells: layout parameters and hand-written schematics |
+| benches/ | ngspice decks run by signoff |
+| signoff/ | sign-off configurations, the copied locked limits and the pending list |
+| doc/ | design notes and the design review |
+
+The locked limits in signoff/*.limits.toml are copies of the locked files and are
+never edited here.
