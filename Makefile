@@ -1,5 +1,5 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-CASES := switch_pair switch_pair_oneside switch_pair_pmos
+CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core
 GDS := $(CASES:%=build/gds/%.gds)
 
 export PDK_ROOT ?= /opt/pdk

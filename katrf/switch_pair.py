@@ -1,9 +1,6 @@
 """Multi-finger RF switch pair on the kit's nmosHV and pmosHV PCells."""
 
-import math
 from dataclasses import dataclass, field
-
-import klayout.db as db
 
 from . import kit, straps
 from .draw import Canvas, cut_array, cut_positions, snap
@@ -70,9 +67,9 @@ class SwitchPair:
         vias = {}
         for lower, upper in zip(STRIP_LAYERS, STRIP_LAYERS[1:]):
             cut = VIA_BETWEEN[(lower, upper)]
-            vias[cut] = straps.cut_count(self.names[0], strip_current, cut, room=per_strip)
+            vias[cut] = straps.cut_count(strip_net, strip_current, cut, room=per_strip)
         contacts = len(cut_positions(0, self.finger_width, 0.16, kit.rule("Cnt_b"), kit.rule("Cnt_c")))
-        straps.cut_count(self.names[0], strip_current, "Cont", room=contacts)
+        straps.cut_count(strip_net, strip_current, "Cont", room=contacts)
         drain_bus = straps.stack_width(self.names[0], self.currents.drain, list(BUS_LAYERS), self.bus_width,
                                        min_width_um=straps.METALS["TopMetal1"].min_width_um)
         source_bus = straps.stack_width(self.names[4], 2 * self.currents.source, list(BUS_LAYERS),
@@ -84,9 +81,12 @@ class SwitchPair:
         length = pitch * self.fingers
         for cut, size, space, enclosure in (("Via4", 0.19, kit.rule("Vn_b1"), 0.05),
                                             ("TopVia1", 0.42, kit.rule("TV1_b"), 0.42)):
-            room = len(cut_positions(0, length, size, space, enclosure)) * \
-                len(cut_positions(0, min(drain_bus, source_bus), size, space, enclosure))
-            vias[cut] = straps.cut_count(self.names[0], self.currents.drain, cut, room=room)
+            drain_room = len(cut_positions(0, length, size, space, enclosure)) * \
+                len(cut_positions(0, drain_bus, size, space, enclosure))
+            source_room = len(cut_positions(0, 2 * length, size, space, enclosure)) * \
+                len(cut_positions(0, source_bus, size, space, enclosure))
+            vias[cut] = max(straps.cut_count(self.names[0], self.currents.drain, cut, room=drain_room),
+                            straps.cut_count(self.names[4], 2 * self.currents.source, cut, room=source_room))
 
         # the pin feeds one row, so every row and link is sized for the whole gate current
         gate_share = self.currents.gate
@@ -215,9 +215,11 @@ class SwitchPair:
         self._bus(canvas, geometry["bus_left"], source[0], total - geometry["bus_left"], source[1])
         self._tie(canvas, total)
         canvas.pin("TopMetal1", self.names[4], total / 2 - 0.8, source[0], total / 2 + 0.8, source[1])
-        canvas.pin("TopMetal1", self.names[0], geometry["bus_left"], drain[0], geometry["bus_left"] + 1.64, drain[1])
-        canvas.pin("TopMetal1", self.names[1], total - geometry["bus_left"] - 1.64, drain[0],
-                   total - geometry["bus_left"], drain[1])
+
+        # drain ports at the middle of each bus, where the core's tank joins it
+        middle = (geometry["bus_left"] + geometry["bus_right"]) / 2
+        canvas.pin("TopMetal1", self.names[0], middle - 0.82, drain[0], middle + 0.82, drain[1])
+        canvas.pin("TopMetal1", self.names[1], total - middle - 0.82, drain[0], total - middle + 0.82, drain[1])
         link = self.plan["gate_link"]
         canvas.pin("Metal2", self.names[2], geometry["left"], top[0], geometry["left"] + link, top[1])
         canvas.pin("Metal2", self.names[3], total - geometry["left"] - link, top[0], total - geometry["left"], top[1])

@@ -8,7 +8,7 @@ import pytest
 
 from katrf.hand import gate_resistance
 
-CASE = Path(__file__).parent / "cases" / "gate_resistance" / "psp_ngcon.sp"
+CASE = Path(__file__).parent / "cases" / "switch_study" / "psp_ngcon.sp"
 
 
 def test_gate_resistance_by_hand():

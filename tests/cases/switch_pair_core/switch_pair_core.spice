@@ -1,0 +1,6 @@
+* switch pair test cell at the core's size
+.subckt switch_pair_core outp outn gatep gaten vss
+XM1 outp gatep vss sub sg13_hv_nmos w=600u l=0.45u ng=120
+XM2 outn gaten vss sub sg13_hv_nmos w=600u l=0.45u ng=120
+XT1 vss sub ptap1 w=221.3u l=0.78u
+.ends switch_pair_core
