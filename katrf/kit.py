@@ -145,3 +145,20 @@ def pcell(layout, name, **params):
 def layer(layout, name, datatype=None):
     number, default = LAYERS[name]
     return layout.layer(number, default if datatype is None else datatype)
+
+
+def cut_rules(name, array=False):
+    """Size, space, side enclosure and end enclosure of a cut layer, in um.
+
+    The end enclosure is the larger one that a metal line ending over the cut needs.
+    A two-dimensional array takes the wider space of large via arrays.
+    """
+    if name == "Cont":
+        return rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_d"), rule("M1_c1")
+    if name == "Via1":
+        return rule("V1_a"), rule("V1_b1" if array else "V1_b"), rule("V1_c"), rule("V1_c1")
+    if name in ("Via2", "Via3", "Via4"):
+        return rule("Vn_a"), rule("Vn_b1" if array else "Vn_b"), rule("Vn_c"), rule("Vn_c1")
+    if name == "TopVia1":
+        return rule("TV1_a"), rule("TV1_b"), rule("TV1_d"), rule("TV1_d")
+    raise KitError(f"no cut rules for layer '{name}'")

@@ -6,12 +6,26 @@ from . import kit, straps
 from .draw import Canvas, cut_array, cut_positions, snap
 
 DEVICES = {"nmos": ("nmosHV", "sg13_hv_nmos", 0.45), "pmos": ("pmosHV", "sg13_hv_pmos", 0.4)}
+MIN_GATE_ROW = 0.6
 STRIP_LAYERS = ("Metal1", "Metal2", "Metal3")
 BUS_LAYERS = ("Metal4", "Metal5", "TopMetal1")
 GATE_LAYERS = ("Metal1", "Metal2")
 VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
                ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
                ("Metal5", "TopMetal1"): "TopVia1"}
+
+
+def count(name, span, side=False, array=False):
+    """Cuts of a layer that fit in a row across a span."""
+    size, space, side_enclosure, end_enclosure = kit.cut_rules(name, array)
+    return len(cut_positions(0, span, size, space, side_enclosure if side else end_enclosure))
+
+
+def cuts(canvas, name, x0, y0, x1, y1, side=False, array=False):
+    """Fill a box with cuts; a strip (side=True) takes the side enclosure across its width."""
+    size, space, side_enclosure, end_enclosure = kit.cut_rules(name, array)
+    across = side_enclosure if side else end_enclosure
+    return cut_array(canvas, name, x0, y0, x1, y1, size, space, across, end_enclosure)
 
 
 @dataclass
@@ -63,39 +77,35 @@ class SwitchPair:
         # past the channel the riser to its bus is Metal3 alone
         riser = straps.single_width(strip_net, strip_current, STRIP_LAYERS[-1], room)
         strip = max(strip, riser)
-        per_strip = len(cut_positions(0, self.finger_width, 0.19, kit.rule("V1_b"), 0.05))
+        per_strip = count("Via1", self.finger_width)
         vias = {}
         for lower, upper in zip(STRIP_LAYERS, STRIP_LAYERS[1:]):
             cut = VIA_BETWEEN[(lower, upper)]
             vias[cut] = straps.cut_count(strip_net, strip_current, cut, room=per_strip)
-        contacts = len(cut_positions(0, self.finger_width, 0.16, kit.rule("Cnt_b"), kit.rule("Cnt_c")))
+        contacts = len(cut_positions(0, self.finger_width, kit.rule("Cnt_a"), kit.rule("Cnt_b"), kit.rule("Cnt_c")))
         straps.cut_count(strip_net, strip_current, "Cont", room=contacts)
         drain_bus = straps.stack_width(self.names[0], self.currents.drain, list(BUS_LAYERS), self.bus_width,
-                                       min_width_um=straps.METALS["TopMetal1"].min_width_um)
+                                       min_width_um=kit.rule("TM1_a"))
         source_bus = straps.stack_width(self.names[4], 2 * self.currents.source, list(BUS_LAYERS),
-                                        self.bus_width, min_width_um=straps.METALS["TopMetal1"].min_width_um)
+                                        self.bus_width, min_width_um=kit.rule("TM1_a"))
         # cuts into the buses, counted as they are drawn
-        riser_vias = len(cut_positions(0, strip, 0.19, kit.rule("Vn_b"), 0.005)) * \
-            len(cut_positions(0, min(drain_bus, source_bus), 0.19, kit.rule("Vn_b"), 0.05))
+        riser_vias = count("Via3", strip, side=True) * count("Via3", min(drain_bus, source_bus))
         vias["Via3"] = straps.cut_count(strip_net, strip_current, "Via3", room=riser_vias)
         length = pitch * self.fingers
-        for cut, size, space, enclosure in (("Via4", 0.19, kit.rule("Vn_b1"), 0.05),
-                                            ("TopVia1", 0.42, kit.rule("TV1_b"), 0.42)):
-            drain_room = len(cut_positions(0, length, size, space, enclosure)) * \
-                len(cut_positions(0, drain_bus, size, space, enclosure))
-            source_room = len(cut_positions(0, 2 * length, size, space, enclosure)) * \
-                len(cut_positions(0, source_bus, size, space, enclosure))
+        for cut in ("Via4", "TopVia1"):
+            drain_room = count(cut, length, array=True) * count(cut, drain_bus, array=True)
+            source_room = count(cut, 2 * length, array=True) * count(cut, source_bus, array=True)
             vias[cut] = max(straps.cut_count(self.names[0], self.currents.drain, cut, room=drain_room),
                             straps.cut_count(self.names[4], 2 * self.currents.source, cut, room=source_room))
 
         # the pin feeds one row, so every row and link is sized for the whole gate current
         gate_share = self.currents.gate
         gate_bus = straps.stack_width(self.names[2], gate_share, list(GATE_LAYERS), self.max_gate_bus_width,
-                                      min_width_um=0.6)
+                                      min_width_um=MIN_GATE_ROW)
         gate_link = straps.single_width(self.names[2], gate_share, "Metal2", self.max_gate_bus_width)
-        gate_link = max(gate_link, 0.6)
-        rows = len(cut_positions(0, gate_bus, 0.19, kit.rule("V1_b1"), 0.05))
-        columns = len(cut_positions(0, length, 0.19, kit.rule("V1_b1"), 0.05))
+        gate_link = max(gate_link, MIN_GATE_ROW)
+        rows = count("Via1", gate_bus, array=True)
+        columns = count("Via1", length, array=True)
         vias["gate Via1"] = straps.cut_count(self.names[2], gate_share, "Via1", room=rows * columns)
         return {"pitch": pitch, "strip": strip, "strip_current": strip_current, "vias": vias,
                 "drain_bus": drain_bus, "source_bus": source_bus, "gate_bus": gate_bus,
@@ -150,9 +160,9 @@ class SwitchPair:
         for y0, y1 in sides:
             for poly in polys:
                 x0, x1 = poly.left / 1000, poly.right / 1000
-                canvas.box("GatPoly", x0, min(y0, 0) - 0.07 if y0 < 0 else wf, x1,
-                           y1 + 0.07 if y0 > 0 else 0)
-                cut_array(canvas, "Cont", x0, y0, x1, y1, 0.16, kit.rule("Cnt_b"), 0.07, 0.05)
+                poly_end = kit.rule("Cnt_d")
+                canvas.box("GatPoly", x0, y0 - poly_end if y0 < 0 else wf, x1, y1 + poly_end if y0 > 0 else 0)
+                cuts(canvas, "Cont", x0, y0, x1, y1, side=True)
         strip = plan["strip"]
         link = plan["gate_link"]
         first = (strips[0].left + strips[0].right) / 2000 - strip / 2
@@ -162,7 +172,7 @@ class SwitchPair:
         for y0, y1 in sides:
             for metal in GATE_LAYERS:
                 canvas.box(metal, gate_left, y0, gate_right, y1)
-            cut_array(canvas, "Via1", gate_left, y0, gate_right, y1, 0.19, kit.rule("V1_b1"), 0.05, 0.05)
+            cuts(canvas, "Via1", gate_left, y0, gate_right, y1, array=True)
         if self.gate_contacts == "both":
             for x0 in (gate_left, gate_right - link):
                 canvas.box("Metal2", x0, bottom_bus[0], x0 + link, top_bus[1])
@@ -178,15 +188,15 @@ class SwitchPair:
             x0, x1 = snap(centre - strip / 2), snap(centre + strip / 2)
             canvas.box("Metal1", x0, 0, x1, wf)
             canvas.box("Metal2", x0, 0, x1, wf)
-            cut_array(canvas, "Via1", x0, 0, x1, wf, 0.19, kit.rule("V1_b"), 0.01, 0.05)
-            cut_array(canvas, "Via2", x0, 0, x1, wf, 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+            cuts(canvas, "Via1", x0, 0, x1, wf, side=True)
+            cuts(canvas, "Via2", x0, 0, x1, wf, side=True)
             if index % 2:
                 canvas.box("Metal3", x0, 0, x1, drain_bus[1])
-                cut_array(canvas, "Via3", x0, drain_bus[0], x1, drain_bus[1], 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+                cuts(canvas, "Via3", x0, drain_bus[0], x1, drain_bus[1], side=True)
             else:
                 source_strips.append((x0, x1))
                 canvas.box("Metal3", x0, source_bus[0], x1, wf)
-                cut_array(canvas, "Via3", x0, source_bus[0], x1, source_bus[1], 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+                cuts(canvas, "Via3", x0, source_bus[0], x1, source_bus[1], side=True)
 
         # buses on Metal4, Metal5 and TopMetal1
         bus_left = snap(min(box.left for box in strips) / 1000 - 0.5)
@@ -201,8 +211,8 @@ class SwitchPair:
     def _bus(self, canvas, x0, y0, x1, y1):
         for metal in BUS_LAYERS:
             canvas.box(metal, x0, y0, x1, y1)
-        cut_array(canvas, "Via4", x0, y0, x1, y1, 0.19, kit.rule("Vn_b1"), 0.05, 0.05)
-        cut_array(canvas, "TopVia1", x0, y0, x1, y1, 0.42, kit.rule("TV1_b"), 0.42, 0.42)
+        cuts(canvas, "Via4", x0, y0, x1, y1, array=True)
+        cuts(canvas, "TopVia1", x0, y0, x1, y1, array=True)
 
     def _draw_shared(self, canvas, width):
         geometry = self.geometry
@@ -242,8 +252,8 @@ class SwitchPair:
                 left, right = (total - x1, total - x0) if mirrored else (x0, x1)
                 canvas.box("Metal1", left, y0 + 0.12, right, y0 + 0.66)
                 canvas.box("Metal2", left, y0 + 0.12, right, y0 + 0.66)
-                cut_array(canvas, "Via1", left, y0 + 0.12, right, y0 + 0.66, 0.19, kit.rule("V1_b"), 0.01, 0.05)
-                cut_array(canvas, "Via2", left, y0 + 0.12, right, y0 + 0.66, 0.19, kit.rule("Vn_b"), 0.005, 0.05)
+                cuts(canvas, "Via1", left, y0 + 0.12, right, y0 + 0.66, side=True)
+                cuts(canvas, "Via2", left, y0 + 0.12, right, y0 + 0.66, side=True)
 
     def report(self):
         plan = self.plan

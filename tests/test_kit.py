@@ -108,3 +108,12 @@ def test_pcells_in_klayout(tmp_path):
     box = kit.pcell(layout, "nmosHV", w="1u", l="0.45u", ng=1).dbbox()
     assert (left, bottom, right, top) == pytest.approx((box.left, box.bottom, box.right, box.top))
     assert top - bottom > 1.0 and right - left > 0.45
+
+
+def test_cut_rules():
+    assert kit.cut_rules("Via1") == (0.19, 0.22, 0.01, 0.05)
+    assert kit.cut_rules("Via1", array=True)[1] == 0.29
+    assert kit.cut_rules("Cont") == (0.16, 0.18, 0.07, 0.05)
+    assert kit.cut_rules("TopVia1")[0] == 0.42
+    with pytest.raises(kit.KitError, match="Metal9"):
+        kit.cut_rules("Metal9")
