@@ -288,7 +288,7 @@ a missing tool or file, a time-out of 10 minutes or a log without a verdict.
 Build and CI
 ------------
 
-``make`` drew each test cell in 0.27 to 0.44 s, and the kit's KLayout LVS took
-3.9 to 4.6 s a cell, in the CI run on a clean clone of 2026-12-23. That run of
-``.ci/run`` (empty HOME, 8 cores) took 1 min 16 s in all, of which signoff's two
-configurations took under 20 s.
+``make`` drew each test cell in 0.3 to 1.0 s (the core-size pair the longest),
+and the kit's KLayout LVS took 4.0 to 4.8 s a cell, in the CI run on a clean clone
+of 2026-12-23. That run of ``.ci/run``, with an empty HOME and held to 2 cores
+with taskset, took 1 min 45 s in all.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in writing it and were given only the requirements and the plan. They looked for faults that can be shown, working concrete cases through the design at the worst corner with real loads and parasitics (headroom, range, stability, start-up) and recomputing its budgets. No finding changed the plan until it had been confirmed, either by recomputing it or by an ngspice run with the kit's models on an idealised schematic (ideal sine gate drive, the Q = 10 inductor model, no extraction). Every fix changes the design or the flow, and no requirement was eased.
+The plan went through a design review before any design work. Its reviewers had no part in writing it and were given only the requirements and the plan. They looked for faults that can be shown, working concrete cases through the design at the worst corner with real loads and parasitics (headroom, range, stability, start-up) and recomputing its budgets. No finding changed the plan until it had been confirmed, either by recomputing it or by an ngspice run with the kit's models on an idealised schematic (ideal sine gate drive, the Q = 10 inductor model, no extraction). Every fix changes the design or the flow, and no requirement was eased.
 
 Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Only step 1 (repository, CI and the switch pair) is built so far, so no covering test exists yet.
 
@@ -82,7 +82,7 @@ Findings
 Cases from the second review
 ----------------------------
 
-A second reading of the plan found three further cases. Their figures are as reported from that reading. None of the three has been simulated yet, and nothing was run for them in this step. The fix of each is a rule for its part, to be applied when that part is built.
+A second reading of the plan found three further cases. The figures in the failing cases are as reported from that reading. Case 1 was then simulated on a schematic of the output stage, and it holds. Cases 2 and 3 concern parts that are not built yet and have not been simulated. The fix of each is a rule for its part, to be applied when that part is built.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +97,9 @@ A second reading of the plan found three further cases. Their figures are as rep
    * - 1
      - With pd low and no RF input, the 1.0 V gate bias holds both 600 um switches in saturation at gm near 60 mS each, and the floating 50 ohm load gives no common-mode damping. Each drain (2.4 nH, about 0.5 pF) and each gate (3.6 nH through C5), coupled by the 0.27 pF Cgd, form a Hartley oscillator near 2.5 GHz that starts at about 10 mS. The study used ideal gate drive, the sp bench sees only the differential two-port and every tran row is driven, so every row can pass.
      - high
-     - Common-mode damping that the differential signal does not see, sized at the idle bias.
-     - undriven transient with a common-mode kick, and a common-mode loop-gain run, both at every corner
-     - Not built yet (step 5), listed in signoff/pending as katrf:review2-1
+     - Common-mode damping that the differential signal does not see, sized at the idle bias. The switches of the core schematic are drawn finger by finger, because one instance with many fingers carries the model's 35 ohm gate resistance once and damps the loop as the layout never does.
+     - undriven transient with a common-mode kick, and the common-mode impedance at the drains, both at every corner
+     - Holds, still open (step 5), listed in signoff/pending as katrf:review2-1. See the runs below.
    * - 2
      - At code 6, rated drive and VDD_DRV = 2.5 V, the disabled leg on each side has its cascode gate at vss while its drain stays on drvp or drvn. The amplitude drops only from 1.3 V to about 1.14 V, so that drain and its drain-gate voltage peak at 3.64 V, and at about 3.9 V with VDD_DRV = 2.75 V. The peak_vds and peak_vdg rows judge only M8 and M9.
      - high
@@ -113,4 +113,33 @@ A second reading of the plan found three further cases. Their figures are as rep
      - check test with a small group beside the outer ring and its ring removed, and one fault entry for each group ring
      - Not built yet (step 2), listed in signoff/pending as katrf:review2-3
 
-Later work that changes the architecture is reviewed in the same way, and its findings are added here.
+Common-mode oscillation of the output stage
+-------------------------------------------
+
+The decks in tests/cases/cm_oscillation (written by its generate.py) hold the output stage of the plan with no driver: two 600 um switches drawn as 120 one-finger sg13_hv_nmos devices each, 2.4 nH chokes and 3.6 nH driver inductors with the Q = 10 model, C5 and C6 of 6 pF, 2 kohm gate bias resistors to 1.0 V, the series network (Cs = 2.65 pF into 50 ohm) and its bleed resistors. The other capacitors are ideal. Each switch idles at 13.6 mA with gm = 67.6 mS at tt (bias_point_tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - common-mode swing at the drains 5 ns and 50 ns after a 1 mA, 100 ps common-mode kick, no drive (cm_kick)
+     - 2.82 V, 4.36 V
+     - 1.84 V, 3.86 V
+     - 3.72 V, 4.83 V
+   * - real part of the common-mode impedance at the drains where its reactance crosses zero (cm_impedance)
+     - -47.8 ohm at 2.35 GHz
+     - -63.8 ohm at 2.46 GHz
+     - -37.6 ohm at 2.24 GHz
+   * - the same with one ng = 120 instance per switch (cm_kick_single, cm_impedance_single)
+     - decays; real part positive
+     -
+     -
+
+The stage therefore oscillates near 2.5 GHz when idle at every corner, and the limit cycle drives the drains to 5.3 V at tt. A differential kick seeds the same common-mode oscillation (dm_kick_tt). Full drive of 3.1 mA anti-phase into drvp and drvn quenches it and gives 13.36 dBm at 56.7 % drain efficiency at tt (drive_tt), but at 1 mA of drive it persists and the output falls to 0.31 dBm (drive_1ma_tt). A driven bench at rated drive, which every row of the plan uses, cannot see the fault.
+
+One damping network that the differential signal sees only as a load was run: 1.2 pF from each of drvp and drvn to a shared node, 20 ohm from that node to vss, and L1 and L2 retuned to 1.8 nH. It makes the common-mode impedance positive over 0.5 to 10 GHz at all three corners and the kick decays (cm_kick_damped, cm_impedance_damped), but at tt with the same drive the output falls to 11.91 dBm at 46.7 % (drive_damped_tt), 1.45 dB lower. The design study of step 5 must find a cheaper network. An ideal common-mode conductance of 20 mS at each gate cost 0.26 dB in the same study, which bounds what a damper at the gates can reach.
+
+Later work that changes the architecture gets the same review, and its findings are added here.
