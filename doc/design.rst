@@ -289,6 +289,6 @@ Build and CI
 ------------
 
 ``make`` drew each test cell in 0.3 to 1.0 s (the core-size pair the longest),
-and the kit's KLayout LVS took 4.0 to 4.8 s a cell, in the CI run on a clean clone
+and the kit's KLayout LVS took 3.4 to 5.5 s a cell, in the CI run on a clean clone
 of 2026-12-23. That run of ``.ci/run``, with an empty HOME and held to 2 cores
-with taskset, took 1 min 45 s in all.
+with taskset, took 1 min 30 s in all.

@@ -17,7 +17,9 @@ On a fresh machine, from the repository root:
 
 `make` needs Python 3.11 or newer with the packages of pyproject.toml
 (`pip install -e .` in a virtual environment; `.ci/run` makes one in `.venv`),
-and the kit under `$PDK_ROOT/ihp-sg13g2`.
+and the kit under `$PDK_ROOT/ihp-sg13g2`. `make test` also runs the kit's KLayout
+LVS deck on every test cell (`make klvs`), and `make signoff` runs both sign-off
+configurations.
 
 ## Tools
 
@@ -33,7 +35,8 @@ is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that eve
 failing item stands in signoff/pending with its reason, which CI prints.
 
 Every package that pyproject.toml names (klayout, numpy, scikit-rf, matplotlib,
-pytest) is served by the package index, so none is replaced.
+pytest) is served by the package index, so none is replaced. psutil is listed
+too, because the kit's PCell library imports it.
 
 ## Layout
 
