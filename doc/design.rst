@@ -136,11 +136,11 @@ The rows in signoff/primitives.toml are limits of the project:
      - systematic difference of the two switches after extraction, which a
        mirrored layout must keep near zero
    * - ron_match_mismatch
-     - at most 2 % in every one of 30 mismatch samples
+     - at most 1 % in every one of 30 mismatch samples
      - a difference d between the switches makes the two half-sine drain
        voltages differ by about d Ron / (R + Ron); with Ron about 3 ohm for a
-       600 um switch and R = 50 ohm per side, 2 % gives about 0.1 %, an even
-       harmonic near -60 dBc, far inside the -30 dBc second-harmonic row
+       600 um switch and R = 50 ohm per side, 1 % gives about 0.06 %, an even
+       harmonic near -65 dBc, far inside the -30 dBc second-harmonic row
    * - gate_corner
      - at least 24 GHz
      - ten times the carrier, so that the gate RC does not slow the switching
@@ -206,7 +206,8 @@ read from its run logs under build/signoff/primitives/spec:
      - 67.34
      - 36.71
 
-Over 30 mismatch samples at tt the largest ron_match was 0.93 % (sample 10).
+Over 30 mismatch samples at tt the largest ron_match was 0.93 % (sample 10), close
+to the 1 % bound.
 Without wiring the devices give 16.65 ohm (120 um) and 3.33 ohm (600 um) at tt
 (tests/cases/switch_study/ron_intrinsic.sp), so the extracted wiring adds 1.74 ohm
 (10 %) to each switch of the small pair and 0.76 ohm (23 %) to each switch of the
