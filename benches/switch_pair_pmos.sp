@@ -1,7 +1,8 @@
 pmos switch pair on-resistance
 
 * sources at vdd_drv, gates at ground, 50 mV across each switch
-xpair outp outn gatep gaten vdd switch_pair_pmos
+xpair outp outn gatep gaten vdd vss switch_pair_pmos
+vss vss 0 0
 vdd vdd 0 2.5
 vgp gatep 0 0
 vgn gaten 0 0

@@ -39,6 +39,23 @@ class Canvas:
         self.cell.insert(db.CellInstArray(child.cell_index(), trans))
 
 
+def lift_labels(layout, top):
+    """Copy every pin shape and label of the cells below into the top cell, where LVS reads ports."""
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype not in (kit.PIN_DATATYPE, kit.TEXT_DATATYPE):
+            continue
+        iterator = top.begin_shapes_rec(index)
+        iterator.min_depth = 1
+        lifted = []
+        while not iterator.at_end():
+            lifted.append(iterator.shape().polygon.transformed(iterator.trans()) if iterator.shape().is_box()
+                          else iterator.shape().text.transformed(iterator.trans()))
+            iterator.next()
+        for shape in lifted:
+            top.shapes(index).insert(shape)
+
+
 def cut_positions(start, stop, size, space, enclosure):
     """Centres of as many cuts as fit in a row from start to stop."""
     room = stop - start - 2 * enclosure

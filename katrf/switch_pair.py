@@ -241,6 +241,7 @@ class SwitchPair:
         tie = kit.pcell(canvas.layout, "ptap1" if self.kind == "nmos" else "ntap1", w=f"{length:.3f}u", l="0.78u")
         y0 = snap((source[0] + source[1]) / 2 - 0.39)
         canvas.place(tie, geometry["bus_left"], y0)
+        geometry["tie"] = (geometry["bus_left"], y0, snap(geometry["bus_left"] + length), snap(y0 + 0.78))
 
         # one well from the tap over both devices
         if self.kind == "pmos":

@@ -10,3 +10,7 @@ gate_contacts = "both"
 drain = 10.0
 source = 10.0
 gate = 2.5
+
+[[ring]]
+kind = "ptap"
+names = ["vss"]

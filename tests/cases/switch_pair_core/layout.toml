@@ -13,3 +13,7 @@ max_gate_bus_width = 8.0
 drain = 40.0
 source = 40.0
 gate = 16.0
+
+[[ring]]
+kind = "ptap"
+names = ["vss"]

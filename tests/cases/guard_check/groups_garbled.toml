@@ -1,0 +1,3 @@
+devices = 1
+[[group]
+name = "left"

@@ -1,0 +1,4 @@
+[[group]]
+name = "left"
+cell = "group_left"
+tap = "ptap"

@@ -1,0 +1,3 @@
+# one device and no declared group
+devices = 1
+passives = 0

@@ -1,0 +1,2 @@
+devices = 0
+passives = 2

@@ -1,0 +1,2 @@
+devices = 2
+passives = 0

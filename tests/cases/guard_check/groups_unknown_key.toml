@@ -1,0 +1,3 @@
+devices = 1
+passives = 0
+rings = 2

@@ -1,0 +1,3 @@
+# the resistor alone, in its substrate ring
+devices = 0
+passives = 1

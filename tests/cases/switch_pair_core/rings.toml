@@ -1,0 +1,3 @@
+# the pair is one group, so only the outer ring is declared
+devices = 2
+passives = 0
