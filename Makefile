@@ -1,26 +1,33 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core
+CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core guard_ring cap_array resistor
 GDS := $(CASES:%=build/gds/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds test klvs signoff clean
+.PHONY: all gds test klvs check-guards signoff clean
 
 all: gds
 
 gds: $(GDS)
 
-build/gds/%.gds: tests/cases/%/layout.toml $(wildcard katrf/*.py)
+# the paths hold the stem twice, and make fills in only the first %
+.SECONDEXPANSION:
+
+# a test cell is drawn from its parameters (layout.toml) or by its own script (layout.py)
+build/gds/%.gds: $$(wildcard tests/cases/$$*/layout.*) $(wildcard katrf/*.py)
 	$(PYTHON) -m katrf.build $< --out build/gds
 
-test: gds klvs
+test: gds klvs check-guards
 	$(PYTHON) -m pytest -q tests
 
 klvs: $(CASES:%=build/klvs/%/done)
 
-# the schematic path holds the stem twice, and make fills in only the first %
-.SECONDEXPANSION:
+check-guards: gds
+	@status=0; for cell in $(CASES); do \
+	  $(PYTHON) -m katrf.checks.guard_rings build/gds/$$cell.gds --groups tests/cases/$$cell/rings.toml || status=1; \
+	done; exit $$status
+
 build/klvs/%/done: build/gds/%.gds tests/cases/$$*/$$*.spice katrf/klvs.py
 	$(PYTHON) -m katrf.klvs $* build/gds/$*.gds tests/cases/$*/$*.spice build/klvs/$*
 	touch $@

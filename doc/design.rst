@@ -101,6 +101,18 @@ Test cells
      - 2 x sg13_hv_nmos, 120 fingers of 5 um, L = 0.45 um
      - 40 mA drain and source, 16 mA gate
      - the core's switch pair at full size
+   * - guard_ring
+     - 2 x sg13_hv_nmos and 2 x sg13_hv_pmos, 4 fingers of 2 um
+     - 2 mA drain and source, 0.5 mA gate
+     - a double ring, a well ring and an outer ring, and the guard-ring faults
+   * - cap_array
+     - 2 x 4 cap_cmim of 10 um x 10 um
+     - 23 mA a half
+     - a piece of the core's tank capacitor
+   * - resistor
+     - 1 x rppd, 2 um x 15.205 um
+     - 1 mA
+     - the core's 2 kohm gate bias resistor
 
 The core-size cell is sized from the plan's study point (13.3 dBm at 56 % drain
 efficiency at VDD_PA = 1.0 V), which draws about 38 mA from VDD_PA, so each switch
@@ -108,9 +120,12 @@ carries about 27 mA RMS. Sizing for 40 mA leaves room for VDD_PA = 1.1 V and a
 wider switch. The gate current is that of about 1.4 pF of gate and Miller
 capacitance driven with 1.1 V at 2.4 GHz, 16 mA RMS.
 
-Each cell has its layout parameters (layout.toml) and a hand-written schematic in
-tests/cases. All four are clean in signoff's DRC, LVS and extraction and in the
-kit's KLayout LVS deck.
+Each cell has its layout parameters (layout.toml) or its layout script
+(layout.py), its ring groups (rings.toml) and a hand-written schematic in
+tests/cases. The nmos pairs, the array and the resistor lie in a ptap ring on vss.
+The pmos pair lies in an ntap ring on vdd, joined in Metal1 to the pair's own tap,
+inside a ptap ring on vss. All seven are clean in signoff's DRC, LVS and
+extraction, in the kit's KLayout LVS deck and in the guard-ring check.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -170,9 +185,9 @@ read from its run logs under build/signoff/primitives/spec:
      - 24.06
      - 13.47
    * - ron_match (%)
-     - 1.1e-5
-     - 8.4e-6
-     - 1.4e-5
+     - 4.1e-6
+     - 3.4e-6
+     - 4.9e-6
    * - Rg of switch_pair, both ends (ohm)
      - 2.51
      - 2.49
@@ -186,9 +201,9 @@ read from its run logs under build/signoff/primitives/spec:
      - 294
      - 318
    * - gate_corner (GHz)
-     - 207.5
-     - 217.6
-     - 197.5
+     - 207.6
+     - 217.7
+     - 197.6
    * - Ron of each switch of switch_pair_core (ohm)
      - 4.09
      - 5.22
@@ -199,7 +214,7 @@ read from its run logs under build/signoff/primitives/spec:
      - 0.568, 1.77
    * - gate_corner_core (GHz)
      - 166.1
-     - 173.9
+     - 173.8
      - 158.4
    * - Ron of each switch of switch_pair_pmos (ohm)
      - 49.71
@@ -266,6 +281,419 @@ instance with ng = 120 would therefore see a gate resistance near 36 ohm instead
 of under 1 ohm, so the core schematic must draw its switches finger by finger to
 match the layout.
 
+Guard rings
+-----------
+
+``GuardRing`` (katrf/guard_ring.py) draws a closed ring of tap diffusion around a
+box or around a list of cells and instances. A ptap ring carries pSD with the
+kit's 0.03 um enclosure (pSD.c1), and an ntap ring lies in NWell with 0.24 um of
+enclosure (NW.e). Metal1 covers the whole ring, and one row of contacts runs along
+its centre line at the kit's pitch (Cnt.a plus Cnt.b) or up to 5 nm wider, so that
+every side ends in a corner contact. The terminal is labelled on Metal1 at the
+middle of the lower side, in the cell that the ring encloses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Rule
+   * - kind
+     - ptap
+     - ptap around NMOS, ntap around PMOS
+   * - width
+     - 0.5 um
+     - at least 0.30 um, one contact and its diffusion enclosure on both sides (Cnt.a and twice Cnt.c)
+   * - clearance
+     - 1.0 um
+     - from the enclosed shapes on Activ, GatPoly, Cont, pSD, Metal1, ThickGateOx and Substrate, and on NWell for a ptap ring
+   * - double
+     - off
+     - adds a ring of the other kind outside the first, with its own net name
+   * - spacing
+     - 1.0 um
+     - between the two rings of a double ring, at least 0.48 um (NW.e and NW.f)
+   * - well
+     - on
+     - an ntap ring's NWell covers all that it encloses; the outer ntap ring of a double ring gets a band of NWell only
+
+An ntap ring shares the NWell of the PMOS that it encloses, so NWell is not
+cleared. The buses on Metal2 and above pass over a ring. A ring narrower than the
+kit allows, a width, clearance or spacing off the 5 nm grid, an empty box, an
+empty list or cells with no shapes on those layers raise ``RingError`` before
+anything is drawn.
+
+Guard-ring check
+~~~~~~~~~~~~~~~~
+
+``python -m katrf.checks.guard_rings GDS --groups rings.toml`` reads the flattened
+top cell. A MOS device is a diffusion island crossed by GatPoly, and it is a PMOS
+when its gates lie in NWell. A cap_cmim is a MIM shape and an rppd a PolyRes
+shape. Tap diffusion is the rest of Activ, ptap with pSD and
+outside NWell, ntap in NWell without pSD. A ring is closed when its contacts,
+each grown by half the contact gap and clipped to the tap diffusion under Metal1,
+form a loop. The loop's hole is the ring's inside. The check prints each finding
+with its place in um and exits with 1, and it exits with 2 on a layout or group
+file that it cannot read, a layout with no top cell or several, or a group file
+with an unknown key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Rule
+   * - device count
+     - the layout holds exactly the numbers of MOS and of passive devices that the group file states
+   * - open ring
+     - a tap shape whose outline holds a device but that has no hole, or whose contacts leave a gap wider than 0.5 um
+   * - device ring
+     - every NMOS, cap_cmim and rppd lies inside a closed ptap ring and every PMOS inside a closed ntap ring
+   * - distance
+     - the innermost such ring of a MOS device lies at most 10 um from its diffusion
+   * - group ring
+     - every placement of a declared group cell has a closed ring of its declared kind around its devices and no other device
+   * - outer ring
+     - one closed ptap ring encloses every device and every other closed ring
+
+The contact gap of 0.5 um passes the evenly spaced rows that ``GuardRing`` draws
+(at most 0.19 um between contact edges) and fails a row with one contact missing,
+which leaves at least 2 Cnt.b plus Cnt.a, 0.52 um. The distance limit of 10 um is
+half the kit's latch-up limits (LU.a, LU.b) and clears the 8.4 um of the
+core-size pair, whose gate rows of 16 mA are 7 um wide on each side. It finds a
+group ring that is missing only where the next ring out lies farther than that,
+so each group is also declared in the layout's rings.toml, kept apart from the
+layout script. The group rule then finds a small group whose devices lie within
+10 um of the outer ring once its own ring is gone (case 3 of the second review),
+and a group of passives, which has no distance rule, once its ring is gone.
+
+``make check-guards`` runs the check on every test cell with its
+tests/cases/CELL/rings.toml. In the run of 2026-12-23 every cell passed. The
+devices of switch_pair, switch_pair_oneside and switch_pair_pmos lie 2.4 um inside
+their innermost ring of the right kind, those of switch_pair_core 8.4 um and those
+of guard_ring 1.88 um. The pytest cases (tests/test_guard_rings.py, layouts drawn
+by tests/cases/guard_check/draw.py) cover a closed ring, a ring cut over one
+contact pitch, one missing contact at the gap limit, a missing ring, nested rings
+with the outer or one group ring removed, the small group of the second review, a
+PMOS in an ntap ring and in a ptap ring only, two devices at unequal distances in
+both orders and both placements, the distance limit, passives with and without a
+ring, a resistor group with its ring removed, and missing, empty, garbled and
+cell-less layouts and broken group files.
+
+Guard-ring test cell
+~~~~~~~~~~~~~~~~~~~~
+
+guard_ring (tests/cases/guard_ring/layout.py) holds two groups, each a subcell, in
+an outer ptap ring on vss. The nmos group is a pair of sg13_hv_nmos (4 fingers of
+2 um) in a double ring, ptap on vss inside and ntap on vdd outside. The pmos group
+is a pair of sg13_hv_pmos of the same size in an ntap ring on vdd. Each group's
+inner ring is joined in Metal1 to the pair's own tap, and a Metal1 strap joins the
+two vdd rings. The group file declares both groups. The cell is clean in
+signoff's DRC, LVS and extraction and in the kit's KLayout LVS deck. signoff has
+no substrate model, so the ring's isolation is not measured and the cell has no
+characterisation row.
+
+Two fault entries in signoff/primitives.toml plant the ring faults of the plan in
+copies of this layout script. tests/faults/guard_ring_outer.patch leaves out the
+outer ring, and ``make check-guards`` prints the outer-ring finding.
+tests/faults/guard_ring_group.patch leaves out the nmos group's rings while its
+devices stay inside the outer ring, and the group-ring finding is printed. The
+distance rule alone does not see the second fault, because the outer ring then
+lies within 10 um of the nmos devices. Both were caught in the
+``signoff run signoff/primitives.toml`` of 2026-12-23.
+
+Capacitor array
+---------------
+
+``CapArray`` (katrf/cap_array.py) draws the tank capacitor of the output stage as two
+halves of unit MIM capacitors, each unit a ``cmim`` PCell of the kit. Half B is the
+mirror image of half A about the vertical centre line, so that every plate, strap
+and bus of one half has an equal twin in the other. In the core the halves are
+cross-joined, half A's top plate and half B's bottom plate to outp and the other
+two to outn, so that each drain sees the same top-plate and bottom-plate
+parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``w``, ``l``
+     - unit size in um, on the 5 nm grid, each at least 1.14 um (Mim_a), with an
+       area from 1.3 um2 (Mim_f) to 5625 um2 (Mim_g)
+   * - ``rows``, ``columns``
+     - units of each half, at least 1 each
+   * - ``current``
+     - RMS current of each half in mA
+   * - ``gap``
+     - space between the halves in um, at least 1.64 um (TM1_b)
+   * - ``max_bus_width``
+     - widest bus allowed in um
+   * - ``names``
+     - top of A, bottom of A, top of B, bottom of B
+
+Each half holds its units in rows and columns. A TopMetal1 strap covers every
+column of top plates and runs into a TopMetal1 bus above the units. Where a unit
+is narrower than the 1.64 um minimum of TopMetal1, the strap is widened and the
+columns are spaced to keep TM1_b between straps and MIM.e to the next unit. The
+bottom plates of a half are one Metal5 sheet that reaches down to a bus below the
+units. That bus is Metal5 alone where Metal5 meets the current within
+``max_bus_width``, and otherwise Metal5 and TopMetal1 joined by a TopVia1 array.
+The ports are labelled on metal at the middle of each bus, the top plates on
+TopMetal1 and the bottom plates on Metal5.
+
+Sizing follows the strap rules above. The top bus is sized for the whole current
+of the half, and so is the bottom bus, with its TopVia1 count where it is stacked.
+The Metal5 sheet must carry the whole current across its width into the bus. A
+current that no strap meets within the allowed width raises ``SizingError`` before
+anything is drawn, and so do bad sizes, counts, gaps and names.
+
+Test cell
+~~~~~~~~~
+
+tests/cases/cap_array holds 2 x 2 units of 10 um x 10 um a half, 0.6064 pF, with
+four ports (pa, na, pb, nb) so that each half can be measured alone, inside a ptap
+ring on a fifth port, vss. It is sized
+for 23 mA. A 3.5 V peak differential swing at 2.4 GHz drives 37.3 mA RMS per pF,
+which is 22.6 mA for the half. The top bus is 1.64 um of TopMetal1. The bottom bus
+is 1.96 um of Metal5 and TopMetal1 with 26 TopVia1, 17 of which the current needs.
+
+The nominal value of a unit is that of the kit model, 1.5 fF/um2 of area and
+0.04 fF/um of perimeter (cmim_caspec and cmim_cpspec), so a 10 um unit is 150 fF +
+1.6 fF = 151.6 fF.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+The bench benches/cap_array.sp drives the top plate of each half with 1 V AC at
+2.4 GHz while the other three terminals and vss are held at ground. It reads C = Im(Y) /
+(2 pi f) and Q = Im(Y) / Re(Y) from the admittance Y at the driven port, and
+compares C with the nominal 0.6064 pF. The capacitance seen this way includes the
+wiring of the driven plate to ground, to its own bottom plate and to the other
+half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason
+   * - cap_error
+     - at most 12 %
+     - the cap_wcs and cap_bcs corners move the area term by 10 %, which is 9.9 %
+       of the nominal value because the perimeter term does not move, and the
+       temperature coefficients add under 0.03 % between -40 and 85 C. The plate
+       wiring adds capacitance at every corner. A hand count with Magic's
+       coefficients for the drawn straps and buses gives 11.9 fF (2.0 %) from the
+       straps over the Metal5 sheet, the top bus over the substrate and the
+       coupling to the other half, and 13.6 fF (2.2 %) with the sidewall between
+       the strap ends and the bottom bus. The bound allows 2 % for the wiring.
+   * - cap_match
+     - at most 0.07 %
+     - the kit's mismatch model gives a unit a 1-sigma spread of 1 % over the
+       square root of its area in um2, 0.1 % for 100 um2, so two halves of four
+       units differ by 0.07 % (1 sigma). The layout must add less than that.
+   * - cap_match_mismatch
+     - at most 0.25 % in every one of 30 mismatch samples
+     - 3.5 sigma of the difference above, 0.0707 %, so that a layout that keeps the
+       halves equal passes all 30 fixed-seed samples with a probability of 0.99
+   * - cap_q
+     - at least 100
+     - the chokes have Q = 10, and a capacitor with Q of 100 or more keeps its loss
+       under a tenth of theirs
+
+Results of ``signoff run signoff/primitives.toml`` on 2026-12-23 (SIGNOFF PASS),
+read from its run logs, with the schematic figures from
+``signoff sim signoff/primitives.toml cap_array --schematic`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - C of each half, extracted (pF)
+     - 0.6163
+     - 0.6764
+     - 0.5562
+   * - C of each half, schematic (pF)
+     - 0.6064
+     - 0.6665
+     - 0.5463
+   * - cap_error (%)
+     - 1.63
+     - 11.55
+     - 8.28 (low)
+   * - cap_match (%)
+     - 3.6e-14
+     - 1.6e-14
+     - 0
+   * - Q of each half, extracted
+     - 2928
+     - 2665
+     - 3250
+   * - Q of each half, schematic
+     - 7953
+     - 7236
+     - 8829
+
+The extracted wiring adds 9.9 fF to each half at tt (1.6 %), under the hand count.
+Among the wiring capacitances, 6.7 fF is between the top and bottom plates of the
+half, 2.0 fF is to the substrate and 1.1 fF is to the other half. The cap_cmim
+model puts 55 mohm in series with each unit, 13.8 mohm for four. The extracted
+straps add 23 mohm, so they set most of the loss, and Q falls from 7953 to 2928 at
+tt. Magic gives each plate net only two to four resistors, and a hand estimate of
+the bus and sheet resistance is nearer 60 mohm, which would give Q near 1300 at
+ss. That is still far above the bound. The halves match to rounding because half
+B is the same cell mirrored, so cap_match shows only that the layout keeps the
+symmetry. Over the 30 mismatch samples at tt the largest difference was 0.179 %
+(sample 15) and the root mean square 0.079 %, beside the 0.0707 % of the kit's
+model for two halves of four 100 um2 units.
+
+The cap_error row passes at ss with 0.45 points to spare, and the fuller hand
+count of the wiring (2.2 %) would leave none, so a larger array with longer buses
+can fail it. The cross-join of the halves in the core is not drawn here.
+
+Resistor
+--------
+
+``Resistor`` (katrf/resistor.py) places the kit's ``rppd`` PCell with width w, length l
+and b bends, at the kit's default poly space of 0.18 um between stripes, and
+straps both of its Metal1 heads. A strap is a bar of Metal1 and Metal2 laid across
+its head and running outward from the body, with an array of Via1 between the two
+metals. Its depth is the largest of four figures: the height of the head, the
+stack width that the RMS current needs (``straps.stack_width``), the rows of Via1
+that the current needs at 0.4 mA each, and the least Metal2 area. Each strap
+carries the pin and label of its terminal on Metal2. The first name goes to the
+first contact of the PCell and the second to the last. When an odd bend count
+brings both heads to the same side, the Metal2 of each strap is pulled in by
+10 nm, because the heads are 0.22 um apart and Mn.e needs 0.24 um beside lines
+that are wide and long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Refused when
+   * - width
+     - 2.0 um
+     - under rppd_minW (0.5 um), over rppd_maxW (1 mm) or off the 5 nm grid
+   * - length
+     - 10.0 um
+     - under rppd_minL (0.5 um), over rppd_maxL (1 mm) or off the 5 nm grid
+   * - bends
+     - 0
+     - not a whole number, or outside rppd_minB to rppd_maxB (0 to 100)
+   * - current
+     - 1.0 mA RMS
+     - negative, not finite, or over the rating of the rppd
+   * - max_strap_width
+     - 2.0 um
+     - under the 0.3 um head, or narrower than the current needs
+   * - names
+     - ("a", "b")
+     - not two different names
+
+Every refusal is raised by the constructor, before anything is drawn. A current
+that the straps cannot carry within max_strap_width raises ``SizingError``, which
+names the net, the current and the layer.
+
+The kit rates the rppd body at 1.2 mA per um of width (rppdG2_ipspec) and each
+contact across a head at 0.3 mA (rppdG2_ikspec). The PCell's Imax counts only the
+body. The primitive takes the lesser of the two, and for every width that is the
+contacts, floor((w - 0.14 um + 0.18 um) / 0.34 um) of them. A resistor 2 um wide
+is therefore rated for 1.8 mA rather than 2.4 mA.
+
+Design value
+~~~~~~~~~~~~
+
+The design value is the resistance that the kit's ngspice model gives at tt and
+27 C::
+
+    R = R_sh ((b + 1) l + (2 w' / kappa + ps) b) / (w' + x_w) + 2 r_z / w
+
+Here w' = w + 6 nm (rppdG2_lwd), the width that the rppd subcircuit passes to its
+r3_cmc model, and the model card adds its own x_w = 6 nm on top. R_sh is
+260 ohm/sq (rppdG2_rspec, and rsh_rppd of res_typ), kappa = 1.85 and r_z =
+35 ohm um at each end (rppd_rzspec). The model does not use the SG13G1 values
+rppd_rspec (250 ohm/sq) and rppd_lwd (20 nm). The PCell writes the same formula in
+its label but leaves x_w out, so the label reads high. For w = 1 um and l = 5 um it
+gives 1362.247 ohm, against 1354.59 ohm from ngspice. For the test cell it gives
+2005.738 ohm, against 1999.861 ohm.
+
+Test cell
+~~~~~~~~~
+
+tests/cases/resistor is the core's gate bias resistor: w = 2 um, l = 15.205 um,
+no bends, 1999.861 ohm, inside a ptap ring on vss, which is also the rppd's body
+terminal. The bias resistor carries almost no DC, so its straps are
+sized for 1 mA RMS of RF current, which gives 0.45 um straps with 4 Via1 each
+(3 needed). Its rating is 1.8 mA.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+benches/resistor.sp applies 0.1 V across the cell and reads R = V / I and its
+error against the design value. An AC analysis at 2.4 GHz with terminal b at
+ground reads the impedance at a, which shows the capacitance of the body and
+straps.
+
+The res_error row bounds the error at 11.8 %, which was derived from the kit
+before any corner was simulated. The sheet resistance is 286 ohm/sq at res_wcs
+and 234 ohm/sq at res_bcs. With tc1 = 170e-6 /K and tc2 = 0.4e-6 /K2 about 27 C,
+the body changes by a factor of 1.1123 at ss (85 C) and 0.8914 at ff (-40 C),
+which is +11.23 % and -10.86 %. The end term (tc1rc = -950e-6 /K) moves against
+the body at both corners, so the body alone bounds the device. Magic adds
+4.83 ohm of wiring at each terminal, and 9.66 ohm is 0.48 % of the design value.
+The sum, 11.72 %, is rounded up to 11.8 %.
+
+Results of ``signoff run signoff/primitives.toml`` on 2026-12-23 (SIGNOFF PASS),
+read from its run logs, with the schematic figures from
+``signoff sim signoff/primitives.toml resistor --schematic`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 85 C, res_wcs
+     - ff, -40 C, res_bcs
+   * - R, extracted (ohm)
+     - 2005.02
+     - 2224.05
+     - 1793.51
+   * - R, schematic (ohm)
+     - 1999.9
+     - 2218.6
+     - 1788.6
+   * - res_error (%)
+     - 0.258
+     - 11.210
+     - 10.318
+   * - Re Z at 2.4 GHz, extracted (ohm)
+     - 1997.47
+     - 2213.72
+     - 1788.12
+   * - Im Z at 2.4 GHz, extracted (ohm)
+     - -122.3
+     - -150.7
+     - -97.7
+
+The schematic gives 1999.86 ohm at tt (ngspice, tests/test_resistor.py). The
+extracted netlist calls the model with postsim = 1, which removes 2.25 ohm from
+each end term (rqrc / w) and leaves the contact to extraction, and Magic then
+adds 4.83 ohm at each terminal. The net +5.16 ohm is the 0.26 % seen at tt. At
+2.4 GHz the cell behaves as 2 kohm with about 2 fF at the driven end. Magic places
+the body's 4.35 fF to the substrate on a separate net (net_0_0, coupled by
+0.14 fF to each terminal), so the model's own body capacitance and that net both
+load the terminals.
+
+The test cell is clean in the kit's KLayout DRC, signoff's DRC, LVS and
+extraction, and the kit's KLayout LVS. The kit's KLayout LVS deck reads a bent
+rppd as longer than its PCell's l, so ``make klvs`` cannot check a bent Resistor
+against a schematic that gives the PCell's l. signoff's LVS accepts it.
+
 LVS decks and tap devices
 -------------------------
 
@@ -281,6 +709,19 @@ transistors only as M lines and taps only as R lines with A and P, and it treats
 lines as empty subcircuits. The schematics are therefore kept in simulation form,
 and ``katrf.klvs`` converts them for the KLayout deck, with A = w l and
 P = 2 (w + l) from each tap's w and l, so one schematic serves both decks.
+cap_cmim lines become C lines with w and l, and rppd lines R lines with their
+three terminals, w, l, b and ps.
+
+A guard ring carries no marker, so for the KLayout deck a ptap ring is a plain
+substrate contact with no device of its own. An ntap ring in an NWell that a
+PCell tap labels is extracted as a second ntap1 of that well, in parallel with
+the PCell's, and the deck joins the two into one device. Its schematic line
+gives the ring's drawn area and perimeter (``XT2 vdd well ntap1 a=63.16p
+p=252.64u``), which ``katrf.klvs`` passes on as A and P, because no w and l on
+the 5 nm grid give both. ngspice reads the kit's ntap1 as a fixed 262.8 ohm and
+ignores a and p. Where a ring is joined in metal to a pair's own ptap1, the deck
+sees that tap with both terminals on vss, and the schematic draws it so
+(tests/cases/guard_ring).
 
 The KLayout deck exits with status 0 on a mismatch. ``make klvs`` passes a cell
 only when the deck exits 0 and its log says that the netlists match, and fails on

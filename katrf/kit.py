@@ -34,6 +34,12 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "SalBlock": (28, 0),
+    "MIM": (36, 0),
+    "Substrate": (40, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

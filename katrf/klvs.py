@@ -15,6 +15,8 @@ from . import kit
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 TAP_MODELS = {"ptap1", "ntap1"}
+CAPACITOR_MODELS = {"cap_cmim"}
+RESISTOR_MODELS = {"rppd"}
 SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
 TIME_LIMIT_S = 600
@@ -109,15 +111,46 @@ def mos_line(where, name, nodes, model, parameters):
 def tap_line(where, name, nodes, model, parameters):
     if len(nodes) != 2:
         raise ConversionError(f"{where}: {model} needs 2 nodes, got {len(nodes)}")
-    extra = sorted(set(parameters) - {"w", "l"})
+    # a ring is given by the area and perimeter that the deck extracts, a strip by its w and l
+    keys = set(parameters)
+    if keys == {"a", "p"}:
+        area = value(parameters["a"][1], where).scaleb(12)
+        perimeter = value(parameters["p"][1], where).scaleb(6)
+        if area <= 0 or perimeter <= 0:
+            raise ConversionError(f"{where}: {model} needs a positive a and p")
+        return f"{rename(name, 'R')} {' '.join(nodes)} {model} A={plain(area)}p P={plain(perimeter)}u"
+    extra = sorted(keys - {"w", "l"})
     if extra:
-        raise ConversionError(f"{where}: {model} takes only w and l, not {', '.join(extra)}")
+        raise ConversionError(f"{where}: {model} takes w and l, or a and p, not {', '.join(extra)}")
     width, length = size(where, model, parameters)
 
     # area in um2 with the p suffix and perimeter in um with the u suffix, both exact
     width_um, length_um = width.scaleb(6), length.scaleb(6)
     area, perimeter = width_um * length_um, 2 * (width_um + length_um)
     return f"{rename(name, 'R')} {' '.join(nodes)} {model} A={plain(area)}p P={plain(perimeter)}u"
+
+
+def resistor_line(where, name, nodes, model, parameters):
+    if len(nodes) != 3:
+        raise ConversionError(f"{where}: {model} needs 3 nodes, got {len(nodes)}")
+    extra = sorted(set(parameters) - {"w", "l", "b", "ps"})
+    if extra:
+        raise ConversionError(f"{where}: {model} takes only w, l, b and ps, not {', '.join(extra)}")
+    size(where, model, parameters)
+    for key, setting in parameters.values():
+        value(setting, where)
+    settings = " ".join(f"{key}={setting}" for key, setting in parameters.values())
+    return f"{rename(name, 'R')} {' '.join(nodes)} {model} {settings}"
+
+
+def capacitor_line(where, name, nodes, model, parameters):
+    if len(nodes) != 2:
+        raise ConversionError(f"{where}: {model} needs 2 nodes, got {len(nodes)}")
+    extra = sorted(set(parameters) - {"w", "l"})
+    if extra:
+        raise ConversionError(f"{where}: {model} takes only w and l, not {', '.join(extra)}")
+    width, length = size(where, model, parameters)
+    return f"{rename(name, 'C')} {' '.join(nodes)} {model} w={plain(width.scaleb(6))}u l={plain(length.scaleb(6))}u"
 
 
 def subcircuits(lines):
@@ -144,6 +177,10 @@ def convert(text):
             out.append(mos_line(where, name, nodes, model, parameters))
         elif kind in TAP_MODELS:
             out.append(tap_line(where, name, nodes, model, parameters))
+        elif kind in RESISTOR_MODELS:
+            out.append(resistor_line(where, name, nodes, model, parameters))
+        elif kind in CAPACITOR_MODELS:
+            out.append(capacitor_line(where, name, nodes, model, parameters))
         elif kind in local:
             out.append(line)
         else:

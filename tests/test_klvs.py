@@ -28,9 +28,39 @@ def test_ptap1_area_and_perimeter():
     assert lines == ["RT1 vss sub ptap1 A=36.894p P=96.16u"]
 
 
+def test_ring_tap_by_area_and_perimeter():
+    lines = device_lines("XT2 vdd well ntap1 a=63.16p p=252.64u\n")
+    assert lines == ["RT2 vdd well ntap1 A=63.16p P=252.64u"]
+    lines = device_lines("XT2 vdd well ntap1 p=0.25264m a=6.316e-11\n")
+    assert lines == ["RT2 vdd well ntap1 A=63.16p P=252.64u"]
+
+
 def test_ntap1_line():
     lines = device_lines("XW1 vdd well ntap1 w=2u l=1u\n")
     assert lines == ["RW1 vdd well ntap1 A=2p P=6u"]
+
+
+def test_rppd_line():
+    lines = device_lines("XR1 a b sub rppd w=2u l=15.205u\nXR2 a b sub rppd w=1u l=5u b=1 ps=0.18u\n")
+    assert lines == ["R1 a b sub rppd w=2u l=15.205u", "R2 a b sub rppd w=1u l=5u b=1 ps=0.18u"]
+
+
+def test_cap_cmim_line():
+    lines = [line for line in klvs.convert("XC1 pa na cap_cmim w=10u l=0.0075m\n").splitlines() if line[:1] == "C"]
+    assert lines == ["C1 pa na cap_cmim w=10u l=7.5u"]
+
+
+@pytest.mark.parametrize("line, words", [
+    ("XC1 pa cap_cmim w=10u l=10u", ["line 1", "XC1", "2 nodes"]),
+    ("XC1 pa na cap_cmim w=10u l=10u m=4", ["line 1", "XC1", "only w and l"]),
+    ("XC1 pa na cap_cmim w=10u", ["line 1", "XC1", "no l"]),
+    ("XC1 pa na cap_cmim w=1o0u l=10u", ["line 1", "XC1", "1o0u"]),
+])
+def test_bad_cap_cmim_line(line, words):
+    with pytest.raises(klvs.ConversionError) as error:
+        klvs.convert(line + "\n")
+    for word in words:
+        assert word in str(error.value)
 
 
 def test_continuation_line():
@@ -69,7 +99,13 @@ def test_other_lines_kept():
     ("XT1", ["line 1", "XT1", "cannot parse"]),
     ("XM1 outp gatep vss sub sg13_hv_nmos l=0.45u ng=24", ["line 1", "XM1", "no w"]),
     ("XT1 vss sub ptap1 w=47.3u", ["line 1", "XT1", "no l"]),
-    ("XT1 vss sub ptap1 w=47.3u l=0.78u m=2", ["line 1", "XT1", "only w and l"]),
+    ("XT1 vss sub ptap1 w=47.3u l=0.78u m=2", ["line 1", "XT1", "w and l, or a and p"]),
+    ("XT1 vss sub ptap1 w=47.3u p=0.78u", ["line 1", "XT1", "w and l, or a and p"]),
+    ("XT1 vss sub ptap1 a=63.16p", ["line 1", "XT1", "or a and p, not a"]),
+    ("XT1 vss sub ptap1 a=0p p=252.64u", ["line 1", "XT1", "positive"]),
+    ("XR1 a b rppd w=2u l=10u", ["line 1", "XR1", "3 nodes"]),
+    ("XR1 a b sub rppd w=2u l=10u m=2", ["line 1", "XR1", "only w, l, b and ps"]),
+    ("XR1 a b sub rppd w=2u", ["line 1", "XR1", "no l"]),
 ])
 def test_bad_line(line, words):
     with pytest.raises(klvs.ConversionError) as error:

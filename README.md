@@ -18,7 +18,8 @@ On a fresh machine, from the repository root:
 `make` needs Python 3.11 or newer with the packages of pyproject.toml
 (`pip install -e .` in a virtual environment; `.ci/run` makes one in `.venv`),
 and the kit under `$PDK_ROOT/ihp-sg13g2`. `make test` also runs the kit's KLayout
-LVS deck on every test cell (`make klvs`), and `make signoff` runs both sign-off
+LVS deck on every test cell (`make klvs`) and the guard-ring check on every
+layout (`make check-guards`), and `make signoff` runs both sign-off
 configurations.
 
 ## Tools
@@ -43,7 +44,9 @@ too, because the kit's PCell library imports it.
 | Path | Contents |
 |---|---|
 | katrf/ | kit access, strap sizing and the primitives |
-| tests/cases/ | test cells: layout parameters and hand-written schematics |
+| katrf/checks/ | the guard-ring check |
+| tests/cases/ | test cells: layout parameters or scripts, ring groups and hand-written schematics |
+| tests/faults/ | deliberate test bugs that signoff's fault entries plant |
 | benches/ | ngspice decks run by signoff |
 | signoff/ | sign-off configurations, the copied locked limits and the pending list |
 | doc/ | design notes and the design review |
