@@ -730,7 +730,8 @@ a missing tool or file, a time-out of 10 minutes or a log without a verdict.
 Build and CI
 ------------
 
-``make`` drew each test cell in 0.3 to 1.0 s (the core-size pair the longest),
-and the kit's KLayout LVS took 3.4 to 5.5 s a cell, in the CI run on a clean clone
-of 2026-12-23. That run of ``.ci/run``, with an empty HOME and held to 2 cores
-with taskset, took 1 min 30 s in all.
+``make`` drew each test cell in 0.22 to 0.55 s (the core-size pair the longest),
+the kit's KLayout LVS took 3.0 to 3.5 s a cell, and the pytest cases took 20 s, in
+the CI run on a clean clone of 2026-12-23. That run of ``.ci/run``, with an empty
+HOME and held to 2 cores with taskset, took 2 min 3 s in all, of which
+``signoff run signoff/primitives.toml`` took about 1 min 40 s.
