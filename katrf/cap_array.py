@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 
 from . import kit, straps
-from .draw import Canvas, cut_array, cut_positions, snap
+from .draw import Canvas, cut_array, cut_positions, grid_length, snap
 
 PLATE_GRID = 0.01
 PIN_LENGTH = 2.0
@@ -15,15 +15,6 @@ SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 def grid_up(value, grid=PLATE_GRID):
     return round(math.ceil(value / grid - 1e-6) * grid, 6)
-
-
-def length(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"{name} {value!r} is not a finite length in um")
-    nm = value * 1000
-    if abs(nm - round(nm / kit.GRID_NM) * kit.GRID_NM) > 1e-6:
-        raise ValueError(f"{name} {value} um is off the {kit.GRID_NM} nm grid")
-    return float(value)
 
 
 def count(name, value):
@@ -58,9 +49,9 @@ class CapArray:
     names: tuple = ("pa", "na", "pb", "nb")
 
     def __post_init__(self):
-        self.w = length("unit width", self.w)
-        self.l = length("unit length", self.l)
-        self.gap = length("gap between the halves", self.gap)
+        self.w = grid_length("unit width", self.w)
+        self.l = grid_length("unit length", self.l)
+        self.gap = grid_length("gap between the halves", self.gap)
         self.rows = count("row count", self.rows)
         self.columns = count("column count", self.columns)
         self._check_unit()

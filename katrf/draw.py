@@ -1,6 +1,7 @@
 """Boxes, via arrays and labels in um on a klayout.db cell."""
 
 import math
+import numbers
 
 import klayout.db as db
 
@@ -37,6 +38,26 @@ class Canvas:
     def place(self, child, x=0.0, y=0.0, mirror=False):
         trans = db.Trans(db.Trans.M90 if mirror else db.Trans.R0, db.Vector(nm(x), nm(y)))
         self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+def boxes(layout, cell, name):
+    """Bounding boxes of every shape of a layer in a cell and below it, in the cell's coordinates."""
+    found = []
+    iterator = cell.begin_shapes_rec(kit.layer(layout, name))
+    while not iterator.at_end():
+        found.append(iterator.shape().bbox().transformed(iterator.trans()))
+        iterator.next()
+    return found
+
+
+def grid_length(name, value):
+    """A length in um that must be a finite number on the 5 nm grid."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} {value!r} is not a finite length in um")
+    nm = value * 1000
+    if abs(nm - round(nm / kit.GRID_NM) * kit.GRID_NM) > 1e-6:
+        raise ValueError(f"{name} {value} um is off the {kit.GRID_NM} nm grid")
+    return float(value)
 
 
 def lift_labels(layout, top):

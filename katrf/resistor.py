@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import kit, straps
+from . import draw, kit, straps
 from .draw import Canvas, cut_array, cut_positions, snap
 
 PCELL = "rppd"
@@ -61,10 +61,7 @@ def _length(name, value, least_key, most_key):
         raise ValueError(f"rppd {name} {value} um is under the kit's {least:g} um minimum ({least_key})")
     if value > most + 1e-9:
         raise ValueError(f"rppd {name} {value} um is over the kit's {most:g} um maximum ({most_key})")
-    nm = value * 1000
-    if abs(nm - round(nm / kit.GRID_NM) * kit.GRID_NM) > 1e-6:
-        raise ValueError(f"rppd {name} {value} um is off the {kit.GRID_NM} nm grid")
-    return float(value)
+    return draw.grid_length(f"rppd {name}", value)
 
 
 def nominal_resistance(width, length, bends, space):
@@ -102,15 +99,6 @@ def rating(width):
     body = kit_value("rppdG2_ipspec") * width * 1e-6
     heads = kit_value("rppdG2_ikspec") * contacts
     return 1000 * min(body, heads)
-
-
-def metal_boxes(layout, cell, name):
-    boxes = []
-    iterator = cell.begin_shapes_rec(kit.layer(layout, name))
-    while not iterator.at_end():
-        boxes.append(iterator.shape().bbox().transformed(iterator.trans()))
-        iterator.next()
-    return boxes
 
 
 @dataclass
@@ -151,7 +139,7 @@ class Resistor:
 
     def heads(self, layout, device):
         """The PCell's two Metal1 heads, first terminal first, and the side each strap leaves by."""
-        boxes = metal_boxes(layout, device, "Metal1")
+        boxes = draw.boxes(layout, device, "Metal1")
         body = db.Region(device.begin_shapes_rec(kit.layer(layout, "PolyRes"))).bbox()
         if len(boxes) != 2:
             raise kit.KitError(f"the {PCELL} PCell drew {len(boxes)} Metal1 heads, not 2")

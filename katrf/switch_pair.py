@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import kit, straps
-from .draw import Canvas, cut_array, cut_positions, snap
+from .draw import Canvas, boxes, cut_array, cut_positions, snap
 
 DEVICES = {"nmos": ("nmosHV", "sg13_hv_nmos", 0.45), "pmos": ("pmosHV", "sg13_hv_pmos", 0.4)}
 MIN_GATE_ROW = 0.6
@@ -115,17 +115,8 @@ class SwitchPair:
     def _pitch(self):
         layout = kit.new_layout()
         device = kit.pcell(layout, self.pcell_name, w=f"{self.finger_width * 2:.3f}u", l=f"{self.length}u", ng=2)
-        strips = sorted(box.left for box in self._boxes(layout, device, "Metal1"))
+        strips = sorted(box.left for box in boxes(layout, device, "Metal1"))
         return (strips[1] - strips[0]) / 1000
-
-    @staticmethod
-    def _boxes(layout, cell, name):
-        boxes = []
-        iterator = cell.begin_shapes_rec(kit.layer(layout, name))
-        while not iterator.at_end():
-            boxes.append(iterator.shape().bbox().transformed(iterator.trans()))
-            iterator.next()
-        return boxes
 
     # drawing
     def draw(self, layout, name="switch_pair"):
@@ -146,9 +137,9 @@ class SwitchPair:
         plan = self.plan
         wf = self.finger_width
         metal_space = max(kit.rule("M1_b"), kit.rule("Mn_b"))
-        strips = sorted(self._boxes(layout, device, "Metal1"), key=lambda box: box.left)
-        polys = sorted(self._boxes(layout, device, "GatPoly"), key=lambda box: box.left)
-        active = self._boxes(layout, device, "Activ")
+        strips = sorted(boxes(layout, device, "Metal1"), key=lambda box: box.left)
+        polys = sorted(boxes(layout, device, "GatPoly"), key=lambda box: box.left)
+        active = boxes(layout, device, "Activ")
         left = min(box.left for box in active) / 1000
         right = max(box.right for box in active) / 1000
 
