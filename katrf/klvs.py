@@ -98,14 +98,18 @@ def size(where, model, parameters):
     return value(parameters["w"][1], where), value(parameters["l"][1], where)
 
 
-def mos_line(where, name, nodes, model, parameters):
-    if len(nodes) != 4:
-        raise ConversionError(f"{where}: {model} needs 4 nodes, got {len(nodes)}")
+def settings(where, model, parameters):
+    """The parameters as written, once each is known to be a number and w and l are there."""
     size(where, model, parameters)
     for key, setting in parameters.values():
         value(setting, where)
-    settings = " ".join(f"{key}={setting}" for key, setting in parameters.values())
-    return f"{rename(name, 'M')} {' '.join(nodes)} {model} {settings}"
+    return " ".join(f"{key}={setting}" for key, setting in parameters.values())
+
+
+def mos_line(where, name, nodes, model, parameters):
+    if len(nodes) != 4:
+        raise ConversionError(f"{where}: {model} needs 4 nodes, got {len(nodes)}")
+    return f"{rename(name, 'M')} {' '.join(nodes)} {model} {settings(where, model, parameters)}"
 
 
 def tap_line(where, name, nodes, model, parameters):
@@ -136,11 +140,7 @@ def resistor_line(where, name, nodes, model, parameters):
     extra = sorted(set(parameters) - {"w", "l", "b", "ps"})
     if extra:
         raise ConversionError(f"{where}: {model} takes only w, l, b and ps, not {', '.join(extra)}")
-    size(where, model, parameters)
-    for key, setting in parameters.values():
-        value(setting, where)
-    settings = " ".join(f"{key}={setting}" for key, setting in parameters.values())
-    return f"{rename(name, 'R')} {' '.join(nodes)} {model} {settings}"
+    return f"{rename(name, 'R')} {' '.join(nodes)} {model} {settings(where, model, parameters)}"
 
 
 def capacitor_line(where, name, nodes, model, parameters):
