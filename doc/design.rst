@@ -356,7 +356,9 @@ with an unknown key.
      - one closed ptap ring encloses every device and every other closed ring
 
 The contact gap of 0.5 um passes the evenly spaced rows that ``GuardRing`` draws
-(at most 0.19 um between contact edges) and fails a row with one contact missing,
+(at most 0.19 um between contact edges in the seven test cells, read from their
+GDS on 2026-12-23, and under 0.5 um on any side longer than 1 um) and fails a row
+with one contact missing,
 which leaves at least 2 Cnt.b plus Cnt.a, 0.52 um. The distance limit of 10 um is
 half the kit's latch-up limits (LU.a, LU.b) and clears the 8.4 um of the
 core-size pair, whose gate rows of 16 mA are 7 um wide on each side. It finds a

@@ -258,8 +258,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 # KLayout LVS
 
-def klvs_command(gds, schematic, run_dir):
-    return subprocess.run([sys.executable, "-m", "katrf.klvs", "resistor", str(gds), str(schematic), str(run_dir)],
+def klvs_command(gds, schematic, run_dir, cell="resistor"):
+    return subprocess.run([sys.executable, "-m", "katrf.klvs", cell, str(gds), str(schematic), str(run_dir)],
                           cwd=ROOT, capture_output=True, text=True, timeout=900)
 
 
@@ -286,7 +286,6 @@ def test_klvs_bent_resistor(tmp_path):
     resistor.Resistor(width=2.0, length=7.0, bends=1, current=1.0).draw(layout, "resistor_bent")
     gds = tmp_path / "resistor_bent.gds"
     layout.write(str(gds))
-    result = subprocess.run([sys.executable, "-m", "katrf.klvs", "resistor_bent", str(gds),
-                             str(CASE.parent / "resistor_bent" / "resistor_bent.spice"), str(tmp_path / "run")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    result = klvs_command(gds, CASE.parent / "resistor_bent" / "resistor_bent.spice", tmp_path / "run",
+                          cell="resistor_bent")
     assert result.returncode == 0, result.stderr
