@@ -1,5 +1,6 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core guard_ring cap_array resistor
+CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core guard_ring cap_array resistor \
+         mirror_nmos mirror_nmos_separate mirror_pmos
 GDS := $(CASES:%=build/gds/%.gds)
 
 export PDK_ROOT ?= /opt/pdk

@@ -14,7 +14,8 @@ from .switch_pair import Currents
 
 PRIMITIVES = {"SwitchPair": "katrf.switch_pair:SwitchPair",
               "CapArray": "katrf.cap_array:CapArray",
-              "Resistor": "katrf.resistor:Resistor"}
+              "Resistor": "katrf.resistor:Resistor",
+              "RatioedMirror": "katrf.mirror:RatioedMirror"}
 
 
 def primitive_class(name):

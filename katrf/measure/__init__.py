@@ -1,0 +1,1 @@
+"""Post scripts of the benches: figures computed from what a deck printed."""
