@@ -125,7 +125,8 @@ Each cell has its layout parameters (layout.toml) or its layout script
 tests/cases. The nmos pairs, the array and the resistor lie in a ptap ring on vss.
 The pmos pair lies in an ntap ring on vdd, joined in Metal1 to the pair's own tap,
 inside a ptap ring on vss. All seven are clean in signoff's DRC, LVS and
-extraction, in the kit's KLayout LVS deck and in the guard-ring check.
+extraction, in the kit's KLayout LVS deck and in the guard-ring check. The three
+mirror cells are listed with their primitive under Ratioed mirror.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -696,6 +697,322 @@ extraction, and the kit's KLayout LVS. The kit's KLayout LVS deck reads a bent
 rppd as longer than its PCell's l, so ``make klvs`` cannot check a bent Resistor
 against a schematic that gives the PCell's l. signoff's LVS accepts it.
 
+Ratioed mirror
+--------------
+
+``RatioedMirror`` (katrf/mirror.py) draws a current mirror from the kit's ``nmosHV``
+or ``pmosHV`` PCell. Its unit is two fingers around one drain strip, so every unit
+holds one finger of each current direction and all units are alike. The units of
+the reference and of each output section are interdigitated in one row of one
+PCell, every gate in the same orientation, with dummy fingers at both ends whose
+gates and outer strips are tied to the sources. The row is mirror symmetric, so
+that every device's centroid is the middle of the row, when at most one device has
+an odd unit count and only if the total is odd. Otherwise the units are spread
+evenly and the row is not common centroid, which ``report()`` states with the
+centroid offsets. Within each half, a device with few units is placed near the
+middle of the half (oooorooooooooroooo for 2 and 16 units).
+
+The output can be split into a fixed part and equal switched legs, as the power
+control of the core needs. Each section then has a cascode of the same fingers,
+and its gate is a port of its own (cas for the fixed part, cas0 to cas6 for the
+legs), so the cascode is also the leg switch. The cascodes share one row of one
+PCell above the mirror, drain strips shared between sections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - GatPoly and Cont
+     - active gates contacted in a row above the channel, dummy gates in the source
+       bus below it
+   * - Metal1
+     - the gate row, widened strips over every diffusion strip, and the source bus
+   * - Metal2
+     - drain strips, rising over the gate row to their buses; a Via1 joins each
+       reference drain strip to the gate row, so the diode is made at every
+       reference unit
+   * - Metal3
+     - one drain bus for each drain net above the gate row (the reference lowest),
+       the source bus, and the cascode sources over their diffusion
+   * - Metal4
+     - cascode sources dropping to their drain buses, and the output bus with
+       Metal3
+   * - NWell
+     - over each row of a pmos mirror
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``kind``
+     - nmos
+     - nmos or pmos
+   * - ``finger_width``, ``length``
+     - 5.0 um, the kit's least length
+     - size of a finger; ``cascode_length`` for the cascodes
+   * - ``reference``, ``output``
+     - 2, 16
+     - units of two fingers, so the ratio is output over reference
+   * - ``legs``, ``leg_units``
+     - 0, 0
+     - switched legs and units a leg, taken from the output; the rest is the fixed
+       part
+   * - ``dummies``
+     - 1
+     - dummy fingers at each end of a row
+   * - ``cascode``
+     - off
+     - a cascode for each output section
+   * - ``current``
+     - 0.5 mA
+     - reference current, which sizes every strip and bus
+   * - ``arrangement``
+     - interdigitated
+     - or separate, the study's two-block form below
+   * - ``names``
+     - ref, out, src, cas
+     - the reference (drain and gate), output, source and cascode gate nets
+
+Every strip carries one unit's current and must leave 0.21 um of metal space within
+the finger pitch. The drain buses are Metal3 for their section's current, the
+source bus Metal1 to Metal3 for the current of the reference and the output
+together, and the output bus Metal3 and Metal4, each sized by ``katrf.straps``.
+A count that is not a whole number, a reference or output of no units, legs that
+need more units than the output holds, legs without units, a finger width or
+length that the kit refuses and a current past the strips' room raise
+``MirrorError`` or ``SizingError`` in the constructor, before anything is drawn.
+
+Test cells
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Purpose
+   * - mirror_nmos
+     - sg13_hv_nmos, fingers of 5 um by 0.45 um: 2 reference units, a fixed part of
+       2 units and seven legs of 2 units, each output section cascoded
+     - the core's 1:8 driver mirror at 0.5625 mA of reference and 4.5 mA of output,
+       in a ptap ring on vss
+   * - mirror_nmos_separate
+     - the same devices
+     - the reference drawn as a block of its own, turned a quarter, beside the
+       output block (the study below)
+   * - mirror_pmos
+     - sg13_hv_pmos, fingers of 5 um by 0.4 um: 2 reference and 2 output units
+     - a 1:1 mirror at 0.5 mA with its sources on vdd, in an ntap ring on vdd
+       joined to the source bus, inside a ptap ring on vss
+
+All three are clean in signoff's DRC, LVS and extraction, in the kit's KLayout
+LVS deck and in the guard-ring check. The kit's KLayout DRC passed on them and on
+four other forms drawn once outside the test cells (a cascoded pmos mirror with
+legs, an nmos 1:3 row that is not common centroid, a separate pmos mirror, and
+legs without cascodes at L = 0.6 um).
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+benches/mirror_nmos.sp feeds each nmos mirror its 0.5625 mA reference, holds the
+output at 2.5 V and steps the leg code from 0 (the fixed part alone) to 7 (every
+leg on). The cascode bias comes from two diode-connected units in a stack at the
+unit current, as the core's bias will, so the mirror's drain stays near its
+reference voltage at every corner. benches/mirror_pmos.sp holds the pmos output at
+the reference's own voltage with a voltage-controlled source. The post script
+``python3 -m katrf.measure.mirror`` reads the currents from the run log and gives
+the ratio, its error against the drawn ratio, and the least leg step and the
+spread of the steps, each over the mean step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason
+   * - mirror_ratio_error
+     - at most 1 %
+     - 0.09 dB of driver gain and under a twelfth of a leg step
+   * - mirror_ratio_spread
+     - sigma from 0.85 to 1.96 % over 30 mismatch samples
+     - the kit's mismatch model, below
+   * - mirror_leg_step
+     - at least 90 % in every one of 30 mismatch samples
+     - every code adds at least nine tenths of its share of the output
+   * - mirror_pmos_ratio_error
+     - at most 1 %
+     - as mirror_ratio_error
+   * - mirror_pmos_ratio_spread
+     - sigma from 0.63 to 1.45 % over 30 mismatch samples
+     - the kit's mismatch model, below
+   * - mirror_separate_ratio_error, mirror_separate_ratio_spread
+     - as mirror_ratio_error and mirror_ratio_spread (stretch)
+     - the study below
+
+The fault entry mirror_output_halved plants tests/faults/mirror_output_halved.patch,
+which halves every output section of mirror_nmos in its layout parameters and its
+schematic together, so that LVS stays clean and the ratio falls to 4. signoff must
+then see mirror_ratio_error fail.
+
+The kit's mismatch library gives every instance a threshold shift of
+7 mV um (4.5 mV um for pmos) and a mobility factor of 0.5 % um (0.4 % um) over the
+root of its gate area, and a width and a length each 3 nm from drawn, which do not
+scale with area. Magic extracts every finger as an instance of its own, so every
+finger draws its own mismatch. At a fixed gate voltage the spread of one finger's
+current is::
+
+    sigma_f^2 = (gm/Id sigma_Vt)^2 + sigma_u^2 + s_W^2 + s_L^2
+
+and a mirror of N_r reference and N_o output fingers has a ratio spread of
+sigma_f (1 / N_r + 1 / N_o)^(1/2). gm/Id and the current's change for 3 nm of
+width and length (s_W and s_L) come from the operating point of one unit
+(tests/cases/mirror_study/unit_sensitivity.sp, ngspice at tt, 27 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - nmos, 5 um by 0.45 um
+     - pmos, 5 um by 0.4 um
+   * - gm/Id at the unit current (1/V)
+     - 4.439
+     - 2.508
+   * - gm/Id sigma_Vt (%)
+     - 2.072
+     - 0.798
+   * - sigma_u (%)
+     - 0.333
+     - 0.283
+   * - s_W for 3 nm (%)
+     - 0.051
+     - 0.057
+   * - s_L for 3 nm (%)
+     - 1.538
+     - 1.170
+   * - sigma_f (%)
+     - 2.602
+     - 1.446
+   * - fingers, reference and output
+     - 4 and 32
+     - 4 and 4
+   * - ratio sigma (%)
+     - 1.380
+     - 1.022
+
+The length term is larger than 1/L alone would give (0.67 % and 0.75 %), because
+a longer gate also raises the threshold of these short thick-oxide devices. A
+sample sigma of 30 samples lies between 0.613 and 1.419 times the true sigma
+with a probability of 0.998 (the 0.1 % and 99.9 % points of chi-square with 29
+degrees of freedom, by the Wilson-Hilferty form in ``katrf.hand``), which gives the
+two limits of each spread row. tests/test_mirror.py runs the deck and holds the
+rows to this derivation.
+
+Results of ``signoff run signoff/primitives.toml`` on 2026-12-23 (SIGNOFF PASS),
+read from its spec table and run logs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - mirror_nmos ratio, every leg on
+     - 7.9988
+     - 7.9937
+     - 8.0049
+   * - mirror_ratio_error (%)
+     - 0.015
+     - 0.078
+     - 0.061
+   * - least leg step over the mean step (%)
+     - 99.94
+     - 99.95
+     - 99.93
+   * - mirror_pmos_ratio_error (%)
+     - 0.058
+     - 0.051
+     - 0.066
+
+The schematic gives 0.076, 0.003 and 0.166 % for mirror_nmos
+(``signoff sim signoff/primitives.toml mirror_nmos --schematic``), so the
+extracted wiring moves the ratio by less than 0.11 points. Over the 30 mismatch
+samples at tt the ratio error of mirror_nmos had a sigma of 1.281 % against the
+hand figure of 1.380 %, a mean of 0.19 % and a range from -2.00 to 3.02 %. The
+least leg step was 96.5 % (sample 16). mirror_pmos had a sigma of 0.965 % against
+1.022 %. The schematic, which draws each device as one instance with one width
+and length draw for all its fingers, gives larger spreads, 1.82 % and 1.41 %,
+beside the 1.98 % and 1.76 % that the same hand formula gives for that form.
+
+Two blocks against one row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+mirror_nmos_separate holds the same devices, drawn by the same code with
+``arrangement = "separate"``. The reference is a row of its own, turned a
+quarter, 5 um to the left of the output row, whose sections lie side by side in
+unit order as a flow that places each device as one block would draw them. The
+gate net runs on Metal5 from a tab of the output row's gate row to the end of the
+reference's drain bus, and the source net on Metal4 from the output row's source
+bus to the reference's. Both cells are measured in the same runs of
+benches/mirror_nmos.sp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted)
+     - one row
+     - two blocks
+   * - ratio error at tt, ss, ff (%)
+     - -0.015, -0.078, 0.061
+     - 1.980, 1.626, 2.458
+   * - sigma over 30 samples at tt (%)
+     - 1.281
+     - 1.110
+   * - mean and range over 30 samples at tt (%)
+     - 0.19, -2.00 to 3.02
+     - 1.95, -0.81 to 3.60
+   * - gate-source voltage of the outputs over the reference's at tt (mV)
+     - 0.04
+     - 4.27
+   * - distance between the reference's and the output's centroids (um)
+     - 0
+     - 23.5
+   * - area (um2)
+     - 936
+     - 1146
+
+The two-block layout carries a systematic error of 1.6 to 2.5 %, which moves with
+the corner, where the single row carries under 0.08 %. The cause is the wiring and
+not the orientation. ``python -m katrf.measure.device_bias`` on the tt run folder
+gives each finger's gate and source voltage from the extracted netlist. The
+output fingers of the two-block layout see a gate 2.66 mV higher than the
+reference's, because their gate net lands on the reference's drain bus, upstream
+of the drain strips and vias that carry the reference current down to the diode,
+and their sources lie 1.61 mV lower, because the reference current returns to the
+source port through the Metal4 link. The 4.27 mV difference times gm/Id of 4.44
+/V is 1.90 %, against 1.98 % simulated. In the single row every reference unit
+makes its own diode into the gate row that the outputs share, and the reference
+units sit on the source bus among the outputs, so both terms vanish.
+
+The mismatch spreads of the two layouts agree within the spread of a 30-sample
+estimate (0.87 of each other, where 0.61 to 1.42 holds for one estimate), as they
+must, because the kit's mismatch model has no term for position or orientation.
+The simulation therefore cannot show the part of matching that common centroid
+buys, the cancellation of a gradient across the die. By hand, a threshold gradient
+g along the line between the centroids shifts the ratio by gm/Id g d, which is
+0.0104 % for each mV/mm at d = 23.5 um and exactly zero to first order in the
+single row, whatever the gradient's direction. Stress and orientation effects of
+the turned block are not in the kit's model either and are not estimated here.
+
+So the runs answer the claim as follows. A ratioed mirror drawn as two blocks is
+not predictable after extraction: its ratio is 2 % off and moves by 0.8 points
+over the corners, set by how the routing carries the reference current. The
+interdigitated row holds the ratio to 0.08 % at every corner. Its random matching
+is the kit model's own, the same in both layouts.
+
 LVS decks and tap devices
 -------------------------
 
@@ -715,7 +1032,10 @@ cap_cmim lines become C lines with w and l, and rppd lines R lines with their
 three terminals, w, l, b and ps.
 
 A guard ring carries no marker, so for the KLayout deck a ptap ring is a plain
-substrate contact with no device of its own. An ntap ring in an NWell that a
+substrate contact with no device of its own. An ntap ring in a well that no PCell
+tap labels, as in mirror_pmos, is no device either, and both decks read the pmos
+body as the ring's net, so that schematic gives the body as vdd and has no tap
+line. An ntap ring in an NWell that a
 PCell tap labels is extracted as a second ntap1 of that well, in parallel with
 the PCell's, and the deck joins the two into one device. Its schematic line
 gives the ring's drawn area and perimeter (``XT2 vdd well ntap1 a=63.16p

@@ -45,6 +45,7 @@ too, because the kit's PCell library imports it.
 |---|---|
 | katrf/ | kit access, strap sizing and the primitives |
 | katrf/checks/ | the guard-ring check |
+| katrf/measure/ | post scripts of the benches and the study's measurements |
 | tests/cases/ | test cells: layout parameters or scripts, ring groups and hand-written schematics |
 | tests/faults/ | deliberate test bugs that signoff's fault entries plant |
 | benches/ | ngspice decks run by signoff |
