@@ -706,8 +706,8 @@ holds one finger of each current direction and all units are alike. The units of
 the reference and of each output section are interdigitated in one row of one
 PCell, every gate in the same orientation, with dummy fingers at both ends whose
 gates and outer strips are tied to the sources. The row is mirror symmetric, so
-that every device's centroid is the middle of the row, when at most one device has
-an odd unit count and only if the total is odd. Otherwise the units are spread
+that every device's centroid is the middle of the row, when no device has an odd
+unit count, or when one has and the total is odd. Otherwise the units are spread
 evenly and the row is not common centroid, which ``report()`` states with the
 centroid offsets. Within each half, a device with few units is placed near the
 middle of the half (oooorooooooooroooo for 2 and 16 units).
@@ -780,6 +780,8 @@ Every strip carries one unit's current and must leave 0.21 um of metal space wit
 the finger pitch. The drain buses are Metal3 for their section's current, the
 source bus Metal1 to Metal3 for the current of the reference and the output
 together, and the output bus Metal3 and Metal4, each sized by ``katrf.straps``.
+A bus then grows in 50 nm steps until the Via2 (and for cascodes the Via3) that
+one strip needs into it fit where the strip crosses it.
 A count that is not a whole number, a reference or output of no units, legs that
 need more units than the output holds, legs without units, a finger width or
 length that the kit refuses and a current past the strips' room raise
@@ -797,8 +799,8 @@ Test cells
    * - mirror_nmos
      - sg13_hv_nmos, fingers of 5 um by 0.45 um: 2 reference units, a fixed part of
        2 units and seven legs of 2 units, each output section cascoded
-     - the core's 1:8 driver mirror at 0.5625 mA of reference and 4.5 mA of output,
-       in a ptap ring on vss
+     - a 1:8 mirror sized as the plan's driver mirror, 0.5625 mA of reference and
+       4.5 mA of output, in a ptap ring on vss
    * - mirror_nmos_separate
      - the same devices
      - the reference drawn as a block of its own, turned a quarter, beside the
@@ -1052,8 +1054,10 @@ a missing tool or file, a time-out of 10 minutes or a log without a verdict.
 Build and CI
 ------------
 
-``make`` drew each test cell in 0.22 to 0.55 s (the core-size pair the longest),
-the kit's KLayout LVS took 3.0 to 3.5 s a cell, and the pytest cases took 20 s, in
-the CI run on a clean clone of 2026-12-23. That run of ``.ci/run``, with an empty
-HOME and held to 2 cores with taskset, took 2 min 3 s in all, of which
-``signoff run signoff/primitives.toml`` took about 1 min 40 s.
+``make`` drew each test cell in 0.30 to 0.81 s (the core-size pair the longest),
+the kit's KLayout LVS took 4.4 to 6.0 s a cell, and the pytest cases took 26 s, in
+the CI run on a clean clone of 2026-12-23 with the mirror cells. That run of
+``.ci/run``, with an empty HOME and held to 2 cores with taskset, took 4 min 11 s
+in all. In ``signoff run signoff/primitives.toml`` the spec check took 107 s, of
+which the 30 mismatch samples of the two mirror benches are the larger part, and
+the three fault entries 22 s.
