@@ -1058,6 +1058,5 @@ Build and CI
 the kit's KLayout LVS took 4.4 to 6.0 s a cell, and the pytest cases took 26 s, in
 the CI run on a clean clone of 2026-12-23 with the mirror cells. That run of
 ``.ci/run``, with an empty HOME and held to 2 cores with taskset, took 4 min 11 s
-in all. In ``signoff run signoff/primitives.toml`` the spec check took 107 s, of
-which the 30 mismatch samples of the two mirror benches are the larger part, and
+in all. In ``signoff run signoff/primitives.toml`` the spec check took 107 s and
 the three fault entries 22 s.
