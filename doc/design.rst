@@ -772,6 +772,12 @@ PCell above the mirror, drain strips shared between sections.
    * - ``arrangement``
      - interdigitated
      - or separate, the study's two-block form below
+   * - ``gap``
+     - 5.0 um
+     - between the blocks of the separate form, at least 3 um plus the source
+       bus, which the gate tab, the source run-out and its via stack need (the
+       kit's DRC passed at 4.45 um and found V3.a at 3 um for the test cell's
+       devices)
    * - ``names``
      - ref, out, src, cas
      - the reference (drain and gate), output, source and cascode gate nets

@@ -130,6 +130,11 @@ class RatioedMirror:
         self.sections = self._sections()
         self.plan = self._size()
 
+        # the gate tab, the source's run-out and its via stack lie in the gap, with a micron to spare
+        least = snap(3.0 + self.plan["source"])
+        if self.arrangement == "separate" and self.gap < least - 1e-9:
+            raise MirrorError(f"gap between the blocks {self.gap} um is under the {least} um that the links need")
+
     # nets and sizing
     def _sections(self):
         """Output sections in order: the fixed part, then each leg; device name, units, drain net, gate net."""

@@ -90,6 +90,15 @@ def test_bad_parameters(options, words):
         RatioedMirror(**options)
 
 
+def test_gap_between_the_blocks():
+    # 1 um of tab, 1 um of space and a 1.45 um source stack, with 1 um to spare
+    options = dict(reference=2, output=16, legs=7, leg_units=2, cascode=True, current=0.5625, arrangement="separate")
+    assert RatioedMirror(gap=4.45, **options).gap == 4.45
+    with pytest.raises(MirrorError, match="gap between the blocks 4.44 um is under the 4.45 um"):
+        RatioedMirror(gap=4.44, **options)
+    assert RatioedMirror(gap=1.0, **dict(options, arrangement="interdigitated")).gap == 1.0
+
+
 def test_legs_at_the_output_count():
     mirror = RatioedMirror(output=14, legs=7, leg_units=2, cascode=True)
     assert [section["device"] for section in mirror.sections] == [f"leg{index}" for index in range(7)]
