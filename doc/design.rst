@@ -790,7 +790,8 @@ A bus then grows in 50 nm steps until the Via2 (and for cascodes the Via3) that
 one strip needs into it fit where the strip crosses it.
 A count that is not a whole number, a reference or output of no units, legs that
 need more units than the output holds, legs without units, a finger width or
-length that the kit refuses and a current past the strips' room raise
+length that the kit refuses, a gap too small for the links of the separate form
+and a current past the strips' room raise
 ``MirrorError`` or ``SizingError`` in the constructor, before anything is drawn.
 
 Test cells
