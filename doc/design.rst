@@ -55,8 +55,9 @@ conductance, with the typical sheet resistances of section 2.13 (110 mohm/sq on
 Metal1, 88 mohm/sq on Metal2 to Metal5, 18 mohm/sq on TopMetal1), and every layer
 of the stack must meet its own limit. A strap shared by several nets is sized for
 the largest of them. Where the current needs more width or more cuts than the
-room given, sizing raises ``SizingError`` with the net, the current and the layer,
-before anything is drawn.
+room given, sizing raises ``SizingError`` before anything is drawn. The message
+gives the net, the current and the layer of the stack that needs the most width,
+whether its current or its own least width sets that need.
 
 The currents that the pair is sized for are given per device: the drain and
 source RMS current and the gate RMS current. Each diffusion strip carries the

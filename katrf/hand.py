@@ -18,7 +18,7 @@ def gate_resistance(sheet_ohm, finger_width_um, length_um, fingers, ends=2, cont
     if ends not in (1, 2):
         raise ValueError(f"a finger is contacted at 1 or 2 ends, not {ends!r}")
     if contact_ohm < 0 or contacts_per_end < 1:
-        raise ValueError("contact resistance must be positive and each end needs a contact")
+        raise ValueError("contact resistance must not be negative, and each end needs a contact")
     line = sheet_ohm * finger_width_um / length_um
     per_finger = line / (3 if ends == 1 else 12) + contact_ohm / (contacts_per_end * ends)
     return per_finger / fingers

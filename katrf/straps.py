@@ -97,18 +97,19 @@ def stack_width(net, current_ma, layers, max_width_um, min_width_um=0.0):
     if isinstance(max_width_um, bool) or not isinstance(max_width_um, numbers.Real) \
             or not math.isfinite(max_width_um) or max_width_um <= 0:
         raise SizingError(f"net {net}: maximum width {max_width_um!r} um is not a finite width")
-    width = max([min_width_um] + [METALS[name].min_width_um for name in layers])
-    width = _grid_up(width)
+    needs = {}
     for name, part in zip(layers, parts):
         metal = METALS[name]
         load = current * part
-        if metal.capacity(width) >= load - 1e-12:
-            continue
-        width = max(width, _grid_up(load / metal.density_ma_per_um))
+        need = _grid_up(max(min_width_um, metal.min_width_um))
+        if metal.capacity(need) < load - 1e-12:
+            need = max(need, _grid_up(load / metal.density_ma_per_um))
+        needs.setdefault(name, need)
+    worst = max(needs, key=needs.get)
+    width = needs[worst]
     if width > max_width_um + 1e-9:
-        worst = max(zip(layers, parts), key=lambda item: current * item[1] / METALS[item[0]].density_ma_per_um)
         raise SizingError(
-            f"net {net}: {current:g} mA RMS needs {width:g} um of {worst[0]} "
+            f"net {net}: {current:g} mA RMS needs {width:g} um of {worst} "
             f"in a stack of {'+'.join(layers)}, but only {max_width_um:g} um is given"
         )
     for name, part in zip(layers, parts):

@@ -19,6 +19,14 @@ def test_gate_resistance_by_hand():
     assert gate_resistance(7, 5, 0.45, 24, 2, 15, 2) == pytest.approx((77.78 / 12 + 3.75) / 24, rel=1e-3)
 
 
+def test_gate_resistance_single_finger():
+    # one finger of 77.78 ohm, fed from both ends and from one
+    assert gate_resistance(7, 5, 0.45, 1, ends=2) == pytest.approx(77.78 / 12, rel=1e-3)
+    assert gate_resistance(7, 5, 0.45, 1, ends=1) == pytest.approx(77.78 / 3, rel=1e-3)
+    with pytest.raises(ValueError, match="finger count 0"):
+        gate_resistance(7, 5, 0.45, 0)
+
+
 @pytest.mark.parametrize("arguments", [
     (0, 5, 0.45, 24), (7, -5, 0.45, 24), (7, 5, float("nan"), 24), (7, 5, 0.45, 0),
     (7, 5, 0.45, 2.5), ("7", 5, 0.45, 24), (7, 5, 0.45, 24, 3), (7, 5, 0.45, True),

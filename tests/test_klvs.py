@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -80,6 +81,31 @@ def test_value_scales():
     assert klvs.value("2meg", "test") == 2000000
     assert klvs.value("5m", "test") == klvs.value("5e-3", "test")
     assert klvs.value("0.45u", "test") == klvs.value("450n", "test")
+
+
+# suffix, its power of ten, and a width written with it that is 10 um
+SUFFIXES = [
+    ("t", 12, "1e-17t"), ("g", 9, "1e-14g"), ("meg", 6, "1e-11meg"), ("k", 3, "1e-8k"),
+    ("m", -3, "0.01m"), ("u", -6, "10u"), ("n", -9, "10000n"), ("p", -12, "1e7p"), ("f", -15, "1e10f"),
+]
+
+
+@pytest.mark.parametrize("suffix, scale, width", SUFFIXES)
+def test_each_suffix(suffix, scale, width):
+    assert klvs.value("1" + suffix, "test") == Decimal(1).scaleb(scale)
+    assert klvs.value("1" + suffix.upper(), "test") == Decimal(1).scaleb(scale)
+    converted = klvs.convert(f"XC1 pa na cap_cmim w={width} l=20u\n").splitlines()
+    assert [entry for entry in converted if entry[:1] == "C"] == ["C1 pa na cap_cmim w=10u l=20u"]
+
+
+def test_meg_against_milli():
+    assert klvs.value("3meg", "test") == 3000000
+    assert klvs.value("3Meg", "test") == 3000000
+    assert klvs.value("3m", "test") == Decimal("0.003")
+    assert klvs.value("3M", "test") == Decimal("0.003")
+    converted = klvs.convert("XC1 pa na cap_cmim w=1e-11meg l=1e-2m\nXC2 pa na cap_cmim w=1e-11m l=1e-2meg\n")
+    assert [entry for entry in converted.splitlines() if entry[:1] == "C"] == [
+        "C1 pa na cap_cmim w=10u l=10u", "C2 pa na cap_cmim w=0.00000001u l=10000000000u"]
 
 
 def test_other_lines_kept():

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -119,6 +120,35 @@ def test_stack_width_led_by_middle_layer():
     assert straps.stack_width("net", 31.0, BUS, 10) == pytest.approx(2.25)
     with pytest.raises(SizingError, match="31 mA.*Metal4"):
         straps.stack_width("net", 31.0, BUS, 2.2)
+
+
+# stack, current, given maximum, width needed, layer that needs it
+WORST = [
+    # Metal1 takes 9 x 4/9 = 4 mA (4 um), Metal2 5 mA (2.5 um)
+    (["Metal1", "Metal2"], 9.0, 3.0, 4.0, "Metal1"),
+    # Metal2 takes 106 x 18/106 = 18 mA (9 um), TopMetal1 88 mA (5.87 um)
+    (["Metal2", "TopMetal1"], 106.0, 5.0, 9.0, "Metal2"),
+    # the current needs 0.09 um of Metal2, but TopMetal1 is never under 1.64 um
+    (["Metal2", "TopMetal1"], 1.0, 1.0, 1.64, "TopMetal1"),
+    # 0.3 mA fits both at their least widths, 0.16 um of Metal1 and 0.2 um of Metal2
+    (["Metal1", "Metal2"], 0.3, 0.18, 0.2, "Metal2"),
+]
+
+
+def named(error):
+    found = re.search(r"needs (\S+) um of (\S+) in a stack of ", str(error.value))
+    assert found, str(error.value)
+    return float(found.group(1)), found.group(2)
+
+
+@pytest.mark.parametrize("order", ["as listed", "reversed"])
+@pytest.mark.parametrize("layers, current, limit, width, worst", WORST)
+def test_stack_error_names_worst_layer(layers, current, limit, width, worst, order):
+    stack = layers if order == "as listed" else layers[::-1]
+    assert straps.stack_width("net", current, stack, 100) == pytest.approx(width)
+    with pytest.raises(SizingError) as error:
+        straps.stack_width("net", current, stack, limit)
+    assert named(error) == (pytest.approx(width), worst)
 
 
 def test_stack_minimum_width():
