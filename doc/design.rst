@@ -76,6 +76,17 @@ sg13g2_tech.json. Finger widths under 0.3 um or off the 10 nm grid are refused
 with an error naming the value, because the kit's PCells draw such devices without
 contacts.
 
+The kit's PCell library preprocesses each PCell module into the temp folder under
+a fixed name (``<module>_pre.py``), imports it and deletes it. Two builds that
+share a temp folder therefore delete each other's files, and one of them stops
+with FileNotFoundError. signoff builds its fault copies side by side and users run
+``make -j``, so ``kit.load_pcells`` points Python's temp folder at a new folder of
+its own for the import alone, then restores the caller's and removes the new one.
+The kit is left as installed, because every machine takes it from the PDK. The
+tests start eight builds of different cells together on one temp folder in three
+rounds, and ``make -j8 gds`` from an empty build folder, and each time find the
+temp folder empty afterwards.
+
 Test cells
 ~~~~~~~~~~
 

@@ -3,7 +3,9 @@
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -101,7 +103,17 @@ def load_pcells(name=KIT_NAME):
 
     # the kit's library imports pya, which the klayout module only gives in this form
     import pya  # noqa: F401
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # the kit writes each preprocessed module to the temp folder under a fixed name and deletes it after
+    # the import, so processes side by side delete each other's files; its import gets a folder of its own
+    caller = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="katrf-kit-")
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = caller
+        shutil.rmtree(private)
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:

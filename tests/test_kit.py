@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -117,3 +118,75 @@ def test_cut_rules():
     assert kit.cut_rules("TopVia1")[0] == 0.42
     with pytest.raises(kit.KitError, match="Metal9"):
         kit.cut_rules("Metal9")
+
+
+# side by side
+
+SIDE_BY_SIDE = ["switch_pair", "switch_pair_oneside", "switch_pair_pmos", "switch_pair_core", "guard_ring",
+                "cap_array", "resistor", "mirror_nmos"]
+ROUNDS = 3
+
+TEMP_SCRIPT = """\
+import tempfile
+from katrf import kit
+
+tempfile.tempdir = None
+before = tempfile.gettempdir()
+kit.load_pcells()
+print("temp", before, tempfile.gettempdir())
+"""
+
+
+def layout_file(cell):
+    [path] = (ROOT / "tests" / "cases" / cell).glob("layout.*")
+    return path
+
+
+def test_kit_import_keeps_the_callers_temp_folder(tmp_path):
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    env = dict(os.environ, TMPDIR=str(shared))
+    result = subprocess.run([sys.executable, "-c", TEMP_SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    [line] = [line.split() for line in result.stdout.splitlines() if line.startswith("temp ")]
+    assert line[1:] == [str(shared), str(shared)]
+    assert list(shared.iterdir()) == []
+
+
+def test_eight_builds_side_by_side(tmp_path):
+    # one shared temp folder, as signoff's fault copies and make -j have it
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    env = dict(os.environ, TMPDIR=str(shared))
+    for round_number in range(ROUNDS):
+        out = tmp_path / f"round{round_number}"
+        processes = [subprocess.Popen([sys.executable, "-m", "katrf.build", str(layout_file(cell)), "--out", str(out)],
+                                      cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                     for cell in SIDE_BY_SIDE]
+        outputs = [process.communicate()[0] for process in processes]
+        failed = [f"{cell}: {output}" for cell, process, output in zip(SIDE_BY_SIDE, processes, outputs)
+                  if process.returncode != 0]
+        assert failed == [], f"round {round_number}"
+        assert sorted(path.stem for path in out.glob("*.gds")) == sorted(SIDE_BY_SIDE)
+        assert list(shared.iterdir()) == [], f"round {round_number} left files in the temp folder"
+
+
+def test_make_gds_in_parallel(tmp_path):
+    program = shutil.which("make")
+    assert program, "make is not on PATH"
+
+    # a copy of the sources, so that the repository's own build folder is left alone
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    shutil.copy(ROOT / "Makefile", copy)
+    shutil.copytree(ROOT / "katrf", copy / "katrf", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "tests" / "cases", copy / "tests" / "cases")
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    env = dict(os.environ, TMPDIR=str(shared))
+    result = subprocess.run([program, "-j8", "gds", f"PYTHON={sys.executable}"], cwd=copy, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    made = sorted(path.stem for path in (copy / "build" / "gds").glob("*.gds"))
+    assert made == sorted(path.parent.name for path in (copy / "tests" / "cases").glob("*/layout.*"))
+    assert list(shared.iterdir()) == []
