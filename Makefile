@@ -1,6 +1,6 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core guard_ring cap_array resistor \
-         mirror_nmos mirror_nmos_separate mirror_pmos
+         mirror_nmos mirror_nmos_separate mirror_pmos resistor_one_bend cap_array_narrow mirror_long
 GDS := $(CASES:%=build/gds/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
@@ -22,7 +22,11 @@ build/gds/%.gds: $$(wildcard tests/cases/$$*/layout.*) $(wildcard katrf/*.py)
 test: gds klvs check-guards
 	$(PYTHON) -m pytest -q tests
 
-klvs: $(CASES:%=build/klvs/%/done)
+# resistor_one_bend is left out because the kit's deck reads a bent rppd longer than its PCell's l
+# (listed miss katrf:resistor-bent-klvs)
+KLVS_CASES := $(filter-out resistor_one_bend,$(CASES))
+
+klvs: $(KLVS_CASES:%=build/klvs/%/done)
 
 check-guards: gds
 	@status=0; for cell in $(CASES); do \

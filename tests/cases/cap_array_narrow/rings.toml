@@ -1,0 +1,3 @@
+# the array alone, in its substrate ring
+devices = 0
+passives = 8
