@@ -125,6 +125,14 @@ Test cells
      - 1 x rppd, 2 um x 15.205 um
      - 1 mA
      - the core's 2 kohm gate bias resistor
+   * - cap_array_narrow
+     - 2 x 4 cap_cmim of 1.14 um x 1.15 um
+     - 4 mA a half
+     - units narrower than TopMetal1, with widened straps
+   * - resistor_one_bend
+     - 1 x rppd, 1 um x 3 um, one bend
+     - 0.9 mA
+     - both heads at one end, with pulled-in Metal2
 
 The core-size cell is sized from the plan's study point (13.3 dBm at 56 % drain
 efficiency at VDD_PA = 1.0 V), which draws about 38 mA from VDD_PA, so each switch
@@ -136,9 +144,10 @@ Each cell has its layout parameters (layout.toml) or its layout script
 (layout.py), its ring groups (rings.toml) and a hand-written schematic in
 tests/cases. The nmos pairs, the array and the resistor lie in a ptap ring on vss.
 The pmos pair lies in an ntap ring on vdd, joined in Metal1 to the pair's own tap,
-inside a ptap ring on vss. All seven are clean in signoff's DRC, LVS and
-extraction, in the kit's KLayout LVS deck and in the guard-ring check. The three
-mirror cells are listed with their primitive under Ratioed mirror.
+inside a ptap ring on vss. All nine are clean in signoff's DRC, LVS and
+extraction and in the guard-ring check, and all but resistor_one_bend in the kit's
+KLayout LVS deck (see Resistor). The four mirror cells are listed with their
+primitive under Ratioed mirror.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -336,6 +345,16 @@ kit allows, a width, clearance or spacing off the 5 nm grid, an empty box, an
 empty list or cells with no shapes on those layers raise ``RingError`` before
 anything is drawn.
 
+The pytest cases (tests/test_guard_ring.py) hold the pSD of a ptap ring over all
+of its Activ with the 0.03 um enclosure, and the contacts at the kit's spacing on a
+side where the 5 nm of margin decides between ten and eleven cuts. The kit's DRC
+does not flag a pSD that stops short of the ring's diffusion, because pSD.c1
+measures only the Activ inside pSD. The kit's DRC deck (run_drc.py without
+density) passed a ring around a 2 um box with the right end of its top pSD box,
+or the outer edge of its right one, drawn 0.03 um inside the ring's outer edge
+instead of 0.03 um outside it, in runs of 2026-12-23. That part of the tap is
+then left without its p+ implant, and only the pytest case finds it.
+
 Guard-ring check
 ~~~~~~~~~~~~~~~~
 
@@ -472,6 +491,11 @@ for 23 mA. A 3.5 V peak differential swing at 2.4 GHz drives 37.3 mA RMS per pF,
 which is 22.6 mA for the half. The top bus is 1.64 um of TopMetal1. The bottom bus
 is 1.96 um of Metal5 and TopMetal1 with 26 TopVia1, 17 of which the current needs.
 
+tests/cases/cap_array_narrow holds 2 x 2 units of 1.14 um x 1.15 um a half, near
+the kit's least side and area (Mim_a, Mim_f), sized for 4 mA. Its plates are
+narrower than TopMetal1's 1.64 um, so each strap is widened about the middle of
+its plate and the kit's decks judge that form too.
+
 The nominal value of a unit is that of the kit model, 1.5 fF/um2 of area and
 0.04 fF/um of perimeter (cmim_caspec and cmim_cpspec), so a 10 um unit is 150 fF +
 1.6 fF = 151.6 fF.
@@ -583,7 +607,11 @@ carries the pin and label of its terminal on Metal2. The first name goes to the
 first contact of the PCell and the second to the last. When an odd bend count
 brings both heads to the same side, the Metal2 of each strap is pulled in by
 10 nm, because the heads are 0.22 um apart and Mn.e needs 0.24 um beside lines
-that are wide and long.
+that are wide and long (over 0.39 um wide, side by side for over 1 um). The straps
+of the one-bend test cell below run side by side for only 0.77 um, so the kit's
+DRC deck passed that cell with the pull-in reversed (0.22 um) in a run of
+2026-12-23. The pull-in is drawn at every depth, and
+tests/test_resistor.py::test_side_by_side_pins_keep_the_wide_metal_space holds it.
 
 .. list-table::
    :header-rows: 1
@@ -645,6 +673,20 @@ no bends, 1999.861 ohm, inside a ptap ring on vss, which is also the rppd's body
 terminal. The bias resistor carries almost no DC, so its straps are
 sized for 1 mA RMS of RF current, which gives 0.45 um straps with 4 Via1 each
 (3 needed). Its rating is 1.8 mA.
+
+tests/cases/resistor_one_bend is a narrow rppd with one bend (w = 1 um, l = 3 um,
+0.9 mA), so that its heads lie side by side and the pulled-in Metal2 of its straps
+is judged by the kit's decks. Its straps are 0.77 um deep with 4 Via1 each
+(3 needed). It is clean in signoff's DRC, LVS and extraction and in the
+guard-ring check. The kit's KLayout LVS deck reads its rppd as l = 4 um against
+the PCell's 3 um, so ``make klvs`` leaves it out, and
+tests/test_resistor.py::test_klvs_one_bend_cell runs the deck on it as a listed
+miss (katrf:resistor-bent-klvs).
+
+A strap with fewer rows of Via1 than its current needs is no DRC fault. The kit's
+DRC deck passed this resistor drawn straight with one row too few (a 0.63 um strap
+and 2 Via1 at 0.9 mA) in a run of 2026-12-23, so
+tests/test_resistor.py::test_strap_holds_the_vias_of_its_current is what finds it.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -799,7 +841,12 @@ the finger pitch. The drain buses are Metal3 for their section's current, the
 source bus Metal1 to Metal3 for the current of the reference and the output
 together, and the output bus Metal3 and Metal4, each sized by ``katrf.straps``.
 A bus then grows in 50 nm steps until the Via2 (and for cascodes the Via3) that
-one strip needs into it fit where the strip crosses it.
+one strip needs into it fit where the strip crosses it. The plan gives the current
+that each drain bus is sized for (``plan["currents"]``). A bus sized for less
+than its section carries is no DRC fault. The kit's DRC deck passed a 2:8 mirror
+with two cascoded legs of 4 units whose leg buses were sized for 0.25 mA instead
+of 4 mA, in a run of 2026-12-23, so
+tests/test_mirror.py::test_leg_buses_carry_their_own_current is what finds it.
 A count that is not a whole number, a reference or output of no units, legs that
 need more units than the output holds, legs without units, a finger width or
 length that the kit refuses, a gap too small for the links of the separate form
@@ -828,8 +875,12 @@ Test cells
      - sg13_hv_pmos, fingers of 5 um by 0.4 um: 2 reference and 2 output units
      - a 1:1 mirror at 0.5 mA with its sources on vdd, in an ntap ring on vdd
        joined to the source bus, inside a ptap ring on vss
+   * - mirror_long
+     - sg13_hv_nmos, fingers of 5 um by 0.6 um: 2 reference and 2 output units
+     - a 1:1 mirror at 0.5 mA with gates longer than the kit's least, where a
+       gate takes one contact across rather than two, in a ptap ring on vss
 
-All three are clean in signoff's DRC, LVS and extraction, in the kit's KLayout
+All four are clean in signoff's DRC, LVS and extraction, in the kit's KLayout
 LVS deck and in the guard-ring check. The kit's KLayout DRC passed on them and on
 four other forms drawn once outside the test cells (a cascoded pmos mirror with
 legs, an nmos 1:3 row that is not common centroid, a separate pmos mirror, and

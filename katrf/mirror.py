@@ -169,16 +169,17 @@ class RatioedMirror:
         strip = max(strip, straps.single_width(ref, unit, "Metal2", room))
         if self.cascode:
             strip = max(strip, straps.single_width(out, unit, "Metal4", room))
-        drains = {ref: straps.single_width(ref, self.current, "Metal3", MAX_BUS)}
+        currents = {ref: self.current}
         for section in self.sections:
-            drains[section["drain"]] = straps.single_width(section["drain"], unit * section["units"], "Metal3",
-                                                           MAX_BUS)
+            currents[section["drain"]] = unit * section["units"]
+        drains = {net: straps.single_width(net, current, "Metal3", MAX_BUS) for net, current in currents.items()}
         total = self.current * (1 + self.ratio)
         source = straps.stack_width(src, total, ["Metal1", "Metal2", "Metal3"], MAX_BUS, min_width_um=MIN_BUS)
         output = straps.stack_width(out, self.current * self.ratio, ["Metal3", "Metal4"], MAX_BUS,
                                     min_width_um=MIN_BUS)
         if out in drains:
             drains[out] = output
+            currents[out] = self.current * self.ratio
         drains = {net: max(width, MIN_BUS) for net, width in drains.items()}
 
         # a bus grows until the cuts that one strip needs into it fit: Via2 from drains, Via3 from cascodes
@@ -201,8 +202,8 @@ class RatioedMirror:
         straps.cut_count(ref, unit, "Via2", room=count("Via2", strip, side=True) * count("Via2", narrowest))
         if self.cascode:
             straps.cut_count(out, unit, "Via3", room=count("Via3", strip, side=True) * count("Via3", narrowest))
-        return {"strip": snap(strip), "drains": drains, "source": snap(source), "output": snap(output),
-                "gate": MIN_GATE_ROW}
+        return {"strip": snap(strip), "drains": drains, "currents": currents, "source": snap(source),
+                "output": snap(output), "gate": MIN_GATE_ROW}
 
     def _pitch(self, length):
         layout = kit.new_layout()

@@ -134,6 +134,14 @@ def test_bottom_plate_limit():
         CapArray(current=45.85, max_bus_width=6.0)
 
 
+def test_strap_over_a_narrow_plate():
+    # a 1.14 um plate is under TM1.a, so the strap over its column is widened about the plate's middle
+    layout = kit.new_layout()
+    top = CapArray(w=1.14, l=1.15, current=4.0).draw(layout)
+    metal = region(layout, top, "TopMetal1").merged()
+    assert metal.width_check(kit.to_nm(kit.rule("TM1_a"))).is_empty()
+
+
 def test_bus_vias_counted():
     array = CapArray(current=23.0)
     assert array.plan["bus_vias"] == 17

@@ -43,6 +43,12 @@ def test_limits_are_accepted():
     GuardRing(double=True, names=("vss", "vdd"), spacing=0.48)
 
 
+@pytest.mark.parametrize("names", [("",), (5,)])
+def test_net_name_must_be_a_word(names):
+    with pytest.raises(RingError, match="takes 1 net name"):
+        GuardRing(names=names)
+
+
 @pytest.mark.parametrize("region, words", [
     ((0.0, 0.0, 0.0, 1.0), "is empty"),
     ((2.0, 0.0, 1.0, 1.0), "is empty"),
@@ -84,6 +90,15 @@ def test_ring_around_a_cell_clears_its_shapes_and_is_closed():
     check = Check(layout, top)
     assert [found.kind for found in check.rings] == ["ptap"]
     assert check.findings([], (1, 0)) == []
+
+
+def test_implant_covers_the_ring_with_its_enclosure():
+    # the kit's pSD.c1 only measures Activ inside pSD, so its DRC passes an implant edge drawn short
+    layout, top = new()
+    GuardRing().draw(layout, top, (0.0, 0.0, 2.0, 2.0))
+    diffusion = db.Region(top.begin_shapes_rec(kit.layer(layout, "Activ")))
+    implant = db.Region(top.begin_shapes_rec(kit.layer(layout, "pSD")))
+    assert (diffusion.sized(kit.to_nm(kit.rule("pSD_c1"))) - implant).is_empty()
 
 
 def test_ring_terminal_is_labelled_in_the_enclosing_cell():
@@ -133,3 +148,14 @@ def test_contacts_keep_the_kit_spacing():
     assert contacts.space_check(space + kit.to_nm(0.05)).count() > 0
     size = kit.to_nm(kit.rule("Cnt_a"))
     assert all(box.width() == size and box.height() == size for box in (shape.bbox() for shape in contacts.each()))
+
+
+def test_contacts_keep_the_kit_spacing_on_a_crowded_side():
+    # 3.39 um from corner contact to corner contact is just under ten pitches of 0.34 um,
+    # so this side is where the pitch margin decides between ten and eleven cuts
+    layout, top = new()
+    ring = GuardRing(width=0.5, clearance=0.445)
+    ring.draw(layout, top, (0.0, 0.0, 2.0, 2.0))
+    contacts = db.Region(top.begin_shapes_rec(kit.layer(layout, "Cont")))
+    assert contacts.space_check(kit.to_nm(kit.rule("Cnt_b"))).is_empty()
+    assert ring.contact_count == 36

@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from katrf import build, hand, kit
-from katrf.mirror import MirrorError, RatioedMirror, arrange
+from katrf import build, hand, kit, straps
+from katrf.mirror import MAX_BUS, MirrorError, RatioedMirror, arrange
 from katrf.straps import SizingError
 
 from test_hand import run_ngspice
@@ -127,6 +127,24 @@ def test_test_cell_sizes():
     mirror = RatioedMirror(reference=2, output=16, legs=7, leg_units=2, cascode=True, current=0.5625)
     assert set(mirror.plan["drains"].values()) == {0.5}
     assert (mirror.plan["source"], mirror.plan["output"]) == (pytest.approx(1.45), pytest.approx(1.13))
+
+
+def test_leg_buses_carry_their_own_current():
+    # 2 mA into two reference units is 1 mA a unit, so a leg of four units drains 4 mA
+    mirror = RatioedMirror(reference=2, output=8, legs=2, leg_units=4, cascode=True, current=2.0)
+    for net in ("out_leg0", "out_leg1"):
+        assert mirror.plan["currents"][net] == pytest.approx(4.0)
+        assert mirror.plan["drains"][net] >= straps.single_width(net, 4.0, "Metal3", MAX_BUS)
+
+
+def test_gate_contacts_keep_the_poly_enclosure():
+    # a 0.6 um gate takes two contacts across with the metal end enclosure, but only one with Cnt.d
+    layout = kit.new_layout()
+    top = RatioedMirror(reference=2, output=2, length=0.6).draw(layout, "mirror")
+    poly = db.Region(top.begin_shapes_rec(kit.layer(layout, "GatPoly"))).merged()
+    contacts = db.Region(top.begin_shapes_rec(kit.layer(layout, "Cont"))).overlapping(poly)
+    assert contacts.count() > 0
+    assert poly.enclosing_check(contacts, kit.to_nm(kit.rule("Cnt_d"))).is_empty()
 
 
 def test_nothing_drawn_when_refused():

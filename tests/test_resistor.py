@@ -173,6 +173,14 @@ def test_strap_just_under_and_over():
     assert min(under.vias) >= under.plan["vias_needed"] == 6
 
 
+def test_strap_holds_the_vias_of_its_current():
+    # 0.9 mA needs three Via1, so two rows over the head's two columns: 2 x 0.19 + 0.29 + 2 x 0.05 um
+    device = Resistor(width=1.0, length=3.0, current=0.9)
+    assert device.plan["strap"] == pytest.approx(0.77)
+    device.draw(kit.new_layout())
+    assert min(device.vias) >= device.plan["vias_needed"] == 3
+
+
 def test_strap_over_allowed_width():
     assert Resistor(width=10.0, length=3.0, current=2.25, max_strap_width=1.0).plan["strap"] == pytest.approx(1.0)
     layout = kit.new_layout()
@@ -196,6 +204,15 @@ def test_bent_terminals(bends):
     layout = kit.new_layout()
     top = Resistor(width=1.0, length=3.0, bends=bends, current=0.9, names=("bias", "gate")).draw(layout, "bent")
     assert reached_heads(layout, top) == {"bias": [0], "gate": [1]}
+
+
+def test_side_by_side_pins_keep_the_wide_metal_space():
+    layout = kit.new_layout()
+    top = Resistor(width=1.0, length=3.0, bends=1, current=0.9).draw(layout, "bent")
+    pins = flat(layout, top, "Metal2")
+    assert pins.count() == 2
+    assert pins.space_check(kit.to_nm(kit.rule("Mn_e"))).is_empty()
+    assert pins.space_check(kit.to_nm(kit.rule("Mn_e") + 0.01)).count() == 1
 
 
 def test_design_value_in_bench(parameters):
@@ -288,4 +305,13 @@ def test_klvs_bent_resistor(tmp_path):
     layout.write(str(gds))
     result = klvs_command(gds, CASE.parent / "resistor_bent" / "resistor_bent.spice", tmp_path / "run",
                           cell="resistor_bent")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.xfail(reason="listed miss katrf:resistor-bent-klvs: the kit's KLayout deck reads the one-bend "
+                          "test cell's rppd as l = 4u against the PCell's 3u", strict=False)
+def test_klvs_one_bend_cell(tmp_path):
+    case = CASE.parent / "resistor_one_bend"
+    gds, _ = build.build(case / "layout.toml", tmp_path / "gds")
+    result = klvs_command(gds, case / "resistor_one_bend.spice", tmp_path / "run", cell="resistor_one_bend")
     assert result.returncode == 0, result.stderr
