@@ -1124,9 +1124,13 @@ a missing tool or file, a time-out of 10 minutes or a log without a verdict.
 Build and CI
 ------------
 
-``make`` drew each test cell in 0.30 to 0.81 s (the core-size pair the longest),
-the kit's KLayout LVS took 4.4 to 6.0 s a cell, and the pytest cases took 26 s, in
-the CI run on a clean clone of 2026-12-23 with the mirror cells. That run of
-``.ci/run``, with an empty HOME and held to 2 cores with taskset, took 4 min 11 s
-in all. In ``signoff run signoff/primitives.toml`` the spec check took 107 s and
-the three fault entries 22 s.
+``make`` drew each of the 13 test cells in 0.26 to 1.05 s (the core-size pair the
+longest), the kit's KLayout LVS took 3.4 to 5.8 s a cell, and the pytest cases
+(405 passed, 2 expected failures) took 55 s, in the CI run on a clean clone of
+2026-12-23 with cap_array_narrow, resistor_one_bend and mirror_long. That run of
+``.ci/run``, with an empty HOME and held to 2 cores with taskset, took 5 min 29 s
+in all. In its ``signoff run signoff/primitives.toml`` the spec check took 132 s
+and the three fault entries 25 s, because the fault stage reuses the spec run's
+clean results. Run alone (``--only faults``), the fault stage first simulates the
+clean cells again and took 227 to 257 s in three runs in a row on a clean clone,
+each with all three entries caught.
