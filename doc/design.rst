@@ -1132,5 +1132,7 @@ longest), the kit's KLayout LVS took 3.4 to 5.8 s a cell, and the pytest cases
 in all. In its ``signoff run signoff/primitives.toml`` the spec check took 132 s
 and the three fault entries 25 s, because the fault stage reuses the spec run's
 clean results. Run alone (``--only faults``), the fault stage first simulates the
-clean cells again and took 227 to 257 s in three runs in a row on a clean clone,
-each with all three entries caught.
+clean cells again. It took 227 to 257 s in three runs in a row on a clean clone
+with the kit's import fixed but before the three new cells, and 177 to 268 s in
+three runs in a row on a clean clone with them, held to 2 cores, each run with all
+three entries caught.
