@@ -1085,6 +1085,158 @@ over the corners, set by how the routing carries the reference current. The
 interdigitated row holds the ratio to 0.08 % at every corner. Its random matching
 is the kit model's own, the same in both layouts.
 
+Hand analysis and measurement
+-----------------------------
+
+``katrf.hand`` gives the figures that the core's design starts from, and each is
+compared at one point with a simulation of a small deck from the kit's devices
+(tests/test_hand_simulation.py, decks in tests/cases/hand). The equations are
+those of the reference "Current-Mode Amp Powers 2.4 GHz".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Figure
+     - Second simulation
+     - Hand
+     - Simulated
+   * - ``peak_drain_voltage``
+     - pi VDD_PA
+     - cmcd_stage.sp, 600 um switches with ideal gate pulses and a tank of
+       loaded Q near 10, drain peak over the last 5 of 40 cycles
+     - 3.142 V
+     - 3.192 V (+1.6 %)
+   * - ``load_resistance``
+     - pi^2 VDD_PA^2 / (2 Pout), differential
+     - the same stage with the 246.74 ohm that 20 mW needs, FFT fundamental of
+       the load voltage
+     - 20 mW
+     - 18.29 mW (-0.39 dB)
+   * - ``driver_output_voltage``
+     - Eq. 2, (W2/W1) i_in Z_p
+     - mirror_ac.sp, a 1:8 nmos mirror of 10 um units at 300 uA, 100 ohm Z_p,
+       AC at 100 MHz
+     - 8.00 mV
+     - 7.52 mV (-6.0 %)
+   * - ``mirror_current_ratio``
+     - gm2 / \|gm1 + 1/R1 + j w C\|
+     - the same mirror at 2.4 GHz with its output at AC ground, gm and C from
+       the operating point
+     - 3.62
+     - 3.64 (+0.5 %)
+   * - ``switching_energy``
+     - Eq. 7, 1/2 C v^2
+     - switch_energy.sp, a 50 um switch closing on a 40 by 40 um cap_cmim
+       precharged to 1 V and 2 V, energy as the integral of vds id
+     - 1.203 pJ, 4.813 pJ
+     - 1.202 pJ, 4.809 pJ (-0.1 %)
+
+The figures are those of a run of the tests on 2026-12-23 at tt. The stage of
+the first two rows has 100 nH chokes, so that the tank alone (1.6 nH at a Q of
+100 and 2.2 pF) sets the waveform. Its tank capacitor sits 0.35 pF below the
+value that the off switch's small-signal drain capacitance predicts, because the
+drains cross zero at the gate crossing only there in the transient. The -6 % of
+Eq. 2 at 100 MHz comes from gds of the diode (2.9 %) and the output resistance of
+the output device beside Z_p (3 %). At 2.4 GHz the ratio with the input pole
+holds only when C is the whole input node (Cgs and overlap of both devices, the
+gate-bulk terms and the output's Cgd, 168 fF). With Cgs1 + Cgs2 alone (133 fF)
+it comes out 19 % high, and with the output swinging across Z_p the output's Cgd
+counts 1 + gm2 Z_p times (3.22 by hand against 3.12).
+
+models/inductor_q10.spice is the inductor of every bench, an ideal L with
+R = 2 pi (2.4 GHz) L / 10 in series. It carries that R at DC too. It never appears
+in a signed-off cell.
+
+Measurement code
+~~~~~~~~~~~~~~~~
+
+Each bench writes a waveform or S-parameter record with ngspice's wrdata
+(``set wr_singlescale``, ``set wr_vecnames`` and ``set numdgt=12``, after
+``linearize`` for a transient), and its post script in ``katrf.measure`` reads
+that record from the run folder and prints figures as ``name = number``. A post
+script exits with status 1 and one line on stderr on a record it cannot trust, so
+signoff counts the run as failed and never judges a figure from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Figures
+     - Refuses
+   * - ``python3 -m katrf.measure.tran``
+     - pout_dbm (FFT fundamental of the differential load voltage), pout_vi_dbm
+       (mean of v i at the load), pout_fft_vs_vi_db, drain_eff_pct, gain_db
+       (over the available power of the 50 ohm source), pae_pct (over both
+       supplies), h2_dbc, vds_peak, vdg_peak, settle_drift_db
+     - a step that is not uniform or does not divide the period, fewer than 32
+       periods, over 1 % of the load power between the carrier's harmonics, halves
+       of the record more than 0.05 dB apart, a v i power that is not positive
+   * - ``python3 -m katrf.measure.zvs``
+     - vds_on_ratio, the greatest drain voltage at a rising crossing of the gate
+       through VTH over the greatest drain voltage
+     - a switch with no turn-on in the window, a peak that is not positive
+   * - ``python3 -m katrf.measure.steps``
+     - min_step_db, the least rise of output power from one code to the next
+     - a missing code, one code alone
+   * - ``python3 -m katrf.measure.mc``
+     - pass, 1 when the sample's pout_dbm and drain_eff_pct keep the floors of
+       the mc_yield row (SIGNOFF_POUT_FLOOR_DBM and SIGNOFF_EFF_FLOOR_PCT)
+     - a missing floor, and every record that tran refuses
+   * - ``python3 -m katrf.measure.stability``
+     - k_min and b1f_min over 1 to 20 GHz, and the frequency of each
+     - a missing S_i_j, a band not covered, \|S12 S21\| = 0
+   * - ``python3 -m katrf.measure.settle``
+     - later_drift_db, output power of a run settled one bias time constant
+       longer over that of the bench's own settle
+     - a drift over 0.05 dB
+
+Every command also refuses a missing or empty file, a row with the wrong number of
+columns, a word that is not a number and a value that is not finite. The record's
+vector names are options, with defaults that follow the plan's port names
+(``v(loadp)``, ``i(vload)`` for a 0 V source in series with the load,
+``i(vpa)`` and ``i(vdrv)`` for the supplies, ``v(emfp)`` and ``v(emfn)`` for the
+source EMF, ``v(outp)`` and ``v(gatep)`` for a switch).
+
+K and B1f follow the reference "A 2.4 GHz Fully-Integrated CMOS Class-AB Power
+Amplifier", section III.B (Eq. 2 to Eq. 4). The sp bench's ports 1 and 2 are
+the positive and negative input and ports 3 and 4 the positive and negative
+output, all at one z0. scikit-rf's ``se2gmm`` pairs ports (1, 2) and (3, 4) in
+that order, and the differential two-port has a reference of 2 z0. A sweep
+written as ``sp dec 10 1g 20g`` ends at 19.95 GHz and is refused, so the sweep
+must end above 20 GHz.
+
+The tests give each kind of figure a second source: a sine of known amplitude
+into a resistor, harmonics added to the record that move the v i power and not
+the FFT power, efficiency, gain and PAE of ideal sources by hand, K and B1f of
+hand-written S-matrices (a matched attenuator, a two-port with K below 1, a
+unilateral one, and a case where exchanging S11 and S22 turns the sign of B1f),
+the differential conversion of two uncoupled, crossed and unequal halves, the
+ZVS ratio of a waveform with a known drain voltage at the rising and at the
+falling gate edge, and step lists with one equal and one falling step in both
+orders. The K and B1f of two four-port decks of resistors and a
+transconductance (tests/cases/measure_sp) agree with the hand figures within
+2.3e-8.
+
+tests/cases/measure_tran/stage.sp is the output stage of the plan (600 um
+switches, 2.4 nH chokes at Q = 10, Cs = 2.65 pF, 50 ohm) with its gates driven
+from a 50 ohm source through C5 and C6 and biased through 2 kohm, and
+tests/test_tran_bench.py runs the tran post script on its record. It gave
+13.19 dBm at 54.8 % drain efficiency, a drain peak of 2.09 V and a drain-gate
+peak of 2.23 V at tt. The sum of the FFT powers of all harmonics of that record
+equals its v i power within 0.01 dB. Its FFT and v i powers differ by 0.227 dB,
+because the third harmonic at the load is at -13.1 dBc (5.1 % of the load power
+in harmonics). That is above the 0.2 dB of the pout_agreement row, so the core's
+output network must filter the third harmonic harder than this stage does.
+
+The same test runs the stage twice, settled for 100 periods and for 134 (one
+bias time constant of 2 kohm with 7 pF, 34 periods, later), and the two output
+powers must agree within 0.05 dB. They differed by 0.010 dB. Settled for 5 and 39
+periods they differed by 0.052 dB, while the halves of the first record differed
+by only 0.038 dB, which is the blindness of the in-run check that the design
+review found. The core's tran bench joins the list of benches in that test, with
+its own settle and time constant.
+
 LVS decks and tap devices
 -------------------------
 

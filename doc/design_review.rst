@@ -3,7 +3,7 @@ Design review
 
 The plan went through a design review before any design work. Its reviewers had no part in writing it and were given only the requirements and the plan. They looked for faults that can be shown, working concrete cases through the design at the worst corner with real loads and parasitics (headroom, range, stability, start-up) and recomputing its budgets. No finding changed the plan until it had been confirmed, either by recomputing it or by an ngspice run with the kit's models on an idealised schematic (ideal sine gate drive, the Q = 10 inductor model, no extraction). Every fix changes the design or the flow, and no requirement was eased.
 
-Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Only step 1 (repository, CI and the switch pair) is built so far, so no covering test exists yet.
+Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Steps 1 to 4 are built (the primitives, their test cells, the hand analysis and the measurement code), so the covering tests of the core's findings are still open.
 
 Findings
 --------
@@ -59,7 +59,7 @@ Findings
      - medium
      - Eq. 2 is compared where it holds, at 100 MHz with a resistive Z_p, within 10 %. The hand analysis also gives the ratio with the input pole.
      - hand analysis test at 100 MHz, and the ratio with the input pole against AC analysis at 2.4 GHz in the design study
-     - Not built yet (steps 4 and 5), listed in signoff/pending as katrf:review-7
+     - The 100 MHz test and the ratio with the input pole are built (tests/test_hand_simulation.py, 7.52 mV against 8.00 mV, and 3.64 against 3.62 at 2.4 GHz when the whole input node is counted). The comparison on the core's driver waits for step 5, listed in signoff/pending as katrf:review-7
    * - 8
      - Stepping 25 ohm per side up to 50 ohm with a series Cs needs about 2.65 pF, which is 1.33 pF in parallel at each drain. A 4 nH choke resonates only 1.10 pF at 2.4 GHz, so with the switch capacitance added the drains tune near 1.8 GHz. The earlier figure of 13.4 dBm at 62 % came from an ideal 100 ohm resistor.
      - medium
@@ -71,13 +71,13 @@ Findings
      - medium
      - The direct load is dropped. The step-up network has a loaded Q near 0.8 and a difference of about 0.11 dB.
      - tran bench, row pout_agreement
-     - Not built yet (step 5), listed in signoff/pending as katrf:review-9
+     - Not built yet (step 5), listed in signoff/pending as katrf:review-9. The plan's network on the test stage of tests/test_tran_bench.py gave 0.227 dB, with the third harmonic at -13.1 dBc, so the 0.11 dB of the fix does not hold with gate drive from a 50 ohm source
    * - 10
      - A 5 kohm bias resistor with 6.3 pF is 31.5 ns (76 cycles). The nonlinear gate capacitance moves the average gate voltage by about 60 mV once drive starts, and 73 % of that shift remains after 24 cycles. The in-run check compares two halves only 16 cycles apart and sees about a fifth of the drift, so a record can pass with Pout still about 0.2 dB low.
      - medium
      - The bias time constant is kept short (2 kohm with 6 pF, 29 cycles). Every settle lasts at least three time constants or starts from a precharged state that a test shows to agree within 0.05 dB.
      - bench test comparing the record with one taken a time constant later, repeated whenever the bias network changes
-     - Not built yet (step 5), listed in signoff/pending as katrf:review-10
+     - The test is built on a test stage (tests/test_tran_bench.py, 0.010 dB after 100 and 134 periods). The core's tran bench joins it in step 5, listed in signoff/pending as katrf:review-10
 
 Cases from the second review
 ----------------------------

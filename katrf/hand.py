@@ -67,3 +67,86 @@ def sample_sigma_bound(samples, z=3.0902):
     spread = 2 / (9 * freedom)
     quantile = freedom * (1 - spread + z * math.sqrt(spread)) ** 3
     return math.sqrt(quantile / freedom)
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} {value!r} must be a positive number")
+    return float(value)
+
+
+def peak_drain_voltage(supply):
+    """Peak drain-source voltage of a current-mode class-D switch, pi VDD_PA.
+
+    The drain is a half sine whose average is the supply that the choke holds,
+    so its peak is pi times the supply (reference "Current-Mode Amp Powers
+    2.4 GHz", Fig. 2).
+    """
+    return math.pi * _positive("supply", supply)
+
+
+def load_resistance(supply, power):
+    """Differential load in ohm that takes power (W) from a stage on supply (V).
+
+    The differential drain voltage is a sine of amplitude pi VDD_PA, so
+    R = pi^2 VDD_PA^2 / (2 Pout).
+    """
+    return (math.pi * _positive("supply", supply)) ** 2 / (2 * _positive("output power", power))
+
+
+def load_power(supply, resistance):
+    """Output power in W of the stage into a differential load, the inverse of load_resistance."""
+    return (math.pi * _positive("supply", supply)) ** 2 / (2 * _positive("load resistance", resistance))
+
+
+def driver_output_voltage(width_ratio, input_current, impedance):
+    """Driver output voltage of Eq. 2 of "Current-Mode Amp Powers 2.4 GHz", v_out = (W2/W1) i_in Z_p.
+
+    The impedance may be complex. The equation holds where the mirror's input
+    node is resistive, which at 2.4 GHz it is not (see mirror_current_ratio).
+    """
+    _positive("width ratio W2/W1", width_ratio)
+    _positive("input current", input_current)
+    if isinstance(impedance, bool) or not isinstance(impedance, (int, float, complex)) \
+            or not math.isfinite(abs(impedance)) or impedance == 0:
+        raise ValueError(f"load impedance {impedance!r} must be a finite, non-zero number")
+    return width_ratio * input_current * impedance
+
+
+def mirror_current_ratio(gm_input, gm_output, frequency, input_capacitance, bias_resistance=math.inf):
+    """Small-signal current ratio of a mirror with the pole of its input node.
+
+    The input current divides between the diode's gm1, the bias resistor R1 and
+    the capacitance of the input node, so the ratio is
+    gm2 / |gm1 + 1/R1 + j w C|. C is the whole node: Cgs of both devices with
+    their overlap, the gate-bulk terms and the output device's Cgd, which counts
+    (1 + gm2 Z_p) times when the output swings across Z_p. Cgs1 + Cgs2 alone
+    put the ratio 19 % high at 2.4 GHz in tests/test_hand_simulation.py. At low
+    frequency with no R1 the ratio is gm2 / gm1, which is W2/W1 for devices at
+    one current density.
+    """
+    _positive("input device gm", gm_input)
+    _positive("output device gm", gm_output)
+    _positive("frequency", frequency)
+    if isinstance(input_capacitance, bool) or not isinstance(input_capacitance, (int, float)) \
+            or not math.isfinite(input_capacitance) or input_capacitance < 0:
+        raise ValueError(f"input capacitance {input_capacitance!r} must be a number of at least 0")
+    if not (isinstance(bias_resistance, (int, float)) and not isinstance(bias_resistance, bool)
+            and bias_resistance > 0 and not math.isnan(bias_resistance)):
+        raise ValueError(f"bias resistance {bias_resistance!r} must be a positive number or infinite")
+    admittance = complex(gm_input + 1 / bias_resistance, 2 * math.pi * frequency * input_capacitance)
+    return gm_output / abs(admittance)
+
+
+def switching_energy(capacitance, voltage):
+    """Energy lost when a switch closes on its charged drain capacitance, Eq. 7 of
+    "Current-Mode Amp Powers 2.4 GHz", E = 1/2 C v^2."""
+    _positive("capacitance", capacitance)
+    if isinstance(voltage, bool) or not isinstance(voltage, (int, float)) or not math.isfinite(voltage):
+        raise ValueError(f"voltage {voltage!r} is not a number")
+    return capacitance * voltage ** 2 / 2
+
+
+def switching_loss(capacitance, voltage, frequency):
+    """Power lost by one switch that closes once a period on v across C, 1/2 C v^2 f (Eq. 7)."""
+    return switching_energy(capacitance, voltage) * _positive("frequency", frequency)

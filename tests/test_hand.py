@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from katrf import hand
 from katrf.hand import gate_resistance
 
 CASE = Path(__file__).parent / "cases" / "switch_study" / "psp_ngcon.sp"
@@ -57,3 +58,67 @@ def test_gate_resistance_against_the_model(tmp_path):
     by_hand = gate_resistance(20, 5, 0.45, 24, ends=1) - gate_resistance(20, 5, 0.45, 24, ends=2)
     assert by_hand == pytest.approx(2.315, rel=1e-3)
     assert simulated == pytest.approx(by_hand, rel=0.05)
+
+
+# output stage
+
+def test_peak_drain_voltage_by_hand():
+    # pi x 1.1 V
+    assert hand.peak_drain_voltage(1.1) == pytest.approx(3.4558, abs=1e-4)
+
+
+def test_load_for_the_output_target():
+    # pi^2 x 1.0^2 / (2 x 20 mW) = 246.74 ohm, and 100 ohm takes 49.35 mW
+    assert hand.load_resistance(1.0, 0.020) == pytest.approx(246.740, abs=1e-3)
+    assert hand.load_power(1.0, 100) == pytest.approx(0.049348, rel=1e-4)
+    assert hand.load_power(1.0, hand.load_resistance(1.0, 0.020)) == pytest.approx(0.020, rel=1e-12)
+    # twice the supply needs four times the load for the same power
+    assert hand.load_resistance(2.0, 0.020) == pytest.approx(4 * hand.load_resistance(1.0, 0.020))
+
+
+# driver
+
+def test_driver_gain_of_eq_2():
+    # 8 x 0.1 mA x 425 ohm = 0.34 V, and the phase of a complex Z_p is kept
+    assert hand.driver_output_voltage(8, 1e-4, 425) == pytest.approx(0.34, rel=1e-12)
+    assert hand.driver_output_voltage(8, 1e-4, 300 + 300j) == pytest.approx(0.24 + 0.24j, rel=1e-12)
+
+
+def test_mirror_ratio_with_the_input_pole():
+    # the failing case of the design review: gm2 = 20 mS, gm1 = 2.5 mS, R1 = 2.1 kohm (3.0 mS in all)
+    # and 0.24 pF (3.62 mS at 2.4 GHz) give 20 / |3.0 + j 3.62| = 4.27, where Eq. 2 says 8
+    assert hand.mirror_current_ratio(2.5e-3, 20e-3, 2.4e9, 0.24e-12, 2.1e3) == pytest.approx(4.268, abs=2e-3)
+    # with no bias resistor and no capacitance it is gm2 / gm1
+    assert hand.mirror_current_ratio(2.5e-3, 20e-3, 1e6, 0.0) == pytest.approx(8.0, rel=1e-12)
+    # the pole lowers the ratio as the frequency rises
+    low = hand.mirror_current_ratio(2.5e-3, 20e-3, 1e8, 0.24e-12, 2.1e3)
+    high = hand.mirror_current_ratio(2.5e-3, 20e-3, 2.4e9, 0.24e-12, 2.1e3)
+    assert low > high
+
+
+# switching loss
+
+def test_switching_loss_of_eq_7():
+    # 1/2 x 1 pF x (2 V)^2 = 2 pJ, 4.8 mW at 2.4 GHz
+    assert hand.switching_energy(1e-12, 2.0) == pytest.approx(2e-12, rel=1e-12)
+    assert hand.switching_loss(1e-12, 2.0, 2.4e9) == pytest.approx(4.8e-3, rel=1e-12)
+    assert hand.switching_energy(1e-12, -2.0) == hand.switching_energy(1e-12, 2.0)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: hand.peak_drain_voltage(0), lambda: hand.peak_drain_voltage(-1.0),
+    lambda: hand.peak_drain_voltage(float("nan")), lambda: hand.peak_drain_voltage("1.0"),
+    lambda: hand.load_resistance(1.0, 0), lambda: hand.load_resistance(True, 0.02),
+    lambda: hand.load_power(1.0, -50),
+    lambda: hand.driver_output_voltage(0, 1e-4, 425), lambda: hand.driver_output_voltage(8, 1e-4, 0),
+    lambda: hand.driver_output_voltage(8, -1e-4, 425), lambda: hand.driver_output_voltage(8, 1e-4, "425"),
+    lambda: hand.mirror_current_ratio(0, 20e-3, 2.4e9, 0.24e-12),
+    lambda: hand.mirror_current_ratio(2.5e-3, 20e-3, 2.4e9, -1e-15),
+    lambda: hand.mirror_current_ratio(2.5e-3, 20e-3, 2.4e9, 0.24e-12, 0),
+    lambda: hand.mirror_current_ratio(2.5e-3, 20e-3, 0, 0.24e-12),
+    lambda: hand.switching_energy(0, 2.0), lambda: hand.switching_energy(1e-12, float("inf")),
+    lambda: hand.switching_loss(1e-12, 2.0, -2.4e9),
+])
+def test_hand_figures_refuse_bad_values(call):
+    with pytest.raises(ValueError):
+        call()

@@ -1,0 +1,73 @@
+"""Least rise of output power from one power-control code to the next.
+
+The ctrl bench prints the output power at each code as PREFIX N SUFFIX, for
+example pout_code0_dbm to pout_code7_dbm. A falling step gives a negative
+figure and an equal step gives 0.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from katrf.measure.mirror import MeasureError, printed
+from katrf.measure.record import RecordError
+
+
+class StepError(RecordError):
+    pass
+
+
+def least_step(powers):
+    """Least rise from one code to the next, and the code it rises from (the first such code on a tie)."""
+    powers = list(powers)
+    if len(powers) < 2:
+        raise StepError(f"a step needs the powers of at least two codes, not {len(powers)}")
+    for code, power in enumerate(powers):
+        if not math.isfinite(power):
+            raise StepError(f"the power at code {code} is {power}, not a finite number")
+    rises = [high - low for low, high in zip(powers, powers[1:])]
+    least = min(rises)
+    return least, rises.index(least)
+
+
+def powers(text, prefix, suffix, codes):
+    try:
+        values = printed(text)
+    except MeasureError as error:
+        raise StepError(str(error)) from None
+    found = []
+    for code in range(codes):
+        name = f"{prefix}{code}{suffix}"
+        if name not in values:
+            raise StepError(f"the run printed no {name}")
+        found.append(values[name])
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m katrf.measure.steps")
+    parser.add_argument("--prefix", required=True, help="name of a power ahead of its code")
+    parser.add_argument("--suffix", default="", help="name of a power after its code")
+    parser.add_argument("--codes", type=int, required=True, help="codes printed, from 0")
+    parser.add_argument("--log", help="run log, by default run.log in $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    if args.log:
+        path = Path(args.log)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        parser.error("no --log and no SIGNOFF_DIR")
+    try:
+        step, code = least_step(powers(path.read_text(), args.prefix, args.suffix, args.codes))
+    except (OSError, StepError) as error:
+        print(f"steps: {path}: {error}", file=sys.stderr)
+        return 1
+    print(f"min_step_db = {step:.6g}")
+    print(f"min_step_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,12 +43,13 @@ too, because the kit's PCell library imports it.
 
 | Path | Contents |
 |---|---|
-| katrf/ | kit access, strap sizing and the primitives |
+| katrf/ | kit access, strap sizing, the primitives and the hand analysis (katrf/hand.py) |
 | katrf/checks/ | the guard-ring check |
 | katrf/measure/ | post scripts of the benches and the study's measurements |
 | tests/cases/ | test cells: layout parameters or scripts, ring groups and hand-written schematics |
 | tests/faults/ | deliberate test bugs that signoff's fault entries plant |
 | benches/ | ngspice decks run by signoff |
+| models/ | the Q = 10 inductor model of the benches, never placed in a signed-off cell |
 | signoff/ | sign-off configurations, the copied locked limits and the pending list |
 | doc/ | design notes and the design review |
 
