@@ -12,6 +12,7 @@ import os
 import sys
 
 from katrf.measure import record, tran
+from katrf.measure.command import report, input_path
 from katrf.measure.record import RecordError
 
 FLOORS = {"pout_floor_dbm": "SIGNOFF_POUT_FLOOR_DBM", "eff_floor_pct": "SIGNOFF_EFF_FLOOR_PCT"}
@@ -43,20 +44,17 @@ def main(argv=None):
     arguments.add_argument("--pout-floor-dbm")
     arguments.add_argument("--eff-floor-pct")
     args = arguments.parse_args(argv)
-    path = tran.record_path(args, arguments)
-    try:
+    path = input_path(args.record, "record.txt", arguments)
+
+    def measure():
         pout_floor = floor(args.pout_floor_dbm, "pout_floor_dbm")
         eff_floor = floor(args.eff_floor_pct, "eff_floor_pct")
         results = tran.figures(record.read(path), tran.names_of(args), args.frequency, args.cycles,
                                args.load_ohm, args.source_ohm)
         sample = passes(results["pout_dbm"], results["drain_eff_pct"], pout_floor, eff_floor)
-    except RecordError as error:
-        print(f"mc: {path}: {error}", file=sys.stderr)
-        return 1
-    print(f"pass = {sample}")
-    print(f"pout_dbm = {results['pout_dbm']:.6g}")
-    print(f"drain_eff_pct = {results['drain_eff_pct']:.6g}")
-    return 0
+        return {"pass": sample, "pout_dbm": results["pout_dbm"], "drain_eff_pct": results["drain_eff_pct"]}
+
+    return report("mc", measure, path)
 
 
 if __name__ == "__main__":

@@ -7,15 +7,16 @@ SIDE_codeN_ua. Code 0 is the fixed part alone and the last code has every leg on
 
 import argparse
 import math
-import os
 import re
 import sys
-from pathlib import Path
+
+from katrf.measure.command import input_path, report
+from katrf.measure.record import RecordError
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-class MeasureError(ValueError):
+class MeasureError(RecordError):
     pass
 
 
@@ -88,23 +89,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.codes < 1:
         parser.error("--codes must be at least 1")
-    if args.log:
-        path = Path(args.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        parser.error("no --log and no SIGNOFF_DIR")
-    try:
+    path = input_path(args.log, "run.log", parser, "--log")
+
+    def measure():
         values = printed(path.read_text())
         results = {}
         for side in args.side:
             results.update(figures(values, side, args.nominal, args.codes))
-    except (OSError, MeasureError) as error:
-        print(f"mirror: {path}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return results
+
+    return report("mirror", measure, path)
 
 
 if __name__ == "__main__":

@@ -19,13 +19,12 @@ cover 1 to 20 GHz, and points outside that band are left out.
 import argparse
 import math
 import numbers
-import os
 import sys
-from pathlib import Path
 
 import numpy
 import skrf
 
+from katrf.measure.command import input_path, report
 from katrf.measure.record import RecordError, read, vector
 
 PORTS = 4
@@ -146,20 +145,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not (math.isfinite(args.z0) and args.z0 > 0):
         parser.error("--z0 must be a positive number of ohms")
-    if args.record:
-        path = Path(args.record)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "sp.txt"
-    else:
-        parser.error("no --record and no SIGNOFF_DIR")
-    try:
-        results = measure(path, args.z0)
-    except RecordError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = input_path(args.record, "sp.txt", parser)
+    return report("stability", lambda: measure(path, args.z0))
 
 
 if __name__ == "__main__":

@@ -7,10 +7,9 @@ figure and an equal step gives 0.
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
+from katrf.measure.command import input_path, report
 from katrf.measure.mirror import MeasureError, printed
 from katrf.measure.record import RecordError
 
@@ -53,20 +52,13 @@ def main(argv=None):
     parser.add_argument("--codes", type=int, required=True, help="codes printed, from 0")
     parser.add_argument("--log", help="run log, by default run.log in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    if args.log:
-        path = Path(args.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        parser.error("no --log and no SIGNOFF_DIR")
-    try:
+    path = input_path(args.log, "run.log", parser, "--log")
+
+    def measure():
         step, code = least_step(powers(path.read_text(), args.prefix, args.suffix, args.codes))
-    except (OSError, StepError) as error:
-        print(f"steps: {path}: {error}", file=sys.stderr)
-        return 1
-    print(f"min_step_db = {step:.6g}")
-    print(f"min_step_code = {code}")
-    return 0
+        return {"min_step_db": step, "min_step_code": code}
+
+    return report("steps", measure, path)
 
 
 if __name__ == "__main__":

@@ -21,13 +21,12 @@ behind a differential resistance Rs.
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy
 
 from katrf.measure import record
+from katrf.measure.command import input_path, report
 from katrf.measure.record import RecordError
 
 CARRIER = 2.4e9
@@ -60,7 +59,7 @@ def nonharmonic_share(signal, cycles):
 def fft_power(voltage, resistance, cycles):
     """Power in W of the fundamental of a coherent voltage record across a resistance."""
     if not (resistance > 0 and math.isfinite(resistance)):
-        raise RecordError(f"load resistance {resistance!r} must be a positive number")
+        raise RecordError(f"resistance {resistance!r} must be a positive number")
     amplitude = spectrum(voltage, cycles)[1]
     return amplitude ** 2 / (2 * resistance)
 
@@ -91,11 +90,11 @@ def supply_power(voltage, current):
 
 
 def available_power(emf, resistance, cycles):
-    """Available power of a source of EMF record emf behind a resistance, |E1|^2 / (8 R)."""
-    if not (resistance > 0 and math.isfinite(resistance)):
-        raise RecordError(f"source resistance {resistance!r} must be a positive number")
-    amplitude = spectrum(emf, cycles)[1]
-    return amplitude ** 2 / (8 * resistance)
+    """Available power of a source of EMF record emf behind a resistance, |E1|^2 / (8 R).
+
+    That is a quarter of what the EMF alone would put into the resistance.
+    """
+    return fft_power(emf, resistance, cycles) / 4
 
 
 def settle_drift_db(voltage, cycles):
@@ -210,27 +209,12 @@ def names_of(args):
     }
 
 
-def record_path(args, arguments, default="record.txt"):
-    if args.record:
-        return Path(args.record)
-    if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"]) / default
-    arguments.error("no --record and no SIGNOFF_DIR")
-
-
 def main(argv=None):
     arguments = parser("python3 -m katrf.measure.tran")
     args = arguments.parse_args(argv)
-    path = record_path(args, arguments)
-    try:
-        results = figures(record.read(path), names_of(args), args.frequency, args.cycles,
-                          args.load_ohm, args.source_ohm)
-    except RecordError as error:
-        print(f"tran: {path}: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = input_path(args.record, "record.txt", arguments)
+    return report("tran", lambda: figures(record.read(path), names_of(args), args.frequency, args.cycles,
+                                          args.load_ohm, args.source_ohm), path)
 
 
 if __name__ == "__main__":

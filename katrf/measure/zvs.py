@@ -8,13 +8,12 @@ in the bench, so the drain voltage is the drain-source voltage.
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy
 
 from katrf.measure import record
+from katrf.measure.command import input_path, report
 from katrf.measure.record import RecordError
 
 SWITCHES = (("v(outp)", "v(gatep)"), ("v(outn)", "v(gaten)"))
@@ -84,21 +83,9 @@ def main(argv=None):
     parser.add_argument("--switch", nargs=2, action="append", metavar=("DRAIN", "GATE"),
                         help="drain and gate vectors of one switch, by default both sides of the pair")
     args = parser.parse_args(argv)
-    if args.record:
-        path = Path(args.record)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "zvs.txt"
-    else:
-        parser.error("no --record and no SIGNOFF_DIR")
-    try:
-        results = figures(record.read(path), args.vth, args.frequency, args.cycles, args.switch or SWITCHES,
-                          str(path))
-    except RecordError as error:
-        print(f"zvs: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = input_path(args.record, "zvs.txt", parser)
+    return report("zvs", lambda: figures(record.read(path), args.vth, args.frequency, args.cycles,
+                                         args.switch or SWITCHES, str(path)))
 
 
 if __name__ == "__main__":
