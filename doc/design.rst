@@ -1181,7 +1181,8 @@ signoff counts the run as failed and never judges a figure from it.
      - a missing code, one code alone
    * - ``python3 -m katrf.measure.mc``
      - pass, 1 when the sample's pout_dbm and drain_eff_pct keep the floors of
-       the mc_yield row (SIGNOFF_POUT_FLOOR_DBM and SIGNOFF_EFF_FLOOR_PCT)
+       the mc_yield row, which signoff sets in SIGNOFF_POUT_FLOOR_DBM and
+       SIGNOFF_EFF_FLOOR_PCT (seen in a probe run of ``signoff sim``)
      - a missing floor, and every record that tran refuses
    * - ``python3 -m katrf.measure.stability``
      - k_min and b1f_min over 1 to 20 GHz, and the frequency of each
