@@ -1228,7 +1228,11 @@ peak of 2.23 V at tt. The sum of the FFT powers of all harmonics of that record
 equals its v i power within 0.01 dB. Its FFT and v i powers differ by 0.227 dB,
 because the third harmonic at the load is at -13.1 dBc (5.1 % of the load power
 in harmonics). That is above the 0.2 dB of the pout_agreement row, so the core's
-output network must filter the third harmonic harder than this stage does.
+output network must filter the third harmonic harder than this stage does. Its
+gates swing from -0.16 V to 2.00 V around 1.0 V and cross a VTH of 0.7 V while
+their drains are still at 1.40 V, so the ZVS ratio is 0.668 against at most 0.1
+in the stretch zvs row. With the bias above VTH both switches conduct across the
+crossover, and each turns on before its drain has fallen.
 
 The same test runs the stage twice, settled for 100 periods and for 134 (one
 bias time constant of 2 kohm with 7 pF, 34 periods, later), and the two output
@@ -1284,7 +1288,10 @@ longest), the kit's KLayout LVS took 3.4 to 5.8 s a cell, and the pytest cases
 ``.ci/run``, with an empty HOME and held to 2 cores with taskset, took 5 min 29 s
 in all. In its ``signoff run signoff/primitives.toml`` the spec check took 132 s
 and the three fault entries 25 s, because the fault stage reuses the spec run's
-clean results. Run alone (``--only faults``), the fault stage first simulates the
+clean results. With the hand analysis and the measurement code (commit c25c21a)
+the pytest cases grew to 581 passed and 2 expected failures in 83 s, of which the
+ngspice runs of the test stage take about 16 s, and the whole CI run took 6 min
+11 s, with the spec check at 136 s and the fault entries at 25 s. Run alone (``--only faults``), the fault stage first simulates the
 clean cells again. It took 227 to 257 s in three runs in a row on a clean clone
 with the kit's import fixed but before the three new cells, and 177 to 268 s in
 three runs in a row on a clean clone with them, held to 2 cores, each run with all

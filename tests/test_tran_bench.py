@@ -87,3 +87,24 @@ def test_fft_and_vi_power_on_one_simulated_record(records):
     product = tran.vi_power(voltage, vectors["i(vload)"][keep])
     assert 10 * numpy.log10(product / total) == pytest.approx(0, abs=0.01)
     assert tran.fft_power(voltage, 50, 32) < product
+
+
+def test_short_record_agrees_with_the_full_one(records):
+    # the mc bench keeps 8 periods; on this stage they must give the 32-period power within 0.1 dB
+    early, _ = records["stage"]
+    _, full = measure("tran", "--record", str(early))
+    result, short = measure("mc", "--record", str(early), "--cycles", "8",
+                            "--pout-floor-dbm", "7", "--eff-floor-pct", "25")
+    assert result.returncode == 0, result.stderr
+    assert short["pout_dbm"] == pytest.approx(full["pout_dbm"], abs=0.1)
+    assert short["pass"] == 1
+
+
+def test_zvs_post_script_on_the_test_stage(records):
+    # the gates swing about 1.0 V around a 1.0 V bias, so they cross 0.7 V well before the drain reaches 0
+    early, _ = records["stage"]
+    result, figures = measure("zvs", "--record", str(early), "--vth", "0.7", "--frequency", "2.4e9",
+                              "--cycles", "32")
+    assert result.returncode == 0, result.stderr
+    assert figures["vds_peak_v"] == pytest.approx(measure("tran", "--record", str(early))[1]["vds_peak"], rel=1e-6)
+    assert 0 < figures["vds_on_ratio"] < 1
