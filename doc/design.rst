@@ -1222,7 +1222,8 @@ transconductance (tests/cases/measure_sp) agree with the hand figures within
 tests/cases/measure_tran/stage.sp is the output stage of the plan (600 um
 switches, 2.4 nH chokes at Q = 10, Cs = 2.65 pF, 50 ohm) with its gates driven
 from a 50 ohm source through C5 and C6 and biased through 2 kohm, and
-tests/test_tran_bench.py runs the tran post script on its record. It gave
+tests/test_tran_bench.py runs the tran post script on its record. One ngspice
+run of the deck at tt on 2026-12-23, settled for 100 periods, gave
 13.19 dBm at 54.8 % drain efficiency, a drain peak of 2.09 V and a drain-gate
 peak of 2.23 V at tt. The sum of the FFT powers of all harmonics of that record
 equals its v i power within 0.01 dB. Its FFT and v i powers differ by 0.227 dB,
@@ -1236,8 +1237,8 @@ crossover, and each turns on before its drain has fallen.
 
 The same test runs the stage twice, settled for 100 periods and for 134 (one
 bias time constant of 2 kohm with 7 pF, 34 periods, later), and the two output
-powers must agree within 0.05 dB. They differed by 0.010 dB. Settled for 5 and 39
-periods they differed by 0.052 dB, while the halves of the first record differed
+powers must agree within 0.05 dB. In runs of the deck on 2026-12-23 they
+differed by 0.010 dB. Settled for 5 and 39 periods they differed by 0.052 dB, while the halves of the first record differed
 by only 0.038 dB, which is the blindness of the in-run check that the design
 review found. The core's tran bench joins the list of benches in that test, with
 its own settle and time constant.

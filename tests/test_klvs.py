@@ -51,19 +51,6 @@ def test_cap_cmim_line():
     assert lines == ["C1 pa na cap_cmim w=10u l=7.5u"]
 
 
-@pytest.mark.parametrize("line, words", [
-    ("XC1 pa cap_cmim w=10u l=10u", ["line 1", "XC1", "2 nodes"]),
-    ("XC1 pa na cap_cmim w=10u l=10u m=4", ["line 1", "XC1", "only w and l"]),
-    ("XC1 pa na cap_cmim w=10u", ["line 1", "XC1", "no l"]),
-    ("XC1 pa na cap_cmim w=1o0u l=10u", ["line 1", "XC1", "1o0u"]),
-])
-def test_bad_cap_cmim_line(line, words):
-    with pytest.raises(klvs.ConversionError) as error:
-        klvs.convert(line + "\n")
-    for word in words:
-        assert word in str(error.value)
-
-
 def test_continuation_line():
     text = "XM2 outn gaten\n+ vss sub sg13_hv_pmos\n* sizes\n+ w=10u l=0.45u ng=2\n"
     assert klvs.convert(text).splitlines() == [
@@ -132,6 +119,10 @@ def test_other_lines_kept():
     ("XR1 a b rppd w=2u l=10u", ["line 1", "XR1", "3 nodes"]),
     ("XR1 a b sub rppd w=2u l=10u m=2", ["line 1", "XR1", "only w, l, b and ps"]),
     ("XR1 a b sub rppd w=2u", ["line 1", "XR1", "no l"]),
+    ("XC1 pa cap_cmim w=10u l=10u", ["line 1", "XC1", "2 nodes"]),
+    ("XC1 pa na cap_cmim w=10u l=10u m=4", ["line 1", "XC1", "only w and l"]),
+    ("XC1 pa na cap_cmim w=10u", ["line 1", "XC1", "no l"]),
+    ("XC1 pa na cap_cmim w=1o0u l=10u", ["line 1", "XC1", "1o0u"]),
 ])
 def test_bad_line(line, words):
     with pytest.raises(klvs.ConversionError) as error:
