@@ -6,7 +6,7 @@ GDS := $(CASES:%=build/gds/%.gds)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds test klvs check-guards signoff clean
+.PHONY: all gds test klvs check-guards signoff characterise clean
 
 all: gds
 
@@ -40,6 +40,10 @@ build/klvs/%/done: build/gds/%.gds tests/cases/$$*/$$*.spice katrf/klvs.py
 signoff: gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/cmcd_pa.toml
+
+# the full input sweep of the core, outside CI
+characterise:
+	signoff sim signoff/characterise.toml sweep --schematic
 
 clean:
 	rm -rf build

@@ -1243,6 +1243,390 @@ by only 0.038 dB, which is the blindness of the in-run check that the design
 review found. The core's tran bench joins the list of benches in that test, with
 its own settle and time constant.
 
+CMCD core
+---------
+
+cells/cmcd_pa.spice is the core's schematic, written by hand from kit devices
+only. Every figure in this section is from ngspice with the kit's models, on the
+schematic, at VDD_PA = 1.0 V and code 7 unless a row says otherwise. The signoff
+figures are those of ``signoff sim signoff/cmcd_pa.toml BENCH --schematic``
+runs on 2026-12-23. The figures of the design study are from the runs of
+tests/cases/core_study (decks and the script ``study.py``, named in each table),
+which change one part of the schematic or of the tran bench at a time.
+
+Circuit
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Value
+   * - input coupling C1, C2
+     - cap_cmim 63 by 63 um
+     - 6.1 pF
+   * - mirror input bias R1, R2
+     - rppd 2 by 9.5 um, fed through a pmos that pd opens
+     - 1.26 kohm
+   * - M1, M3 (diodes) and each part of M2, M4
+     - sg13_hv_nmos 60 um in 12 fingers of 5 um, L = 0.45 um
+     - M2 is a fixed part and seven legs, W2/W1 = 8 at code 7
+   * - cascodes, one for every part of M2 and M4
+     - sg13_hv_nmos 30 um in 6 fingers
+     - gate at vcas, a leg's gate switched between vcas and vss by its en
+   * - tail M6 with reference M5 and R3
+     - 720 um against 40 um, rppd 2 by 13.3 um
+     - 11.6 mA of tail current from 0.73 mA of reference at tt
+   * - cascode bias vcas
+     - two diode units (10 um) in a stack fed by rppd 2 by 5 um, 1.35 pF to vss
+     - 2.07 V at tt
+   * - switch gate bias
+     - M7 (15 um, a scaled copy of the switch) fed by R4 (rppd 2 by 34 um), 1.35 pF to vss
+     - 0.94 V at tt, 0.98 V at ss, 0.89 V at ff
+   * - C5, C6 and R5, R6
+     - cap_cmim 63 by 63 um, rppd 2 by 15.2 um
+     - 6.1 pF, 2.0 kohm
+   * - switches M8, M9
+     - sg13_hv_nmos 120 fingers of 5 um, L = 0.45 um, each
+     - 600 um each
+   * - tank, in two halves with a damped centre tap
+     - cap_cmim 20 by 20 um from each drain to ctm, rppd 4 by 1.3 um from ctm to vss
+     - 0.6 pF a half (0.3 pF across the drains), 102 ohm
+   * - series network Cs to loadp and loadn
+     - cap_cmim 42 by 42 um
+     - 2.65 pF
+   * - bleed resistors
+     - rppd 1 by 78 um from loadp and loadn to vss
+     - 20 kohm
+
+The switches are written as one kit instance with m = 120 of one 5 um finger.
+An AC run of 120 separate one-finger instances and of one instance with
+m = 120 gave the same gate input (0.499 ohm and 1.203 pF at 2.4 GHz, VGS = VDS
+= 1.0 V), while one instance of 120 fingers gave 35.8 ohm, because the model's
+35 ohm gate resistance is counted once an instance. The kit's mismatch model
+scales with m as with the area, so the Monte Carlo sees a 600 um device.
+
+pd high opens the pmos switches that feed R1 and R2, R3, R4 and the cascode
+stack, and pulls the gates of M5/M6, M7, the cascodes and both switches to vss.
+The leg switches are a pmos from vcas and an nmos to vss, both driven from an
+inverter of en, so that a disabled leg's cascode gate sits at vss. The step-up
+network, tank, chokes, driver inductors, load and source are as in the
+architecture, with the chokes at 1.8 nH and L1 and L2 at 3.6 nH in every bench.
+
+The rated drive is an EMF of 0.18 V amplitude a side behind 25 ohm a side,
+-4.9 dBm of available power.
+
+Rows on the schematic
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - pout (dBm)
+     - at least 10
+     - 13.28
+     - 11.86
+     - 13.97
+   * - drain_eff (%)
+     - at least 30
+     - 54.2
+     - 45.6
+     - 59.5
+   * - power_gain (dB)
+     - at least 15
+     - 18.17
+     - 16.76
+     - 18.86
+   * - pout_agreement (dB)
+     - at most 0.2
+     - 0.126
+     - 0.088
+     - 0.161
+   * - peak_vds at 1.1 V (V)
+     - at most 3.6
+     - 2.27
+     - 1.89
+     - 2.62
+   * - peak_vdg at 1.1 V (V)
+     - at most 3.6
+     - 2.62
+     - 1.98
+     - 3.16
+   * - k_factor, least from 1 to 20 GHz
+     - over 1
+     - 19.0
+     - 28.0
+     - 9.78
+   * - b1f, least from 1 to 20 GHz
+     - over 0
+     - 0.154
+     - 0.142
+     - 0.170
+   * - pd_leakage (uA)
+     - at most 10
+     - 4.8e-5
+     - 6.3e-4
+     - 5.7e-6
+   * - ctrl_pd_supply (uA), 52 to 55 ns after pd
+     - at most 10
+     - 1.79
+     - 3.01
+     - 1.72
+   * - ctrl_monotonic (dB), codes from fixed sources
+     - at least 0.1
+     - 0.169
+     - 0.312
+     - 0.058 (missed)
+   * - pae (%), stretch
+     - at least 30
+     - 29.5
+     - 25.0
+     - 30.6
+   * - second_harmonic (dBc), stretch
+     - at most -30
+     - -90.2
+     - -91.0
+     - -71.1
+   * - zvs, stretch
+     - at most 0.1
+     - 0.70
+     - 0.87
+     - 0.57
+   * - drive_margin (dB), stretch
+     - at least 3
+     - 2.43
+     - 2.12
+     - 4.37
+
+The worst corner of every binding tran row is ss, where the switches are hot and
+the driver's gm is lowest, except the stress rows and pout_agreement, which are
+worst at ff. mc_yield needs the mismatch samples, which a schematic run of
+``signoff run`` does not simulate. ctrl_monotonic misses at ff between codes 6
+and 7 (14.045 and 14.103 dBm), because the output stage is in compression
+at the top codes there. The ctrl rows belong to the power control, which
+drives the codes in place of the bench's fixed sources.
+
+The ZVS ratio is high because the gate bias sits above the 0.7 V that the zvs
+bench takes as VTH. The rising gate crosses 0.7 V while the drain of that switch
+is still at 1.36 to 1.53 V, so the switch turns on early and shares the current
+with the other one over the crossover. Lowering the bias towards VTH makes the
+common-mode loop below weaker too, and is a candidate of the damping study.
+
+Output network and switch width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each drain sees, to the differential ground, the parallel equivalent of Cs into
+25 ohm (Q = 1.0 at 2.4 GHz, so 1.33 pF with 50 ohm), one tank half (0.6 pF) and
+the switch. The 1.8 nH choke resonates 2.44 pF at 2.4 GHz, so it leaves 0.51 pF
+to the switch, whose drain junction and gate-drain overlap read 0.39 pF from the
+operating point at tt, with the Miller part of the overlap above that. A sweep
+of the chokes and Cs at tt and ss (study.py, runs network) put the optimum of
+Pout and efficiency together at 1.8 nH and 2.65 pF. 1.5 nH costs 4.7 points of
+efficiency at tt, because the chokes' Q = 10 loss grows as they shrink, and
+2.1 nH with 2.65 pF would not settle at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch width (study.py, runs width, before the damping and the driver's last sizing)
+     - L1
+     - Pout at tt
+     - drain efficiency
+   * - 400 um
+     - 5.1 nH
+     - 12.5 dBm
+     - 52.1 %
+   * - 500 um
+     - 4.5 nH
+     - 13.0 dBm
+     - 55.6 %
+   * - 600 um
+     - 3.9 nH
+     - 13.2 dBm
+     - 56.8 %
+
+600 um was kept, since the narrower switches gave less output and efficiency
+for the same drive and no more gain. The third harmonic that made the test stage
+of the measurement code miss pout_agreement (0.227 dB) is filtered by the tank
+halves. pout_agreement reads 0.088 to 0.161 dB in the core.
+
+Common-mode damping
+~~~~~~~~~~~~~~~~~~~
+
+With the drive below about 0.25 V of EMF, the undamped core oscillated in
+common mode, locked to the carrier, at ss (0.8 V of common-mode swing at
+2.4 GHz at the drains, h2 -11 dBc at the load, in study.py runs damping), which
+is the oscillation of the section on common-mode oscillation in the design
+review. The tank is therefore split in two halves with its centre tapped to vss
+through 102 ohm. The differential signal sees the halves in series as the tank
+and no current in the resistor, while the common mode sees the resistor in series
+with each half. At the driven point of that study it cost 3.6 points of
+efficiency at tt and nothing in Pout, and it removed the oscillation at ss.
+Lowering the gate bias to 0.72 V was tried too and made things worse at ss,
+and a common-mode RC at the gates cost more than 3 dB of output before L1 was
+retuned. The kick bench, the rows cm_decay and cm_resistance and the search for
+a cheaper network belong to the common-mode stability work that follows.
+
+Gate waveform and driver
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate target is about 1.0 V of bias and 1.1 V of amplitude. In the loss run
+at tt (study.py run loss) the driver swings drvp from 0.94 to 3.74 V (1.40 V of
+amplitude) and the gate from -0.34 to 1.95 V (1.15 V), so C5 passes 0.82 of the
+swing. With C5 at 6.1 pF that is a load of 1.34 pF at the gate, the switch's
+1.20 pF of small-signal gate capacitance (AC run above) with the Miller charge of
+its overlap. The mean of the gate falls from its 0.94 V bias to 0.80 V under
+drive, because the gate capacitance is larger above VTH than below it. The
+cascode drains reach 0.94 V at the trough of drvp, so the cascodes enter triode
+for a short part of the period, which the gain row sees as compression.
+
+The driver's current ratio at 2.4 GHz (tests/cases/core_study/driver_ac.sp,
+differential current into inp and inn, drvp and drvn held at VDD_DRV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - AC analysis
+   * - ratio at 100 MHz, Eq. 2 (W2/W1)
+     - 8.00
+     - 5.59
+   * - ratio at 100 MHz, gm2 / (gm1 + 1/R1)
+     - 6.14
+     - 5.59
+   * - ratio at 2.4 GHz, input pole with C of the node (0.93 pF)
+     - 2.38
+     - 1.89
+   * - the same with the Miller charge of Cgd2 against the cascode source (1.13 pF)
+     - 2.02
+     - 1.89
+
+gm1 is 5.13 mS, gm2 36.3 mS and 1/R1 0.79 mS. Eq. 2 overstates the ratio even
+at 100 MHz here, because R1 takes part of the input current and M2 runs at a
+lower VDS than the diode. At 2.4 GHz the input node's 0.93 pF (14.1 mS) dwarfs
+gm1, so the driver behaves as a transconductance from the input voltage, and the
+power gain was raised by a lower current density (60 um units at 0.7 mA rather
+than 20 um at 0.56 mA, +2.8 dB) and 1.5 times the current (+1.6 dB more), in
+study.py runs driver.
+
+Stability
+~~~~~~~~~
+
+Without the cascode the design review found K = 0.66 at 2.4 GHz. With it, the
+feedback from drvp reaches the input only through the cascode's source, which
+follows drvp by gds_c / gm_c = 0.79 mS / 27.3 mS = 0.029 at tt. The feedback
+capacitance is then about 0.029 of Cgd2 (145 fF), 4.2 fF. With G11 = gm1 + 1/R1
+= 5.92 mS, G22 = 2.2 mS at drvp (L1's loss and R5 through C5) and gm2 = 36.3 mS,
+K = (2 G11 G22 + (w Cf)^2) / (w Cf gm2) is 11 by hand at 2.4 GHz, against 26.4
+from the sp bench at tt at 2.4 GHz. The hand figure leaves out the loading of the
+ports, so it is the lower of the two. B1f's least is at 20 GHz, 0.14 at ss.
+
+Bias time constant and settle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+R5 with C5 and the gate is 2.0 kohm times 7.5 pF, 15 ns, 36 periods. The
+tran, zvs, mc and sweep benches settle for 110 periods (3.05 time constants),
+and tests/test_tran_bench.py runs the tran bench at tt twice, settled for 110
+and for 146 periods, and holds the two output powers within 0.05 dB. R5 of
+1 kohm would halve the settle but cost 0.3 to 0.4 dB of output and gain (study.py
+runs settle), so it was not taken.
+
+Loss split
+~~~~~~~~~~
+
+The loss run at tt (study.py run loss, 32 periods after the settle):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power
+     - mW
+     - share of the VDD_PA power
+   * - VDD_PA supply
+     - 39.2
+     - 100 %
+   * - load (v i)
+     - 21.9
+     - 55.8 %
+   * - chokes, i^2 R of the Q = 10 model
+     - 6.0
+     - 15.3 %
+   * - switches, the rest
+     - 11.1
+     - 28.4 %
+   * - tank damping resistor
+     - 0.14
+     - 0.4 %
+   * - bleed resistors
+     - 0.03
+     - 0.1 %
+   * - VDD_DRV supply (driver, bias, L1 and L2)
+     - 31.8
+     -
+   * - of which L1 and L2, i^2 R
+     - 3.7
+     -
+
+The switches are the largest loss, then the chokes. The driver draws as much as
+the output stage, which is why PAE misses its stretch row at ss.
+
+CI count
+~~~~~~~~
+
+The spec stage runs every bench at three corners. Counted in periods of
+simulated carrier at 100 samples a period:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Periods a run
+     - Periods
+   * - tran at 1.0 V and 1.1 V
+     - 6
+     - 142
+     - 852
+   * - zvs
+     - 3
+     - 118
+     - 354
+   * - sweep
+     - 3
+     - 230
+     - 690
+   * - ctrl
+     - 3
+     - 338
+     - 1014
+   * - mc, 40 samples
+     - 40
+     - 118
+     - 4720
+   * - sp, leak
+     - 6
+     - no transient
+     -
+
+In transients of the plan (56 periods) that is 137 without the fault entries,
+against the plan's 54, because every settle is three bias time constants
+(110 periods) where the plan took a short one, and because ctrl waits 55 ns for
+the input and bias capacitors after pd. A schematic transient of the tran bench
+took 31 s on one core (the two runs of the settle test in
+tests/test_tran_bench.py took 62 s). The schematic runs of ``signoff run`` do
+not simulate the mismatch samples. The spec stage on the schematic took 202 s on
+2 cores in ``signoff run`` without the sweep bench. The extracted netlist has
+240 switch fingers with their wiring, and its time decides the cuts in the
+layout step: a precharged gate bias that a test shows within 0.05 dB of the
+settled run, which would cut every settle to a few periods, comes first.
+
 LVS decks and tap devices
 -------------------------
 

@@ -3,7 +3,7 @@ Design review
 
 The plan went through a design review before any design work. Its reviewers had no part in writing it and were given only the requirements and the plan. They looked for faults that can be shown, working concrete cases through the design at the worst corner with real loads and parasitics (headroom, range, stability, start-up) and recomputing its budgets. No finding changed the plan until it had been confirmed, either by recomputing it or by an ngspice run with the kit's models on an idealised schematic (ideal sine gate drive, the Q = 10 inductor model, no extraction). Every fix changes the design or the flow, and no requirement was eased.
 
-Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Steps 1 to 4 are built (the primitives, their test cells, the hand analysis and the measurement code), so the covering tests of the core's findings are still open.
+Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Steps 1 to 4 are built (the primitives, their test cells, the hand analysis and the measurement code), and step 5 has the core's schematic and its benches. The rows of the core are met on the schematic, and they stay open until they hold after extraction in step 6.
 
 Findings
 --------
@@ -23,25 +23,25 @@ Findings
      - high
      - M2 and M4 are cascoded, which removes the feedback path through Cgd2. Neutralisation was rejected because the switched legs change Cgd2 with the code.
      - sp bench rows k_factor and b1f, with the hand K of the cascoded driver beside the .sp result in the design study
-     - Not built yet (step 5), listed in signoff/pending as katrf:review-1
+     - Built on the schematic: hand K of 11 against 26.4 from the sp bench at 2.4 GHz at tt, least K 9.78 and least B1f 0.142 from 1 to 20 GHz over the three corners (design notes, section CMCD core). The rows after extraction wait for step 6, listed as katrf:review-1
    * - 2
      - A gate biased near VTH (0.70 V) and driven with 1.4 V through C5 swings to -0.47 V, so an off switch whose drain reaches pi x 1.1 V sees 3.93 V from drain to gate. Keeping the gate at or above 0 V instead limits the on-state VGS to about 1.4 V and roughly doubles Ron. The check run at the plan's study point peaked at 2.76 V only because of the Q = 10 losses, and no row judged the drain-gate voltage.
      - high
      - The switch gate waveform (about 1.0 V of bias and 1.1 V of amplitude) is the design target. The binding row peak_vdg stands beside peak_vds in the specification table.
      - tran at VDD_PA = 1.1 V, rows peak_vds and peak_vdg
-     - Not built yet (step 5), listed in signoff/pending as katrf:review-2
+     - Met on the schematic: peak_vdg 3.16 V and peak_vds 2.62 V at ff and VDD_PA = 1.1 V. The rows after extraction wait for step 6, listed as katrf:review-2
    * - 3
      - With the Miller charge of its 0.27 pF Cgd against a 1.57 V drain swing, the switch input is about 1.41 pF, or 1.22 pF at drvp with C5 in series, so the planned 4.2 nH tunes to 2.22 GHz. Retuned to 3.6 nH the node is about 425 ohm, and 1.4 V then needs 3.3 mA of signal from an output biased at 3 mA, so M2 cuts off at every peak. At VDD_DRV = 2.0 V the drain of M2 falls to 0.32 V.
      - high
      - The gate amplitude of 1.1 V is the target, and drvp is budgeted with the Miller charge and the C5 divider. The outputs carry about 4.5 mA each at code 7 and VDD_DRV is 2.5 V. The driver power (about 27 mW) is counted in PAE.
      - tran rows on the core schematic in the design study, with the gate amplitude printed
-     - Not built yet (step 5), listed in signoff/pending as katrf:review-3
+     - Closed on the schematic: 1.40 V at drvp and 1.15 V at the gate at tt, every tran row met at tt, ss and ff (design notes, section CMCD core)
    * - 4
      - Every bench at three corners with its windows, plus the three faults that re-simulate rows, comes to about 98 transient-equivalents. At 60 s each that is 49 minutes on 2 cores and a CI of about 80 minutes, against the 60 minutes allowed.
      - high
      - The spec stage is budgeted by bench in transient-equivalents. CI runs five sweep points after one settle, the ctrl codes share one settle, and the full sweep runs only in ``make characterise``. That is about 54 transient-equivalents, with a ceiling of 30 s for one extracted transient on one core.
      - run count closed on the core schematic, extracted transient time measured on the first layout and recorded in the design document
-     - Not built yet (steps 5 and 6), listed in signoff/pending as katrf:review-4
+     - Counted on the schematic (design notes, section CMCD core): 137 transients of the plan's 56 periods without the faults, over the 54 of the fix, because every settle is three bias time constants. Listed as katrf:review-4 until the extracted time and the cuts of step 6
    * - 5
      - In the core every device lies inside its group ring, which lies inside the outer ring. A check that only asks whether each device is enclosed still passes with the outer ring removed, or with one group ring removed, so the guard-ring fault entry fails.
      - high
@@ -59,25 +59,25 @@ Findings
      - medium
      - Eq. 2 is compared where it holds, at 100 MHz with a resistive Z_p, within 10 %. The hand analysis also gives the ratio with the input pole.
      - hand analysis test at 100 MHz, and the ratio with the input pole against AC analysis at 2.4 GHz in the design study
-     - The 100 MHz test and the ratio with the input pole are built (tests/test_hand_simulation.py, 7.52 mV against 8.00 mV, and 3.64 against 3.62 at 2.4 GHz when the whole input node is counted). The comparison on the core's driver waits for step 5, listed in signoff/pending as katrf:review-7
+     - The 100 MHz test and the ratio with the input pole are built (tests/test_hand_simulation.py, 7.52 mV against 8.00 mV, and 3.64 against 3.62 at 2.4 GHz when the whole input node is counted). On the core's driver (tests/cases/core_study/driver_ac.sp) the ratio at 2.4 GHz is 1.89 against 2.38 by hand with the node's 0.93 pF, and 2.02 with the Miller charge of Cgd2 against the cascode source
    * - 8
      - Stepping 25 ohm per side up to 50 ohm with a series Cs needs about 2.65 pF, which is 1.33 pF in parallel at each drain. A 4 nH choke resonates only 1.10 pF at 2.4 GHz, so with the switch capacitance added the drains tune near 1.8 GHz. The earlier figure of 13.4 dBm at 62 % came from an ideal 100 ohm resistor.
      - medium
      - The chokes are sized from the whole drain capacitance. The confirming ngspice run with the real network (Cs = 2.65 pF, 2.4 nH chokes at Q = 10, W = 600 um, gate drive 1.0 V plus or minus 1.1 V) gave 13.3 dBm at 56 % at tt, and the plan now quotes that figure.
      - design study with the real step-up network
-     - Not built yet (step 5), listed in signoff/pending as katrf:review-8
+     - Closed in the design study: 1.8 nH chokes resonate the 2.44 pF of each drain (Cs into 25 ohm 1.33 pF, a tank half 0.6 pF, the switch about 0.5 pF), with the optimum found by a sweep of chokes and Cs (tests/cases/core_study/study.py, group network)
    * - 9
      - With 8 nH across the drains (120.6 ohm at 2.4 GHz) and 50 ohm directly across them, the loaded Q is 0.40. The 3rd, 5th and 7th harmonics carry 22.8 %, 9.2 % and 4.9 % of the fundamental voltage, about 6.5 % of the power, so the v times i power exceeds the FFT fundamental by 0.27 dB at every tank corner, more than pout_agreement allows.
      - medium
      - The direct load is dropped. The step-up network has a loaded Q near 0.8 and a difference of about 0.11 dB.
      - tran bench, row pout_agreement
-     - Not built yet (step 5), listed in signoff/pending as katrf:review-9. The plan's network on the test stage of tests/test_tran_bench.py gave 0.227 dB, with the third harmonic at -13.1 dBc, so the 0.11 dB of the fix does not hold with gate drive from a 50 ohm source
+     - The plan's network on the test stage of tests/test_tran_bench.py gave 0.227 dB, with the third harmonic at -13.1 dBc. The core, with its tank halves across the drains, reads 0.088 to 0.161 dB on the schematic. The row after extraction is the spec row of step 6
    * - 10
      - A 5 kohm bias resistor with 6.3 pF is 31.5 ns (76 cycles). The nonlinear gate capacitance moves the average gate voltage by about 60 mV once drive starts, and 73 % of that shift remains after 24 cycles. The in-run check compares two halves only 16 cycles apart and sees about a fifth of the drift, so a record can pass with Pout still about 0.2 dB low.
      - medium
      - The bias time constant is kept short (2 kohm with 6 pF, 29 cycles). Every settle lasts at least three time constants or starts from a precharged state that a test shows to agree within 0.05 dB.
      - bench test comparing the record with one taken a time constant later, repeated whenever the bias network changes
-     - The test is built on a test stage (tests/test_tran_bench.py, 0.010 dB after 100 and 134 periods). The core's tran bench joins it in step 5, listed in signoff/pending as katrf:review-10
+     - The test is built (tests/test_tran_bench.py) on a test stage (0.010 dB after 100 and 134 periods) and on the core's tran bench at tt (110 and 146 periods, with R5 of 2 kohm and C5 with the gate of 7.5 pF, 15 ns)
 
 Cases from the second review
 ----------------------------
@@ -99,7 +99,7 @@ A second reading of the plan found three further cases. The figures in the faili
      - high
      - Common-mode damping that the differential signal does not see, sized at the idle bias. The switches of the core schematic are drawn finger by finger, because one instance with many fingers carries the model's 35 ohm gate resistance once and damps the loop as the layout never does.
      - undriven transient with a common-mode kick, and the common-mode impedance at the drains, both at every corner
-     - Holds, still open (step 5), listed in signoff/pending as katrf:review2-1. See the runs below.
+     - Holds, and the core now carries a first damper (its tank in two halves with the centre tapped to vss through 102 ohm), which removed the common-mode oscillation of the driven core at ss (design notes, section CMCD core). The kick and impedance benches and their rows are not built yet, listed in signoff/pending as katrf:review2-1. See the runs below.
    * - 2
      - At code 6, rated drive and VDD_DRV = 2.5 V, the disabled leg on each side has its cascode gate at vss while its drain stays on drvp or drvn. The amplitude drops only from 1.3 V to about 1.14 V, so that drain and its drain-gate voltage peak at 3.64 V, and at about 3.9 V with VDD_DRV = 2.75 V. The peak_vds and peak_vdg rows judge only M8 and M9.
      - high

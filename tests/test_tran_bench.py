@@ -15,10 +15,23 @@ CASES = ROOT / "tests" / "cases"
 SETTLE = re.compile(r"^let settle_cycles = \d+$", re.M)
 
 # a bench whose bias network changes gets its record compared with one a time constant later;
-# stage.sp: 2 kohm x (6 pF + 1.05 pF of gate) = 14.1 ns, 34 periods at 2.4 GHz
+# stage.sp: 2 kohm x (6 pF + 1.05 pF of gate) = 14.1 ns, 34 periods at 2.4 GHz;
+# the core's tran bench: 2 kohm x (6.1 pF of C5 + 1.4 pF of gate) = 15 ns, 36 periods
 BENCHES = [
     pytest.param(CASES / "measure_tran" / "stage.sp", 100, 34, id="stage"),
+    pytest.param(ROOT / "benches" / "tran.sp", 110, 36, id="core_tran"),
 ]
+
+# signoff supplies these to a bench of the core; a run outside it needs them in the deck
+CORE_HEADER = """.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd = 1.0
+.options reltol=1e-4
+.include inductor_q10.spice
+.include cmcd_pa.spice
+"""
 
 
 def simulate(deck, folder, settle_cycles):
@@ -30,6 +43,10 @@ def simulate(deck, folder, settle_cycles):
     shutil.copy(ROOT / "models" / "inductor_q10.spice", folder)
     text, count = SETTLE.subn(f"let settle_cycles = {settle_cycles}", deck.read_text())
     assert count == 1, f"{deck.name} sets settle_cycles {count} times"
+    if "cmcd_pa" in text:
+        shutil.copy(ROOT / "cells" / "cmcd_pa.spice", folder)
+        title, rest = text.split("\n", 1)
+        text = f"{title}\n{CORE_HEADER}{rest}"
     (folder / deck.name).write_text(text)
     environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,

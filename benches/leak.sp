@@ -1,0 +1,36 @@
+cmcd_pa supply current with power-down asserted and no drive
+
+* pd high at the driver supply, every leg enabled, inputs open through the block's coupling
+vpa vdd_pa 0 {vdd}
+vdrv vdd_drv 0 2.5
+vpd pd 0 2.5
+ven0 en0 0 2.5
+ven1 en1 0 2.5
+ven2 en2 0 2.5
+ven3 en3 0 2.5
+ven4 en4 0 2.5
+ven5 en5 0 2.5
+ven6 en6 0 2.5
+rsourcep inp 0 25
+rsourcen inn 0 25
+
+xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
+
+xl1 drvp vdd_drv inductor_q10 l=3.6n
+xl2 drvn vdd_drv inductor_q10 l=3.6n
+xchokep outp vdd_pa inductor_q10 l=1.8n
+xchoken outn vdd_pa inductor_q10 l=1.8n
+rload loadp loadn 50
+
+.control
+set num_threads=1
+op
+* the control sources carry no current at DC, so the two supplies are the whole draw
+let pa_ua = -1e6 * i(vpa)
+let drv_ua = -1e6 * i(vdrv)
+let supply = pa_ua + drv_ua
+echo "pa_supply_ua = $&pa_ua"
+echo "drv_supply_ua = $&drv_ua"
+echo "supply_ua = $&supply"
+.endc
+.end

@@ -1,0 +1,47 @@
+cmcd_pa driven at the rated input, 32 periods of 2.4 GHz after a settle of 110 periods
+
+* rated drive: an EMF of 0.18 V a side behind 25 ohm a side, -4.9 dBm available
+.param emf = 0.18
+
+* supplies, control and source
+vpa vdd_pa 0 {vdd}
+vdrv vdd_drv 0 2.5
+vpd pd 0 0
+ven0 en0 0 2.5
+ven1 en1 0 2.5
+ven2 en2 0 2.5
+ven3 en3 0 2.5
+ven4 en4 0 2.5
+ven5 en5 0 2.5
+ven6 en6 0 2.5
+vemfp emfp 0 sin(0 {emf} 2.4g)
+vemfn emfn 0 sin(0 {-emf} 2.4g)
+rsourcep emfp inp 25
+rsourcen emfn inn 25
+
+xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
+
+* driver inductors, chokes and the 50 ohm load with its current probe
+xl1 drvp vdd_drv inductor_q10 l=3.6n
+xl2 drvn vdd_drv inductor_q10 l=3.6n
+xchokep outp vdd_pa inductor_q10 l=1.8n
+xchoken outn vdd_pa inductor_q10 l=1.8n
+vload loadp loadx 0
+rload loadx loadn 50
+
+.control
+set num_threads=1
+* settle for three time constants of the gate bias (2 kohm with C5 and the gate, 15 ns), then 32 periods
+let period = 1 / 2.4e9
+let settle_cycles = 110
+let start = settle_cycles * period
+let stop = start + 32 * period
+let step = period / 100
+tran $&step $&stop $&start $&step
+linearize
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata record.txt v(loadp) v(loadn) i(vload) v(vdd_pa) i(vpa) v(vdd_drv) i(vdrv) v(emfp) v(emfn) v(outp) v(gatep) v(outn) v(gaten)
+.endc
+.end

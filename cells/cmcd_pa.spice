@@ -1,0 +1,126 @@
+* cmcd_pa: 2.4 GHz current-mode class-D driver and output stage
+* the switches are 120 one-finger devices each, written with the kit's m, because one
+* instance of 120 fingers carries the model's 35 ohm gate resistance once, undivided
+.subckt cmcd_pa inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv vss
+
+* input coupling and mirror input bias, cut from the supply at power-down
+XC1 inp g1p cap_cmim w=63u l=63u
+XC2 inn g1n cap_cmim w=63u l=63u
+XMPD1 ref1 pd vdd_drv vdd_drv sg13_hv_pmos w=40u l=0.45u ng=4
+XR1 ref1 g1p vss rppd w=2u l=9.5u
+XR2 ref1 g1n vss rppd w=2u l=9.5u
+
+* driver mirror, positive side: M1 the diode, M2 a fixed part and seven legs, each cascoded
+XM1 g1p g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2F fixp g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2C drvp vcas fixp vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM2L0 legp0 g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2K0 drvp cas0 legp0 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM2L1 legp1 g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2K1 drvp cas1 legp1 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM2L2 legp2 g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2K2 drvp cas2 legp2 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM2L3 legp3 g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2K3 drvp cas3 legp3 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM2L4 legp4 g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2K4 drvp cas4 legp4 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM2L5 legp5 g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2K5 drvp cas5 legp5 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM2L6 legp6 g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM2K6 drvp cas6 legp6 vss sg13_hv_nmos w=30u l=0.45u ng=6
+
+* driver mirror, negative side: M3 the diode, M4 as M2
+XM3 g1n g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4F fixn g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4C drvn vcas fixn vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM4L0 legn0 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4K0 drvn cas0 legn0 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM4L1 legn1 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4K1 drvn cas1 legn1 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM4L2 legn2 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4K2 drvn cas2 legn2 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM4L3 legn3 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4K3 drvn cas3 legn3 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM4L4 legn4 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4K4 drvn cas4 legn4 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM4L5 legn5 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4K5 drvn cas5 legn5 vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM4L6 legn6 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
+XM4K6 drvn cas6 legn6 vss sg13_hv_nmos w=30u l=0.45u ng=6
+
+* tail current: M5 with R3 sets it, M6 mirrors it 18 times
+XMPD3 ref3 pd vdd_drv vdd_drv sg13_hv_pmos w=20u l=0.45u ng=2
+XR3 ref3 g5 vss rppd w=2u l=13.3u
+XM5 g5 g5 vss vss sg13_hv_nmos w=40u l=0.45u ng=8
+XM6 tail g5 vss vss sg13_hv_nmos w=720u l=0.45u ng=144
+XMOFF5 g5 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* cascode bias: two diode units in a stack
+XMPDC refc pd vdd_drv vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XRC refc vcas vss rppd w=2u l=5u
+XMB2 vcas vcas stack vss sg13_hv_nmos w=10u l=0.45u ng=2
+XMB1 stack stack vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+XMOFFC vcas pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XCC vcas vss cap_cmim w=30u l=30u
+
+* leg switches: en high connects the leg's cascode gate to vcas, en low pulls it to vss
+XMI0P enb0 en0 vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMI0N enb0 en0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMS0P cas0 enb0 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XMS0N cas0 enb0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMI1P enb1 en1 vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMI1N enb1 en1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMS1P cas1 enb1 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XMS1N cas1 enb1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMI2P enb2 en2 vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMI2N enb2 en2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMS2P cas2 enb2 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XMS2N cas2 enb2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMI3P enb3 en3 vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMI3N enb3 en3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMS3P cas3 enb3 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XMS3N cas3 enb3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMI4P enb4 en4 vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMI4N enb4 en4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMS4P cas4 enb4 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XMS4N cas4 enb4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMI5P enb5 en5 vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMI5N enb5 en5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMS5P cas5 enb5 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XMS5N cas5 enb5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMI6P enb6 en6 vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMI6N enb6 en6 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMS6P cas6 enb6 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XMS6N cas6 enb6 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* switch gate bias: M7 a scaled copy of the switch, R4 from the driver supply
+XMPD4 ref4 pd vdd_drv vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
+XR4 ref4 bias vss rppd w=2u l=34u
+XM7 bias bias vss vss sg13_hv_nmos w=15u l=0.45u ng=3
+XMOFF7 bias pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XCB bias vss cap_cmim w=30u l=30u
+
+* gate coupling and bias resistors, and the gates' pull-downs for power-down
+XC5 drvp gatep cap_cmim w=63u l=63u
+XC6 drvn gaten cap_cmim w=63u l=63u
+XR5 gatep bias vss rppd w=2u l=15.2u
+XR6 gaten bias vss rppd w=2u l=15.2u
+XMOFFGP gatep pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMOFFGN gaten pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* switches
+XM8 outp gatep vss vss sg13_hv_nmos w=5u l=0.45u ng=1 m=120
+XM9 outn gaten vss vss sg13_hv_nmos w=5u l=0.45u ng=1 m=120
+
+* tank in two halves, its centre tap damped to vss
+XCTP outp ctm cap_cmim w=20u l=20u
+XCTN outn ctm cap_cmim w=20u l=20u
+XRCT ctm vss vss rppd w=4u l=1.3u
+
+* series step-up network and bleed resistors
+XCSP outp loadp cap_cmim w=42u l=42u
+XCSN outn loadn cap_cmim w=42u l=42u
+XRBP loadp vss vss rppd w=1u l=78u
+XRBN loadn vss vss rppd w=1u l=78u
+
+.ends cmcd_pa

@@ -20,7 +20,8 @@ On a fresh machine, from the repository root:
 and the kit under `$PDK_ROOT/ihp-sg13g2`. `make test` also runs the kit's KLayout
 LVS deck on every test cell (`make klvs`) and the guard-ring check on every
 layout (`make check-guards`), and `make signoff` runs both sign-off
-configurations.
+configurations. `make characterise` runs the full input sweep of the core, from
+20 dB below to 6 dB above the rated drive at tt, ss and ff, outside CI.
 
 ## Tools
 
@@ -48,7 +49,8 @@ too, because the kit's PCell library imports it.
 | katrf/measure/ | post scripts of the benches and the study's measurements |
 | tests/cases/ | test cells: layout parameters or scripts, ring groups and hand-written schematics |
 | tests/faults/ | deliberate test bugs that signoff's fault entries plant |
-| benches/ | ngspice decks run by signoff |
+| cells/ | the hand-written schematic of the core, cmcd_pa |
+| benches/ | ngspice decks of the core, run by signoff |
 | models/ | the Q = 10 inductor model of the benches, never placed in a signed-off cell |
 | signoff/ | sign-off configurations, the copied locked limits and the pending list |
 | doc/ | design notes and the design review |
