@@ -1373,6 +1373,11 @@ Rows on the schematic
      - 4.8e-5
      - 6.3e-4
      - 5.7e-6
+   * - mc_yield at 0.9 V, tt only
+     - at least 0.95
+     - 1.0 (40 of 40)
+     -
+     -
    * - ctrl_pd_supply (uA), 52 to 55 ns after pd
      - at most 10
      - 1.79
@@ -1406,8 +1411,11 @@ Rows on the schematic
 
 The worst corner of every binding tran row is ss, where the switches are hot and
 the driver's gm is lowest, except the stress rows and pout_agreement, which are
-worst at ff. mc_yield needs the mismatch samples, which a schematic run of
-``signoff run`` does not simulate. ctrl_monotonic misses at ff between codes 6
+worst at ff. mc_yield was met on the schematic by ``signoff sim`` of the mc
+bench at tt and VDD_PA = 0.9 V: all 40 fixed-seed mismatch samples passed, with
+12.44 to 12.61 dBm (sigma 0.04 dB) and 54.8 to 55.7 % of drain efficiency
+against floors of 7 dBm and 25 %. ``signoff run`` simulates the same 40 samples
+on the schematic in CI. ctrl_monotonic misses at ff between codes 6
 and 7 (14.045 and 14.103 dBm), because the output stage is in compression
 at the top codes there. The ctrl rows belong to the power control, which
 drives the codes in place of the bench's fixed sources.
@@ -1425,59 +1433,105 @@ Each drain sees, to the differential ground, the parallel equivalent of Cs into
 25 ohm (Q = 1.0 at 2.4 GHz, so 1.33 pF with 50 ohm), one tank half (0.6 pF) and
 the switch. The 1.8 nH choke resonates 2.44 pF at 2.4 GHz, so it leaves 0.51 pF
 to the switch, whose drain junction and gate-drain overlap read 0.39 pF from the
-operating point at tt, with the Miller part of the overlap above that. A sweep
-of the chokes and Cs at tt and ss (study.py, runs network) put the optimum of
-Pout and efficiency together at 1.8 nH and 2.65 pF. 1.5 nH costs 4.7 points of
-efficiency at tt, because the chokes' Q = 10 loss grows as they shrink, and
-2.1 nH with 2.65 pF would not settle at ss.
+operating point at tt, with the Miller part of the overlap above that.
 
 .. list-table::
    :header-rows: 1
 
-   * - Switch width (study.py, runs width, before the damping and the driver's last sizing)
+   * - Chokes and Cs (study.py, group network)
+     - tt: Pout, drain efficiency
+     - ss: Pout, drain efficiency
+   * - 1.5 nH, 2.65 pF
+     - 13.17 dBm, 48.4 % (pout_agreement 0.243 dB)
+     - 11.97 dBm, 42.9 %
+   * - 1.8 nH, 2.65 pF (chosen)
+     - 13.28 dBm, 54.2 %
+     - 11.86 dBm, 45.6 %
+   * - 2.1 nH, 2.65 pF
+     - 13.09 dBm, 53.9 %
+     - 11.43 dBm, 43.6 %
+   * - 1.8 nH, 3.75 pF
+     - 13.68 dBm, 50.7 %
+     - 11.91 dBm, 41.3 %
+
+Smaller chokes lose more in their Q = 10 resistance and let more of the third
+harmonic through (1.5 nH misses pout_agreement), larger ones detune the drains,
+and a larger Cs buys 0.4 dB of output for 3.5 points of efficiency at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch width (study.py, group width, tt)
      - L1
-     - Pout at tt
+     - Pout
      - drain efficiency
+     - gain
    * - 400 um
      - 5.1 nH
-     - 12.5 dBm
-     - 52.1 %
+     - 12.40 dBm
+     - 49.4 %
+     - 17.29 dB
    * - 500 um
      - 4.5 nH
-     - 13.0 dBm
-     - 55.6 %
+     - 12.84 dBm
+     - 51.7 %
+     - 17.74 dB
    * - 600 um
-     - 3.9 nH
-     - 13.2 dBm
-     - 56.8 %
+     - 3.6 nH
+     - 13.28 dBm
+     - 54.2 %
+     - 18.17 dB
 
-600 um was kept, since the narrower switches gave less output and efficiency
-for the same drive and no more gain. The third harmonic that made the test stage
-of the measurement code miss pout_agreement (0.227 dB) is filtered by the tank
-halves. pout_agreement reads 0.088 to 0.161 dB in the core.
+L1 is retuned with the smaller gate load, and the narrower switches still lose
+output, efficiency and gain, so 600 um was kept. The third harmonic that made
+the test stage of the measurement code miss pout_agreement (0.227 dB) is filtered
+by the tank halves, and pout_agreement reads 0.088 to 0.161 dB in the core.
 
 Common-mode damping
 ~~~~~~~~~~~~~~~~~~~
 
-With the drive below about 0.25 V of EMF, the undamped core oscillated in
-common mode, locked to the carrier, at ss (0.8 V of common-mode swing at
-2.4 GHz at the drains, h2 -11 dBc at the load, in study.py runs damping), which
-is the oscillation of the section on common-mode oscillation in the design
-review. The tank is therefore split in two halves with its centre tapped to vss
-through 102 ohm. The differential signal sees the halves in series as the tank
-and no current in the resistor, while the common mode sees the resistor in series
-with each half. At the driven point of that study it cost 3.6 points of
-efficiency at tt and nothing in Pout, and it removed the oscillation at ss.
-Lowering the gate bias to 0.72 V was tried too and made things worse at ss,
-and a common-mode RC at the gates cost more than 3 dB of output before L1 was
-retuned. The kick bench, the rows cm_decay and cm_resistance and the search for
-a cheaper network belong to the common-mode stability work that follows.
+The output stage of the plan oscillates in common mode when its drive is weak
+(design review, section Common-mode oscillation of the output stage), and while
+the driver was sized, driven runs at ss with an EMF under about 0.25 V locked a
+common-mode swing at the carrier onto the drains. The tank is therefore split in
+two halves with its centre tapped to vss through 102 ohm. The differential signal
+sees the halves in series as the tank and no current in the resistor, while the
+common mode sees the resistor in series with each half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - study.py, group damping
+     - EMF 0.15 V, tt
+     - EMF 0.15 V, ss
+     - EMF 0.3 V, tt
+     - EMF 0.3 V, ss
+   * - centre tap through 20 kohm (no damping)
+     - 13.03 dBm, 52.9 %
+     - not settled (halves 0.119 dB apart)
+     - 13.90 dBm, 59.5 %
+     - 12.93 dBm, 52.3 %
+   * - centre tap through 102 ohm (chosen)
+     - 12.94 dBm, 52.0 %
+     - 11.28 dBm, 42.6 %
+     - 13.79 dBm, 58.1 %
+     - 12.87 dBm, 51.6 %
+
+The damper costs 0.06 to 0.11 dB of output and 0.7 to 1.5 points of efficiency
+where both settle, and the undamped core does not settle at ss with the weaker
+drive. It carries 0.14 mW at tt at the rated drive, mostly at the second harmonic
+of the drains' common mode. The full sweep of ``make characterise`` still shows
+an irregular output at ff below 10 dB under the rated drive (-9.0, -0.3, 7.2 and
+2.0 dBm at -20 to -14 dB), so the damper is not yet enough at every drive. The
+kick bench, the rows cm_decay and cm_resistance and the comparison with other
+dampers (gate bias nearer VTH, an RC at the gates or at drvp and drvn) belong to
+the common-mode stability work that follows.
 
 Gate waveform and driver
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gate target is about 1.0 V of bias and 1.1 V of amplitude. In the loss run
-at tt (study.py run loss) the driver swings drvp from 0.94 to 3.74 V (1.40 V of
+at tt (study.py, group loss) the driver swings drvp from 0.94 to 3.74 V (1.40 V of
 amplitude) and the gate from -0.34 to 1.95 V (1.15 V), so C5 passes 0.82 of the
 swing. With C5 at 6.1 pF that is a load of 1.34 pF at the gate, the switch's
 1.20 pF of small-signal gate capacitance (AC run above) with the Miller charge of
@@ -1511,10 +1565,14 @@ differential current into inp and inn, drvp and drvn held at VDD_DRV):
 gm1 is 5.13 mS, gm2 36.3 mS and 1/R1 0.79 mS. Eq. 2 overstates the ratio even
 at 100 MHz here, because R1 takes part of the input current and M2 runs at a
 lower VDS than the diode. At 2.4 GHz the input node's 0.93 pF (14.1 mS) dwarfs
-gm1, so the driver behaves as a transconductance from the input voltage, and the
-power gain was raised by a lower current density (60 um units at 0.7 mA rather
-than 20 um at 0.56 mA, +2.8 dB) and 1.5 times the current (+1.6 dB more), in
-study.py runs driver.
+gm1, so the driver behaves as a transconductance from the input voltage. Its
+power gain was raised by wider units at a lower current density and by more
+current (60 um units at 0.70 mA in M1 rather than 20 um units at about 0.5 mA,
+with C1 raised from 2 pF to 6.1 pF). With the first sizing (study.py, group
+driver) the core gave 9.48 dBm, 33.9 % and 14.38 dB at ss, under the pout and
+power_gain rows, and its record at tt did not settle (halves 0.064 dB apart),
+against 11.86 dBm, 45.6 % and 16.76 dB at ss with the final one. The driver
+draws 31.8 mW at tt for it.
 
 Stability
 ~~~~~~~~~
@@ -1534,14 +1592,15 @@ Bias time constant and settle
 R5 with C5 and the gate is 2.0 kohm times 7.5 pF, 15 ns, 36 periods. The
 tran, zvs, mc and sweep benches settle for 110 periods (3.05 time constants),
 and tests/test_tran_bench.py runs the tran bench at tt twice, settled for 110
-and for 146 periods, and holds the two output powers within 0.05 dB. R5 of
-1 kohm would halve the settle but cost 0.3 to 0.4 dB of output and gain (study.py
-runs settle), so it was not taken.
+and for 146 periods, and holds the two output powers within 0.05 dB (0.0085 dB
+in a run of that test's two decks on 2026-12-23). R5 of
+1 kohm would halve the settle but cost 0.2 to 0.4 dB of output and gain (study.py
+group settle), so it was not taken.
 
 Loss split
 ~~~~~~~~~~
 
-The loss run at tt (study.py run loss, 32 periods after the settle):
+The loss run at tt (study.py, group loss, 32 periods after the settle):
 
 .. list-table::
    :header-rows: 1
@@ -1615,16 +1674,17 @@ simulated carrier at 100 samples a period:
      - no transient
      -
 
-In transients of the plan (56 periods) that is 137 without the fault entries,
+In transients of the plan (56 periods) that is 136 without the fault entries,
 against the plan's 54, because every settle is three bias time constants
 (110 periods) where the plan took a short one, and because ctrl waits 55 ns for
 the input and bias capacitors after pd. A schematic transient of the tran bench
 took 31 s on one core (the two runs of the settle test in
-tests/test_tran_bench.py took 62 s). The schematic runs of ``signoff run`` do
-not simulate the mismatch samples. The spec stage on the schematic took 202 s on
-2 cores in ``signoff run`` without the sweep bench. The extracted netlist has
-240 switch fingers with their wiring, and its time decides the cuts in the
-layout step: a precharged gate bias that a test shows within 0.05 dB of the
+tests/test_tran_bench.py took 62 s). In the CI run of a clean clone of commit
+efdc15b, held to 2 cores with taskset and with an empty HOME, the spec stage of
+``signoff run signoff/cmcd_pa.toml`` on the schematic, with the 40 mismatch
+samples, took 681 s, pytest 145 s, and the whole of .ci/run 18 min 31 s. The
+extracted netlist has 240 switch fingers with their wiring, and its time decides
+the cuts in the layout step: a precharged gate bias that a test shows within 0.05 dB of the
 settled run, which would cut every settle to a few periods, comes first.
 
 LVS decks and tap devices

@@ -27,7 +27,8 @@ FIRST_DRIVER = {
     r"^(XR3 ref3 g5 vss rppd w=2u) l=13.3u": r"\1 l=20u",
     r"^(XC[12] in[pn] g1[pn] cap_cmim) w=63u l=63u": r"\1 w=36u l=36u",
 }
-UNDAMPED = {r"^XRCT .*$": ""}
+# a 20 kohm centre tap keeps a DC path to ctm and damps nothing at 2.4 GHz
+UNDAMPED = {r"^(XRCT ctm vss vss rppd) w=4u l=1.3u$": r"\1 w=1u l=78u"}
 
 
 def width(fingers):
