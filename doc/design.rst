@@ -1677,7 +1677,7 @@ simulated carrier at 100 samples a period:
 In transients of the plan (56 periods) that is 136 without the fault entries,
 against the plan's 54, because every settle is three bias time constants
 (110 periods) where the plan took a short one, and because ctrl waits 55 ns for
-the input and bias capacitors after pd. A schematic transient of the tran bench
+the inductors and bias capacitors after pd. A schematic transient of the tran bench
 took 31 s on one core (the two runs of the settle test in
 tests/test_tran_bench.py took 62 s). In the CI run of a clean clone of commit
 efdc15b, held to 2 cores with taskset and with an empty HOME, the spec stage of
