@@ -67,7 +67,7 @@ let dbm7 = 10 * log10(p7 / 1e-3)
 echo "pout_code7_dbm = $&dbm7"
 
 * both supplies over the last 8 periods of the 132 after pd rises, because the currents of the
-* chokes, L1 and L2 and of the bias capacitors take about 40 ns to die away after power-down
+* chokes, L1 and L2 and of the bias capacitors take tens of nanoseconds to die away
 meas tran pd_supply avg supply from=1.375000e-07 to=1.408333e-07
 let pd_ua = 1e6 * pd_supply
 echo "pd_supply_ua = $&pd_ua"

@@ -1251,7 +1251,8 @@ only. Every figure in this section is from ngspice with the kit's models, on the
 schematic, at VDD_PA = 1.0 V and code 7 unless a row says otherwise. The signoff
 figures are those of ``signoff sim signoff/cmcd_pa.toml BENCH --schematic``
 runs on 2026-12-23. The figures of the design study are from the runs of
-tests/cases/core_study (decks and the script ``study.py``, named in each table),
+tests/cases/core_study (the decks operating_point.sp, switch_gate.sp and
+driver_ac.sp, and the script ``study.py``, named where they are used),
 which change one part of the schematic or of the tran bench at a time.
 
 Circuit
@@ -1277,13 +1278,13 @@ Circuit
      - gate at vcas, a leg's gate switched between vcas and vss by its en
    * - tail M6 with reference M5 and R3
      - 720 um against 40 um, rppd 2 by 13.3 um
-     - 11.6 mA of tail current from 0.73 mA of reference at tt
+     - 11.6 mA of tail current from 0.73 mA of reference at tt (operating_point.sp)
    * - cascode bias vcas
      - two diode units (10 um) in a stack fed by rppd 2 by 5 um, 1.35 pF to vss
-     - 2.07 V at tt
+     - 2.07 V at tt (operating_point.sp)
    * - switch gate bias
      - M7 (15 um, a scaled copy of the switch) fed by R4 (rppd 2 by 34 um), 1.35 pF to vss
-     - 0.94 V at tt, 0.98 V at ss, 0.89 V at ff
+     - 0.94 V at tt, 9.9 mA in each switch (operating_point.sp)
    * - C5, C6 and R5, R6
      - cap_cmim 63 by 63 um, rppd 2 by 15.2 um
      - 6.1 pF, 2.0 kohm
@@ -1302,7 +1303,7 @@ Circuit
 
 The switches are written as one kit instance with m = 120 of one 5 um finger.
 An AC run of 120 separate one-finger instances and of one instance with
-m = 120 gave the same gate input (0.499 ohm and 1.203 pF at 2.4 GHz, VGS = VDS
+m = 120 (tests/cases/core_study/switch_gate.sp) gave the same gate input (0.499 ohm and 1.203 pF at 2.4 GHz, VGS = VDS
 = 1.0 V), while one instance of 120 fingers gave 35.8 ohm, because the model's
 35 ohm gate resistance is counted once an instance. The kit's mismatch model
 scales with m as with the area, so the Monte Carlo sees a 600 um device.
@@ -1432,8 +1433,8 @@ Output network and switch width
 Each drain sees, to the differential ground, the parallel equivalent of Cs into
 25 ohm (Q = 1.0 at 2.4 GHz, so 1.33 pF with 50 ohm), one tank half (0.6 pF) and
 the switch. The 1.8 nH choke resonates 2.44 pF at 2.4 GHz, so it leaves 0.51 pF
-to the switch, whose drain junction and gate-drain overlap read 0.39 pF from the
-operating point at tt, with the Miller part of the overlap above that.
+to the switch, whose drain junction and gate-drain overlap read 0.40 pF from the
+operating point at tt (operating_point.sp), with the Miller part of the overlap above that.
 
 .. list-table::
    :header-rows: 1
@@ -1491,9 +1492,9 @@ Common-mode damping
 ~~~~~~~~~~~~~~~~~~~
 
 The output stage of the plan oscillates in common mode when its drive is weak
-(design review, section Common-mode oscillation of the output stage), and while
-the driver was sized, driven runs at ss with an EMF under about 0.25 V locked a
-common-mode swing at the carrier onto the drains. The tank is therefore split in
+(design review, section Common-mode oscillation of the output stage), and the
+driven core without a damper does not settle at ss with an EMF of 0.15 V (table
+below). The tank is therefore split in
 two halves with its centre tapped to vss through 102 ohm. The differential signal
 sees the halves in series as the tank and no current in the resistor, while the
 common mode sees the resistor in series with each half.
@@ -1535,8 +1536,8 @@ at tt (study.py, group loss) the driver swings drvp from 0.94 to 3.74 V (1.40 V 
 amplitude) and the gate from -0.34 to 1.95 V (1.15 V), so C5 passes 0.82 of the
 swing. With C5 at 6.1 pF that is a load of 1.34 pF at the gate, the switch's
 1.20 pF of small-signal gate capacitance (AC run above) with the Miller charge of
-its overlap. The mean of the gate falls from its 0.94 V bias to 0.80 V under
-drive, because the gate capacitance is larger above VTH than below it. The
+its overlap. The midpoint of the gate swing sits at 0.80 V, under the 0.94 V bias,
+under drive, because the gate capacitance is larger above VTH than below it. The
 cascode drains reach 0.94 V at the trough of drvp, so the cascodes enter triode
 for a short part of the period, which the gain row sees as compression.
 
