@@ -1536,8 +1536,8 @@ at tt (study.py, group loss) the driver swings drvp from 0.94 to 3.74 V (1.40 V 
 amplitude) and the gate from -0.34 to 1.95 V (1.15 V), so C5 passes 0.82 of the
 swing. With C5 at 6.1 pF that is a load of 1.34 pF at the gate, the switch's
 1.20 pF of small-signal gate capacitance (AC run above) with the Miller charge of
-its overlap. The midpoint of the gate swing sits at 0.80 V, under the 0.94 V bias,
-under drive, because the gate capacitance is larger above VTH than below it. The
+its overlap. Under drive the midpoint of the gate swing sits at 0.80 V, below the 0.94 V
+bias, because the gate capacitance is larger above VTH than below it. The
 cascode drains reach 0.94 V at the trough of drvp, so the cascodes enter triode
 for a short part of the period, which the gain row sees as compression.
 
