@@ -24,8 +24,8 @@ cblock3 port3 drvp 1u
 cblock4 port4 drvn 1u
 
 * driver inductors, chokes and load
-xl1 drvp vdd_drv inductor_q10 l=3.6n
-xl2 drvn vdd_drv inductor_q10 l=3.6n
+xl1 drvp vdd_drv inductor_q10 l=2.4n
+xl2 drvn vdd_drv inductor_q10 l=2.4n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 rload loadp loadn 50

@@ -1,4 +1,4 @@
-cmcd_pa at 14 input levels from -20 dB to 6 dB about the rated drive, 24 periods each after a settle of 110
+cmcd_pa input sweep at 14 levels from -20 dB to 6 dB about the rated drive, each 110 periods of settle and 32 measured
 * written by benches/sweep_levels.py from tran.sp; edit those, not this deck
 
 * rated drive: an EMF of 0.18 V a side behind 25 ohm a side, -4.9 dBm available
@@ -15,8 +15,9 @@ ven3 en3 0 2.5
 ven4 en4 0 2.5
 ven5 en5 0 2.5
 ven6 en6 0 2.5
-* the EMF amplitude steps at the start of each window
-vlevel level 0 pwl(0 {emf * 0.100000} 55.833333n {emf * 0.100000} 55.853333n {emf * 0.125893} 65.833333n {emf * 0.125893} 65.853333n {emf * 0.158489} 75.833333n {emf * 0.158489} 75.853333n {emf * 0.199526} 85.833333n {emf * 0.199526} 85.853333n {emf * 0.251189} 95.833333n {emf * 0.251189} 95.853333n {emf * 0.316228} 105.833333n {emf * 0.316228} 105.853333n {emf * 0.398107} 115.833333n {emf * 0.398107} 115.853333n {emf * 0.501187} 125.833333n {emf * 0.501187} 125.853333n {emf * 0.630957} 135.833333n {emf * 0.630957} 135.853333n {emf * 0.794328} 145.833333n {emf * 0.794328} 145.853333n {emf * 1.000000} 155.833333n {emf * 1.000000} 155.853333n {emf * 1.258925} 165.833333n {emf * 1.258925} 165.853333n {emf * 1.584893} 175.833333n {emf * 1.584893} 175.853333n {emf * 1.995262})
+* the EMF amplitude steps at the start of each window, and level_db holds its level in dB
+vlevel level 0 pwl(0 {emf * 0.100000} 59.166667n {emf * 0.100000} 59.186667n {emf * 0.125893} 118.333333n {emf * 0.125893} 118.353333n {emf * 0.158489} 177.500000n {emf * 0.158489} 177.520000n {emf * 0.199526} 236.666667n {emf * 0.199526} 236.686667n {emf * 0.251189} 295.833333n {emf * 0.251189} 295.853333n {emf * 0.316228} 355.000000n {emf * 0.316228} 355.020000n {emf * 0.398107} 414.166667n {emf * 0.398107} 414.186667n {emf * 0.501187} 473.333333n {emf * 0.501187} 473.353333n {emf * 0.630957} 532.500000n {emf * 0.630957} 532.520000n {emf * 0.794328} 591.666667n {emf * 0.794328} 591.686667n {emf * 1.000000} 650.833333n {emf * 1.000000} 650.853333n {emf * 1.258925} 710.000000n {emf * 1.258925} 710.020000n {emf * 1.584893} 769.166667n {emf * 1.584893} 769.186667n {emf * 1.995262})
+vleveldb level_db 0 pwl(0 -20 59.166667n -20 59.186667n -18 118.333333n -18 118.353333n -16 177.500000n -16 177.520000n -14 236.666667n -14 236.686667n -12 295.833333n -12 295.853333n -10 355.000000n -10 355.020000n -8 414.166667n -8 414.186667n -6 473.333333n -6 473.353333n -4 532.500000n -4 532.520000n -2 591.666667n -2 591.686667n 0 650.833333n 0 650.853333n 2 710.000000n 2 710.020000n 4 769.166667n 4 769.186667n 6)
 bemfp emfp 0 v = v(level) * sin(2 * pi * 2.4e9 * time)
 bemfn emfn 0 v = -v(level) * sin(2 * pi * 2.4e9 * time)
 rsourcep emfp inp 25
@@ -25,8 +26,8 @@ rsourcen emfn inn 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load with its current probe
-xl1 drvp vdd_drv inductor_q10 l=3.6n
-xl2 drvn vdd_drv inductor_q10 l=3.6n
+xl1 drvp vdd_drv inductor_q10 l=2.4n
+xl2 drvn vdd_drv inductor_q10 l=2.4n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 vload loadp loadx 0
@@ -34,16 +35,16 @@ rload loadx loadn 50
 
 .control
 set num_threads=1
-* record from the first window on, at 100 samples a period
+* every level settles for three time constants of the gate bias (15 ns) before it is measured,
+* and the first window starts from the operating point
 let period = 1 / 2.4e9
-let start = 110 * period
-let stop = start + 14 * 24 * period
+let stop = 14 * 142 * period
 let step = period / 100
-tran $&step $&stop $&start $&step
+tran $&step $&stop 0 $&step
 linearize
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata sweep.txt v(loadp) v(loadn)
+wrdata sweep.txt v(loadp) v(loadn) v(outp) v(outn) v(level_db)
 .endc
 .end

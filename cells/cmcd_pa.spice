@@ -100,6 +100,12 @@ XM7 bias bias vss vss sg13_hv_nmos w=15u l=0.45u ng=3
 XMOFF7 bias pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XCB bias vss cap_cmim w=30u l=30u
 
+* common-mode damper of the driver outputs: the differential signal sees only the two
+* capacitors, because dmid is its virtual ground
+XCDP drvp dmid cap_cmim w=20u l=20u
+XCDN drvn dmid cap_cmim w=20u l=20u
+XRDM dmid vss vss rppd w=6u l=1u
+
 * gate coupling and bias resistors, and the gates' pull-downs for power-down
 XC5 drvp gatep cap_cmim w=63u l=63u
 XC6 drvn gaten cap_cmim w=63u l=63u

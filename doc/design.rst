@@ -1250,10 +1250,15 @@ cells/cmcd_pa.spice is the core's schematic, written by hand from kit devices
 only. Every figure in this section is from ngspice with the kit's models, on the
 schematic, at VDD_PA = 1.0 V and code 7 unless a row says otherwise. The signoff
 figures are those of ``signoff sim signoff/cmcd_pa.toml BENCH --schematic``
-runs on 2026-12-23. The figures of the design study are from the runs of
+runs on 2026-12-23, the rows below from the runs with the common-mode damper of
+the driver outputs. The figures of the design study are from the runs of
 tests/cases/core_study (the decks operating_point.sp, switch_gate.sp and
-driver_ac.sp, and the script ``study.py``, named where they are used),
-which change one part of the schematic or of the tran bench at a time.
+driver_ac.sp, and the script ``study.py``, named where they are used) and of
+tests/cases/cm_study/study.py, which change one part of the schematic or of the
+tran bench at a time. The subsections Output network and switch width, Gate
+waveform and driver, Stability and Loss split were run before the damper was
+added, with L1 and L2 at 3.6 nH (core_study/study.py as of commit afe7ef7), and
+their figures are those of that schematic.
 
 Circuit
 ~~~~~~~
@@ -1294,6 +1299,9 @@ Circuit
    * - tank, in two halves with a damped centre tap
      - cap_cmim 20 by 20 um from each drain to ctm, rppd 4 by 1.3 um from ctm to vss
      - 0.6 pF a half (0.3 pF across the drains), 102 ohm
+   * - common-mode damper of the driver outputs
+     - cap_cmim 20 by 20 um from each of drvp and drvn to dmid, rppd 6 by 1 um from dmid to vss
+     - 0.60 pF a side, 55 ohm
    * - series network Cs to loadp and loadn
      - cap_cmim 42 by 42 um
      - 2.65 pF
@@ -1313,7 +1321,9 @@ stack, and pulls the gates of M5/M6, M7, the cascodes and both switches to vss.
 The leg switches are a pmos from vcas and an nmos to vss, both driven from an
 inverter of en, so that a disabled leg's cascode gate sits at vss. The step-up
 network, tank, chokes, driver inductors, load and source are as in the
-architecture, with the chokes at 1.8 nH and L1 and L2 at 3.6 nH in every bench.
+architecture, with the chokes at 1.8 nH and L1 and L2 at 2.4 nH in every bench.
+L1 and L2 were 3.6 nH before the common-mode damper of the driver outputs was
+added (section Common-mode stability).
 
 The rated drive is an EMF of 0.18 V amplitude a side behind 25 ohm a side,
 -4.9 dBm of available power.
@@ -1331,44 +1341,44 @@ Rows on the schematic
      - ff
    * - pout (dBm)
      - at least 10
-     - 13.28
-     - 11.86
-     - 13.97
+     - 12.54
+     - 10.56
+     - 13.67
    * - drain_eff (%)
      - at least 30
-     - 54.2
-     - 45.6
-     - 59.5
+     - 49.8
+     - 39.1
+     - 57.4
    * - power_gain (dB)
      - at least 15
-     - 18.17
-     - 16.76
-     - 18.86
+     - 17.44
+     - 15.45
+     - 18.57
    * - pout_agreement (dB)
      - at most 0.2
-     - 0.126
-     - 0.088
-     - 0.161
+     - 0.112
+     - 0.064
+     - 0.156
    * - peak_vds at 1.1 V (V)
      - at most 3.6
-     - 2.27
-     - 1.89
-     - 2.62
+     - 2.10
+     - 1.70
+     - 2.53
    * - peak_vdg at 1.1 V (V)
      - at most 3.6
-     - 2.62
-     - 1.98
-     - 3.16
+     - 2.14
+     - 1.48
+     - 2.85
    * - k_factor, least from 1 to 20 GHz
      - over 1
-     - 19.0
-     - 28.0
-     - 9.78
+     - 31.9
+     - 41.7
+     - 21.8
    * - b1f, least from 1 to 20 GHz
      - over 0
-     - 0.154
-     - 0.142
-     - 0.170
+     - 0.066
+     - 0.055
+     - 0.080
    * - pd_leakage (uA)
      - at most 10
      - 4.8e-5
@@ -1381,51 +1391,77 @@ Rows on the schematic
      -
    * - ctrl_pd_supply (uA), 52 to 55 ns after pd
      - at most 10
-     - 1.79
-     - 3.01
-     - 1.72
+     - 1.41
+     - 2.62
+     - 1.45
    * - ctrl_monotonic (dB), codes from fixed sources
      - at least 0.1
-     - 0.169
-     - 0.312
-     - 0.058 (missed)
+     - 0.278
+     - 0.429
+     - 0.125
+   * - cm_decay, own row
+     - at most 0.01
+     - 1.4e-5
+     - 1.9e-5
+     - 1.8e-3
+   * - cm_resistance (ohm), own row
+     - at least 0
+     - 2.90
+     - 2.89
+     - 2.93
+   * - cm_purity (dBc), own row, worst level of the sweep
+     - at most -40
+     - -77.6
+     - -79.5
+     - -76.2
+   * - sweep_monotonic (dB), own row
+     - over 0
+     - 1.61
+     - 2.32
+     - 0.77
+   * - startup_cm_purity (dBc), own row
+     - at most -40
+     - -59.5
+     - -53.2
+     - -68.6
    * - pae (%), stretch
      - at least 30
-     - 29.5
-     - 25.0
-     - 30.6
+     - 25.9
+     - 19.9
+     - 28.9
    * - second_harmonic (dBc), stretch
      - at most -30
-     - -90.2
-     - -91.0
-     - -71.1
+     - -92.6
+     - -95.1
+     - -94.2
    * - zvs, stretch
      - at most 0.1
-     - 0.70
-     - 0.87
-     - 0.57
+     - 0.74
+     - 0.92
+     - 0.58
    * - drive_margin (dB), stretch
      - at least 3
-     - 2.43
-     - 2.12
-     - 4.37
+     - 2.48
+     - 1.73
+     - 4.50
 
 The worst corner of every binding tran row is ss, where the switches are hot and
 the driver's gm is lowest, except the stress rows and pout_agreement, which are
-worst at ff. mc_yield was met on the schematic by ``signoff sim`` of the mc
-bench at tt and VDD_PA = 0.9 V: all 40 fixed-seed mismatch samples passed, with
-12.44 to 12.61 dBm (sigma 0.04 dB) and 54.8 to 55.7 % of drain efficiency
-against floors of 7 dBm and 25 %. ``signoff run`` simulates the same 40 samples
-on the schematic in CI. ctrl_monotonic misses at ff between codes 6
-and 7 (14.045 and 14.103 dBm), because the output stage is in compression
-at the top codes there. The ctrl rows belong to the power control, which
+worst at ff. The damper leaves pout 0.56 dB and power_gain 0.45 dB above their
+limits at ss, where the first schematic had 1.86 and 1.76 dB. mc_yield was met on
+the schematic by ``signoff sim`` of the mc bench at tt and VDD_PA = 0.9 V: all 40
+fixed-seed mismatch samples passed, with 11.74 to 11.95 dBm (sigma 0.045 dB) and
+50.5 to 51.6 % of drain efficiency against floors of 7 dBm and 25 %.
+``signoff run`` simulates the same 40 samples on the schematic in CI.
+ctrl_monotonic is met at every corner with the damper, its least step between
+codes 6 and 7 at ff (13.629 and 13.754 dBm). The first schematic missed it there
+(0.058 dB between 14.045 and 14.103 dBm). The ctrl rows belong to the power control, which
 drives the codes in place of the bench's fixed sources.
 
 The ZVS ratio is high because the gate bias sits above the 0.7 V that the zvs
 bench takes as VTH. The rising gate crosses 0.7 V while the drain of that switch
-is still at 1.36 to 1.53 V, so the switch turns on early and shares the current
-with the other one over the crossover. Lowering the bias towards VTH makes the
-common-mode loop below weaker too, and is a candidate of the damping study.
+is still at 1.34 to 1.47 V, so the switch turns on early and shares the current
+with the other one over the crossover.
 
 Output network and switch width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1488,45 +1524,163 @@ output, efficiency and gain, so 600 um was kept. The third harmonic that made
 the test stage of the measurement code miss pout_agreement (0.227 dB) is filtered
 by the tank halves, and pout_agreement reads 0.088 to 0.161 dB in the core.
 
-Common-mode damping
-~~~~~~~~~~~~~~~~~~~
+Common-mode stability
+~~~~~~~~~~~~~~~~~~~~~
 
-The output stage of the plan oscillates in common mode when its drive is weak
-(design review, section Common-mode oscillation of the output stage), and the
-driven core without a damper does not settle at ss with an EMF of 0.15 V (table
-below). The tank is therefore split in
-two halves with its centre tapped to vss through 102 ohm. The differential signal
-sees the halves in series as the tank and no current in the resistor, while the
-common mode sees the resistor in series with each half.
+Both switches idle in saturation, and in common mode the pair acts as one
+device whose gate network (C5 in series with L1 to VDD_DRV, with the switch's
+Cgs and R5) and drain network (the choke with the drain capacitance) are both
+inductive near 2.4 GHz. Cgd couples the two, and the floating load gives the
+common mode no damping, so the loop is a tuned-gate, tuned-drain oscillator.
+katrf.hand.common_mode_loop_gain takes gm, Cgd and the two impedances, each
+worked by hand from the element values in ``study.py hand`` (tests/cases/cm_study).
+At the idle bias of tt (57.7 mS a switch, Cgd 0.245 pF, Cgs about 0.96 pF and
+0.16 pF of cascode drain capacitance at drvp as estimates) the loop gain of the
+first schematic is real at 2.41 GHz with T = 2.03, so the stage starts. The AC
+run agrees: the real part of the drains' common-mode impedance is negative near
+2.37 GHz in all twelve conditions of the impedance group (three corners, codes 7
+and 0, VDD_DRV of 2.5 and 2.75 V). The idle gm follows VDD_DRV through R4, from
+77.4 mS at 2.5 V to 83.3 mS at 2.75 V at ff, the worst condition of the loop.
+
+Candidates
+^^^^^^^^^^
+
+The candidates of ``study.py impedance cost`` are drawn from kit devices, each
+with L1 and L2 retuned where it adds capacitance at drvp or at the gate (cost
+at the best of the inductances tried). Output and drain efficiency are those of
+the tran bench at the rated drive, against the core with no damper (13.38 dBm
+and 55.35 % at tt, 11.86 dBm and 45.69 % at ss).
 
 .. list-table::
    :header-rows: 1
 
-   * - study.py, group damping
-     - EMF 0.15 V, tt
-     - EMF 0.15 V, ss
-     - EMF 0.3 V, tt
-     - EMF 0.3 V, ss
-   * - centre tap through 20 kohm (no damping)
-     - 13.03 dBm, 52.9 %
-     - not settled (halves 0.119 dB apart)
-     - 13.90 dBm, 59.5 %
-     - 12.93 dBm, 52.3 %
-   * - centre tap through 102 ohm (chosen)
-     - 12.94 dBm, 52.0 %
-     - 11.28 dBm, 42.6 %
-     - 13.79 dBm, 58.1 %
-     - 12.87 dBm, 51.6 %
+   * - Candidate
+     - L1
+     - tt: Pout, drain efficiency
+     - ss: Pout, drain efficiency
+     - conditions with negative common-mode resistance, of 12
+   * - no damper (centre tap through 20 kohm)
+     - 3.6 nH
+     - 13.38 dBm, 55.4 %
+     - 11.86 dBm, 45.7 %
+     - 12
+   * - tank halves, centre tap through 102 ohm (first schematic)
+     - 3.6 nH
+     - 13.28 dBm, 54.2 %
+     - 11.86 dBm, 45.6 %
+     - 12
+   * - gate bias nearer threshold, R4 of 140 um (0.82 V at tt)
+     - 3.6 nH
+     - 12.32 dBm, 50.9 %
+     - 9.97 dBm, 39.4 %
+     - 11
+   * - gate bias nearer threshold, R4 of 200 um (0.78 V at tt)
+     - 3.6 nH
+     - 12.01 dBm, 49.8 %
+     - 9.28 dBm, 37.2 %
+     - 10
+   * - bias resistors R5, R6 of 250 ohm
+     - 3.6 nH
+     - 11.77 dBm, 45.0 %
+     - 9.71 dBm, 34.9 %
+     - 9
+   * - centre-tapped RC at the gates, 0.70 pF a side and 55 ohm
+     - 2.7 nH
+     - 12.58 dBm, 50.1 %
+     - 10.55 dBm, 39.1 %
+     - 4
+   * - 0.20 pF from drvp and drvn to the tail's gate g5 (common-mode feedback through M6)
+     - 3.0 nH
+     - 12.95 dBm, 52.1 %
+     - 11.33 dBm, 42.9 %
+     - 6, every one at code 0
+   * - centre-tapped RC at drvp and drvn, 0.60 pF a side and 55 ohm (chosen)
+     - 2.4 nH
+     - 12.54 dBm, 49.8 %
+     - 10.56 dBm, 39.1 %
+     - 0
 
-The damper costs 0.06 to 0.11 dB of output and 0.7 to 1.5 points of efficiency
-where both settle, and the undamped core does not settle at ss with the weaker
-drive. It carries 0.14 mW at tt at the rated drive, mostly at the second harmonic
-of the drains' common mode. The full sweep of ``make characterise`` still shows
-an irregular output at ff below 10 dB under the rated drive (-9.0, -0.3, 7.2 and
-2.0 dBm at -20 to -14 dB), so the damper is not yet enough at every drive. The
-kick bench, the rows cm_decay and cm_resistance and the comparison with other
-dampers (gate bias nearer VTH, an RC at the gates or at drvp and drvn) belong to
-the common-mode stability work that follows.
+A damper on the drain side alone cannot work, because the choke holds each drain
+near 30 ohm in common mode, and the 102 ohm centre tap of the tank changes the
+loop gain little (12 of 12 conditions still negative). A gate bias nearer
+threshold lowers the idle gm but, with the gate swing of this driver, costs
+1 to 1.4 dB at tt and takes ss under the pout and power_gain rows before it is
+stable. The bias resistors damp the gates only by loading the differential
+signal too. Every network that the differential signal does not see adds
+capacitance at drvp or at the gate, so L1 must shrink, and the driver's output
+node then has less resistance (the Q = 10 model) and less swing. The tail
+feedback is the cheapest per picofarad, but at code 0 only the fixed part of M2
+carries the fed-back current, and it is not stable there. The RC at the gates
+needs more capacitance than the one at drvp for the same damping.
+
+The chosen network is the RC at drvp and drvn with the tank's centre tap kept.
+Its hand loop gain at tt is 0.63, at 2.55 GHz. It costs 0.84 dB of output and
+5.6 points of drain efficiency at tt against the core with no damper, more than
+the 0.5 dB and 3 points aimed at, and 1.30 dB at ss, which leaves pout 0.56 dB
+and power_gain 0.45 dB above their limits there. A supply-independent switch
+bias was not built: the damper holds the worst condition (ff, code 0, 2.75 V)
+with the decay figure 5.7 times under its limit, and the driver study that sets
+VDD_DRV and the gate bias comes next.
+
+Rows of the damped core
+^^^^^^^^^^^^^^^^^^^^^^^
+
+benches/cm.sp kicks the drains with a 200 ps common-mode pulse of 1 mA and of
+10 uA, with no RF input, at code 7 and code 0 and with VDD_DRV of 2.5 and
+2.75 V, and runs the common-mode impedance of the drains with the bench's chokes
+from 0.5 to 10 GHz in the same four states. katrf.measure.cm gives cm_decay, the
+ring 18 to 20 ns after the kick starts over the ring 1.5 to 2.5 ns after it
+(the worst of eight runs), and cm_resistance, the least real part (the worst
+of four). The sweep steps the drive from 20 dB below the rated drive up to it
+in 4 dB steps (2 dB in ``make characterise``), and every level is read over 32
+periods after 110 periods at that level, three time constants of the gate
+bias, so no precharged state is needed. katrf.measure.purity gives cm_purity,
+the largest line of the drains' common mode at the carrier, its odd harmonics
+or off the harmonics, over the differential fundamental at the load. The deck
+writes its levels in dB into its record (v(level_db)), and the post script
+refuses a record whose levels differ from those of its command line.
+benches/startup.sp ramps VDD_PA, VDD_DRV (with the enables) and the drive up from
+zero together over 20 ns. C5 and C6 then charge through R5 and R6, so the deck
+records 32 periods only after 220 more, six gate bias time constants. With 110
+periods after the ramp the record was still settling, in a run made while the
+deck was written and not kept, and read within 0.2 dB of the limit at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, ``signoff sim --schematic``
+     - tt
+     - ss
+     - ff
+   * - cm_decay, worst run
+     - 1.4e-5 (10 uA, code 7, 2.5 V)
+     - 1.9e-5 (10 uA, code 7, 2.5 V)
+     - 1.76e-3 (10 uA, code 0, 2.75 V)
+   * - cm_resistance (ohm), least
+     - 2.90 at 0.5 GHz
+     - 2.89 at 0.5 GHz
+     - 2.93 at 0.5 GHz
+   * - cm_purity (dBc), worst level
+     - -77.6 at 0 dB
+     - -79.5 at 0 dB
+     - -76.2 at -4 dB
+   * - sweep_monotonic (dB), least rise
+     - 1.61
+     - 2.32
+     - 0.77
+   * - startup_cm_purity (dBc)
+     - -59.5
+     - -53.2
+     - -68.6
+
+The least common-mode resistance of the damped core lies at the bottom of the
+band, where it is the chokes' own series resistance. The worst purity line of
+every level above -16 dB and of the start-up lies beside the second harmonic
+(1.97 or 2.03 carriers), which is leakage of the second harmonic's slow
+settling, not an odd line. The first schematic, run at the same six levels
+outside the repository while the damper was chosen, locked to the carrier at
+every level from -20 to -8 dB at tt, with its common-mode line 0 to 11 dB above
+the differential fundamental.
 
 Gate waveform and driver
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1658,10 +1812,10 @@ simulated carrier at 100 samples a period:
      - 3
      - 118
      - 354
-   * - sweep
+   * - sweep, six levels of 142 periods
      - 3
-     - 230
-     - 690
+     - 852
+     - 2556
    * - ctrl
      - 3
      - 338
@@ -1670,15 +1824,25 @@ simulated carrier at 100 samples a period:
      - 40
      - 118
      - 4720
-   * - sp, leak
+   * - cm, eight kicks of 21.4 ns at a 2 ps step
+     - 3
+     - 411
+     - 1233
+   * - startup
+     - 3
+     - 300
+     - 900
+   * - sp, leak, and the four AC runs of cm
      - 6
      - no transient
      -
 
-In transients of the plan (56 periods) that is 136 without the fault entries,
+In transients of the plan (56 periods) that is 208 without the fault entries,
 against the plan's 54, because every settle is three bias time constants
-(110 periods) where the plan took a short one, and because ctrl waits 55 ns for
-the inductors and bias capacitors after pd. A schematic transient of the tran bench
+(110 periods) where the plan took a short one, because every sweep level now
+settles on its own, and because ctrl waits 55 ns for the inductors and bias
+capacitors after pd. Before the common-mode benches (cm, startup and the sweep
+of six settled levels) it was 136. A schematic transient of the tran bench
 took 31 s on one core (the two runs of the settle test in
 tests/test_tran_bench.py took 62 s). In the CI run of a clean clone of commit
 efdc15b, held to 2 cores with taskset and with an empty HOME, the spec stage of

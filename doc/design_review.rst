@@ -99,7 +99,7 @@ A second reading of the plan found three further cases. The figures in the faili
      - high
      - Common-mode damping that the differential signal does not see, sized at the idle bias. The switches of the core schematic are drawn finger by finger, because one instance with many fingers carries the model's 35 ohm gate resistance once and damps the loop as the layout never does.
      - undriven transient with a common-mode kick, and the common-mode impedance at the drains, both at every corner
-     - Holds, and the core now carries a first damper (its tank in two halves with the centre tapped to vss through 102 ohm), which removed the common-mode oscillation of the driven core at ss (design notes, section CMCD core). The kick and impedance benches and their rows are not built yet, listed in signoff/pending as katrf:review2-1. See the runs below.
+     - Closed on the schematic. The first damper (the tank's centre tap through 102 ohm) did not stop the loop, and a centre-tapped RC at drvp and drvn (0.60 pF a side, 55 ohm) with L1 and L2 retuned to 2.4 nH does, at a cost of 0.84 dB and 5.6 points at tt (design notes, section Common-mode stability). The cm bench's rows cm_decay and cm_resistance are met at tt, ss and ff, at codes 7 and 0 and VDD_DRV of 2.5 and 2.75 V, and wait for the extracted netlist of step 6. See the runs below.
    * - 2
      - At code 6, rated drive and VDD_DRV = 2.5 V, the disabled leg on each side has its cascode gate at vss while its drain stays on drvp or drvn. The amplitude drops only from 1.3 V to about 1.14 V, so that drain and its drain-gate voltage peak at 3.64 V, and at about 3.9 V with VDD_DRV = 2.75 V. The peak_vds and peak_vdg rows judge only M8 and M9.
      - high
@@ -112,6 +112,76 @@ A second reading of the plan found three further cases. The figures in the faili
      - Each group declares the ring it expects, by a marker shape or by a list kept apart from the ring drawing, and the check requires a closed ring for every declared group. The fault entries remove every group ring in turn.
      - check test with a small group beside the outer ring and its ring removed, and one fault entry for each group ring
      - Not built yet (step 2), listed in signoff/pending as katrf:review2-3
+
+Fourth review
+-------------
+
+Second simulations of the core schematic found cases 18 to 21, and one reviewer of the changed plan found cases 22 to 26. Cases 18, 21, 25 and 26 are taken by the common-mode work, and the others by the driver study that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 18
+     - With the first damper, no RF input, pd low and code 7, the drains' common mode grows to about 2.1 V peak to peak near 2.40 GHz at tt from solver noise, and at ss and ff after a 10 uA kick. With drive it runs free or locks to the carrier up to about 2 dB below the rated drive at tt and ss and 5 dB below it at ff, and a locked record passes the tran bench's own checks.
+     - high
+     - A centre-tapped RC at drvp and drvn that the differential signal sees only as 0.60 pF a side, with L1 and L2 retuned to 2.4 nH. Kicks of 1 mA and 10 uA, and the common-mode line held at every drive level and at start-up.
+     - cm bench rows cm_decay and cm_resistance; sweep rows cm_purity and sweep_monotonic; startup bench row startup_cm_purity
+     - Met on the schematic at tt, ss and ff (design notes, section Common-mode stability); the rows wait for the extracted netlist of step 6
+   * - 19
+     - drvp peaks at 3.74 V at tt and 4.06 V at ff with VDD_PA = 1.1 V, so every cascode has more than 3.6 V from drain to bulk, and a disabled leg's cascode sees 3.96 V from drain to gate at VDD_DRV = 2.75 V.
+     - high
+     - A device_voltage row over every MOS, and VDD_DRV, the drvp swing and the disabled cascodes set together by the driver design.
+     - the driver study
+     - Open, listed as katrf:review2-2
+   * - 20
+     - The drain peaks at about 2.1 times VDD_PA and zvs reads 0.57 to 0.87, because the gate bias above threshold lets both switches conduct over the crossover.
+     - medium
+     - The driver study weighs a gate bias nearer threshold.
+     - zvs bench, driver study
+     - Open, listed as katrf:bench-zvs
+   * - 21
+     - A sweep post line whose level list differs from the deck's reads the windows of other levels and reports a drive margin of 1.16 dB against 2.43 dB, with exit 0.
+     - medium
+     - The deck writes its levels into its record, and the post script refuses a record whose levels differ from its own.
+     - tests/test_sweep.py, the cases of a level list that differs from the record's and of a record with no level vector
+     - Closed
+   * - 22
+     - With a half-sine drain the off switch's drain peaks at its own gate trough, so at VDD_PA = 1.1 V a drain of pi VDD_PA with the gate at -0.34 V (tt) or -0.54 V (ff) gives 3.80 to 4.0 V from drain to gate.
+     - high
+     - The gate trough stays above -0.14 V at 1.1 V, and the study weighs on-resistance rather than more swing.
+     - tran at VDD_PA = 1.1 V, row peak_vdg, in the driver study
+     - Open, for the driver study (peak_vdg is met on the present schematic, 2.85 V at ff)
+   * - 23
+     - A disabled leg's mirror device holds the leg node near the tail, so its cascode's drain-source voltage follows the drvp peak whatever its gate bias, and no VDD_DRV fits both ends of its range.
+     - high
+     - The disabled leg's node is lifted, or the range narrowed, and the crossing runs take pout, power_gain and drain_eff at ss with VDD_DRV at the bottom of its range.
+     - the driver study and the crossing runs
+     - Open, listed as katrf:review2-2 and katrf:crossings
+   * - 24
+     - Disabled cascodes exist only at codes 0 to 6, while the tran record is code 7 and the ctrl bench runs at VDD_PA = 1.0 V with nominal VDD_DRV, so the device-voltage row would never meet its worst case.
+     - high
+     - device_voltage at every code with VDD_PA = 1.1 V and VDD_DRV at the top of its range, at tt, ss and ff.
+     - the driver study
+     - Open, listed as katrf:review2-2
+   * - 25
+     - The mean gate voltage moves with the drive level with the 15 ns bias time constant, so a 12-cycle window read after a step leaves about 0.1 dB of error, as large as the ctrl_monotonic limit.
+     - medium
+     - Each sweep level is read after three bias time constants (110 periods) at that level. The ctrl bench still reads each code 12 periods after a step from fixed sources.
+     - sweep bench (six windows of 142 periods, the last 32 measured)
+     - Closed for the sweep; the ctrl bench's windows move to the power control of step 7, listed as katrf:bench-ctrl
+   * - 26
+     - The switches' idle current comes from VDD_DRV through R4 and rises at the top of the range, and the common-mode loop is worst at ff.
+     - medium
+     - The cm bench runs at VDD_DRV of 2.5 V and 2.75 V; a supply-independent switch bias was not built.
+     - cm bench, worst run at ff, code 0 and 2.75 V (cm_decay 1.76e-3 against at most 0.01)
+     - Closed on the schematic
 
 Common-mode oscillation of the output stage
 -------------------------------------------
@@ -141,5 +211,7 @@ The decks in tests/cases/cm_oscillation (written by its generate.py) hold the ou
 The stage therefore oscillates near 2.5 GHz when idle at every corner, and the limit cycle drives the drains to 5.3 V at tt. A differential kick seeds the same common-mode oscillation (dm_kick_tt). Full drive of 3.1 mA anti-phase into drvp and drvn quenches it and gives 13.36 dBm at 56.7 % drain efficiency at tt (drive_tt), but at 1 mA of drive it persists and the output falls to 0.31 dBm (drive_1ma_tt). A driven bench at rated drive, which every row of the plan uses, cannot see the fault.
 
 One damping network that the differential signal sees only as a load was run: 1.2 pF from each of drvp and drvn to a shared node, 20 ohm from that node to vss, and L1 and L2 retuned to 1.8 nH. It makes the common-mode impedance positive over 0.5 to 10 GHz at all three corners and the kick decays (cm_kick_damped, cm_impedance_damped), but at tt with the same drive the output falls to 11.91 dBm at 46.7 % (drive_damped_tt), 1.45 dB lower. The design study of step 5 must find a cheaper network. An ideal common-mode conductance of 20 mS at each gate cost 0.26 dB in the same study, which bounds what a damper at the gates can reach.
+
+The core now carries the damper of case 18 of the fourth review, which was chosen from the candidates of tests/cases/cm_study (design notes, section Common-mode stability).
 
 Later work that changes the architecture gets the same review, and its findings are added here.

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -118,7 +119,24 @@ def test_switching_loss_of_eq_7():
     lambda: hand.mirror_current_ratio(2.5e-3, 20e-3, 0, 0.24e-12),
     lambda: hand.switching_energy(0, 2.0), lambda: hand.switching_energy(1e-12, float("inf")),
     lambda: hand.switching_loss(1e-12, 2.0, -2.4e9),
+    lambda: hand.common_mode_loop_gain(0, 0.25e-12, 2.4e9, 30j, 100),
+    lambda: hand.common_mode_loop_gain(0.06, 0.25e-12, 2.4e9, complex('nan'), 100),
+    lambda: hand.common_mode_loop_gain(0.06, 0.25e-12, 2.4e9, 30j, '100'),
 ])
 def test_hand_figures_refuse_bad_values(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_common_mode_loop_gain_by_hand():
+    # 1/(j w Cgd) is -j 100 ohm; with Z_g = 100 ohm and Z_d = j 50 ohm,
+    # T = -0.05 x j50 x 100 / (100 - j100) = -j250 / (100 - j100) = 1.25 - j1.25
+    frequency = 2.4e9
+    cgd = 1 / (2 * math.pi * frequency * 100)
+    gain = hand.common_mode_loop_gain(0.05, cgd, frequency, 50j, 100)
+    assert gain.real == pytest.approx(1.25, rel=1e-9)
+    assert gain.imag == pytest.approx(-1.25, rel=1e-9)
+
+    # a gate network far smaller than the coupling leaves T = -j w Cgd gm Z_d Z_g
+    small = hand.common_mode_loop_gain(0.05, cgd, frequency, 50j, 0.01)
+    assert small == pytest.approx(-0.05 * 50j * 0.01 * 1j / 100, rel=1e-3)

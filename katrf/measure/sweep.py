@@ -1,18 +1,24 @@
-"""Output power against drive, and the drive margin, from the sweep bench's record.
+"""Output power against drive, the drive margin and the common-mode purity, from the sweep bench's record.
 
 The deck steps the differential source EMF through ascending levels, given in
 dB relative to the rated drive, and holds each level for a window of whole
 carrier periods. One level is the rated drive itself (0 dB), and levels above it
 (the full sweep of make characterise) are measured but do not enter the margin. The record
-starts exactly at the start of the first window and holds the load voltages at
-a step that divides the period (see katrf.measure.record). Only the last
-periods of each window are measured, because the stage settles after each step.
+starts exactly at the start of the first window and holds the load voltages,
+the switch drains and the level of each window (v(level_db)) at a step that
+divides the period (see katrf.measure.record). Only the last periods of each
+window are measured, because the gate bias settles after each step. The level
+that the deck wrote in each window must match the command's level list within
+0.01 dB, and the record must hold as many windows as the list has levels.
 
 | Figure | Meaning |
 |---|---|
 | pout_level{k}_dbm | FFT fundamental power into the load at level k, from 0 at the lowest level |
 | drive_margin_db | rated level less the level at which the output first comes within 1 dB of its rated value |
 | drive_margin_bounded | 1 if the lowest level is already within 1 dB, so the margin is only a lower bound |
+| min_rise_db | least rise of the output power from one level to the next, over every level |
+| cm_purity_level{k}_dbc | common-mode purity of the drains at level k (see katrf.measure.purity) |
+| cm_purity_dbc | greatest cm_purity_level{k}_dbc |
 
 An output counts as within 1 dB when it is no more than 1 dB below the output
 at the rated level, so an output above rated counts too. The levels are
@@ -28,11 +34,12 @@ import numpy
 
 from katrf.measure import record
 from katrf.measure.command import input_path, report
+from katrf.measure.purity import has_fundamental, purity
 from katrf.measure.record import RecordError
-from katrf.measure.tran import CARRIER, dbm, fft_power, spectrum
+from katrf.measure.tran import CARRIER, dbm, fft_power
 
 WITHIN_DB = 1.0
-NOISE_FLOOR = 1e-9
+LEVEL_TOLERANCE_DB = 0.01
 
 
 class SweepError(RecordError):
@@ -56,33 +63,52 @@ def levels_of(text):
     return levels
 
 
-def outputs_dbm(vectors, names, levels, window_cycles, record_cycles, frequency=CARRIER, load_ohm=50.0):
-    """Fundamental output power of each window, in dBm."""
+def windows(vectors, names, levels, window_cycles, record_cycles, frequency=CARRIER):
+    """Sample ranges of the measured part of each window, once the recorded levels match the list."""
     if window_cycles < 1:
         raise SweepError(f"a window of {window_cycles} periods is too short")
     if not 1 <= record_cycles <= window_cycles:
         raise SweepError(f"{record_cycles} measured periods must lie from 1 to the window of {window_cycles}")
 
+    time = numpy.real(record.vector(vectors, names["time"]))
+    recorded = numpy.real(record.vector(vectors, names["level"]))
+    samples = len(record.window(time, frequency, 1))
+
+    # windows are cut from the first sample, because ngspice also writes the sample at tstop
+    parts = []
+    for index, level in enumerate(levels):
+        end = (index + 1) * window_cycles * samples
+        if end > len(time):
+            raise SweepError(f"the record ends before the window at {level:g} dB is complete")
+        part = slice(end - record_cycles * samples, end)
+        worst = recorded[part][numpy.argmax(numpy.abs(recorded[part] - level))]
+        if abs(worst - level) > LEVEL_TOLERANCE_DB:
+            raise SweepError(f"the window at {level:g} dB recorded {worst:g} dB in {names['level']}")
+        parts.append(part)
+
+    extra = (len(time) - end) // samples
+    if extra >= 1:
+        raise SweepError(f"the record runs on for {extra} whole periods past the window at {levels[-1]:g} dB")
+    return parts
+
+
+def measured(vectors, names, levels, window_cycles, record_cycles, frequency=CARRIER, load_ohm=50.0):
+    """Fundamental output power in dBm and common-mode purity in dBc of each window."""
+    parts = windows(vectors, names, levels, window_cycles, record_cycles, frequency)
+
     def get(name):
         return numpy.real(record.vector(vectors, name))
 
-    time = get(names["time"])
     load = get(names["load"][0]) - get(names["load"][1])
+    outp, outn = (get(name) for name in names["drains"])
 
-    # windows are cut from the first sample, because ngspice also writes the sample at tstop
-    periods = len(levels) * window_cycles
-    samples = len(record.window(time, frequency, periods)) // periods
-
-    outputs = []
-    for index, level in enumerate(levels):
-        end = (index + 1) * window_cycles * samples
-        part = load[end - record_cycles * samples:end]
-
-        # rounding leaves a trace in the bin even of a window without a carrier, so compare with the peak
-        if not spectrum(part, record_cycles)[1] > NOISE_FLOOR * numpy.max(numpy.abs(part)):
+    outputs, purities = [], []
+    for level, part in zip(levels, parts):
+        if not has_fundamental(load[part], record_cycles):
             raise SweepError(f"the window at {level:g} dB has no fundamental at the load")
-        outputs.append(dbm(fft_power(part, load_ohm, record_cycles)))
-    return outputs
+        outputs.append(dbm(fft_power(load[part], load_ohm, record_cycles)))
+        purities.append(purity(load[part], outp[part], outn[part], record_cycles)[0])
+    return outputs, purities
 
 
 def drive_margin(levels, outputs):
@@ -99,12 +125,19 @@ def drive_margin(levels, outputs):
     return -crossing, False
 
 
+def least_rise(outputs):
+    return min(high - low for low, high in zip(outputs, outputs[1:]))
+
+
 def figures(vectors, names, levels, window_cycles, record_cycles, frequency=CARRIER, load_ohm=50.0):
-    outputs = outputs_dbm(vectors, names, levels, window_cycles, record_cycles, frequency, load_ohm)
+    outputs, purities = measured(vectors, names, levels, window_cycles, record_cycles, frequency, load_ohm)
     margin, bounded = drive_margin(levels, outputs)
     results = {f"pout_level{index}_dbm": output for index, output in enumerate(outputs)}
     results["drive_margin_db"] = margin
     results["drive_margin_bounded"] = int(bounded)
+    results["min_rise_db"] = least_rise(outputs)
+    results.update({f"cm_purity_level{index}_dbc": value for index, value in enumerate(purities)})
+    results["cm_purity_dbc"] = max(purities)
     return results
 
 
@@ -118,13 +151,15 @@ def main(argv=None):
     arguments.add_argument("--frequency", type=float, default=CARRIER, help="carrier in Hz")
     arguments.add_argument("--load-ohm", type=float, default=50.0, help="differential load")
     arguments.add_argument("--load", nargs=2, default=["v(loadp)", "v(loadn)"], metavar=("P", "N"))
+    arguments.add_argument("--drains", nargs=2, default=["v(outp)", "v(outn)"], metavar=("P", "N"))
+    arguments.add_argument("--level", default="v(level_db)", help="level of each window as the deck wrote it, in dB")
     arguments.add_argument("--time", default="time")
     args = arguments.parse_args(argv)
     path = input_path(args.record, "sweep.txt", arguments)
 
     def measure():
         levels = levels_of(args.levels_db)
-        names = {"time": args.time, "load": args.load}
+        names = {"time": args.time, "load": args.load, "drains": args.drains, "level": args.level}
         return figures(record.read(path), names, levels, args.window_cycles, args.record_cycles,
                        args.frequency, args.load_ohm)
 

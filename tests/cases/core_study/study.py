@@ -77,7 +77,7 @@ def cell(changes):
     return text
 
 
-def bench(corner, l_drv=3.6, l_choke=1.8, emf=0.18, loss=False):
+def bench(corner, l_drv=2.4, l_choke=1.8, emf=0.18, loss=False):
     mos, res, cap, temperature = CORNERS[corner]
     text = (ROOT / "benches" / "tran.sp").read_text()
     replacements = {r"^\.param emf = \S+$": f".param emf = {emf}",
