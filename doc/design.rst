@@ -1533,10 +1533,10 @@ Cgs and R5) and drain network (the choke with the drain capacitance) are both
 inductive near 2.4 GHz. Cgd couples the two, and the floating load gives the
 common mode no damping, so the loop is a tuned-gate, tuned-drain oscillator.
 katrf.hand.common_mode_loop_gain takes gm, Cgd and the two impedances, each
-worked by hand from the element values in ``study.py hand`` (tests/cases/cm_study).
+worked from the element values in ``study.py hand`` (tests/cases/cm_study).
 At the idle bias of tt (57.7 mS a switch, Cgd 0.245 pF, Cgs about 0.96 pF and
 0.16 pF of cascode drain capacitance at drvp as estimates) the loop gain of the
-first schematic is real at 2.41 GHz with T = 2.03, so the stage starts. The AC
+first schematic is real at 2.38 GHz with T = 2.07, so the stage starts. The AC
 run agrees: the real part of the drains' common-mode impedance is negative near
 2.37 GHz in all twelve conditions of the impedance group (three corners, codes 7
 and 0, VDD_DRV of 2.5 and 2.75 V). The idle gm follows VDD_DRV through R4, from
@@ -1614,7 +1614,9 @@ carries the fed-back current, and it is not stable there. The RC at the gates
 needs more capacitance than the one at drvp for the same damping.
 
 The chosen network is the RC at drvp and drvn with the tank's centre tap kept.
-Its hand loop gain at tt is 0.63, at 2.55 GHz. It costs 0.84 dB of output and
+Its hand loop gain at tt is 0.67, at 2.51 GHz. The formula itself agrees within
+0.1 % with an AC run of the same linear network opened at gm
+(tests/test_hand_simulation.py, deck tests/cases/hand/cm_loop.sp). It costs 0.84 dB of output and
 5.6 points of drain efficiency at tt against the core with no damper, more than
 the 0.5 dB and 3 points aimed at, and 1.30 dB at ss, which leaves pout 0.56 dB
 and power_gain 0.45 dB above their limits there. A supply-independent switch
@@ -1681,6 +1683,12 @@ settling, not an odd line. The first schematic, run at the same six levels
 outside the repository while the damper was chosen, locked to the carrier at
 every level from -20 to -8 dB at tt, with its common-mode line 0 to 11 dB above
 the differential fundamental.
+
+``make characterise`` (the sweep from -20 to +6 dB in 2 dB steps, each level
+settled as in CI) read a worst cm_purity of -83.1 dBc at tt, -84.2 dBc at ss and
+-79.9 dBc at ff (at +6 dB) over its 14 levels, and a least rise of 0.171, 0.346
+and 0.080 dB, the last between +4 and +6 dB at ff where the stage is in
+compression. That run took 278 s on 6 cores.
 
 Gate waveform and driver
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1842,7 +1850,14 @@ against the plan's 54, because every settle is three bias time constants
 (110 periods) where the plan took a short one, because every sweep level now
 settles on its own, and because ctrl waits 55 ns for the inductors and bias
 capacitors after pd. Before the common-mode benches (cm, startup and the sweep
-of six settled levels) it was 136. A schematic transient of the tran bench
+of six settled levels) it was 136. In the CI run on a clean clone of commit ec7b14f, held to 2 cores with taskset
+and with an empty HOME, the spec stage of ``signoff run signoff/cmcd_pa.toml``
+on the schematic took 804 s with the common-mode benches, and the whole of
+.ci/run 18 min 31 s (pytest 102 s). Read from the times of each run's files in
+that run, one corner of cm took 70 to 73 s, of startup 34 to 38 s and of the
+six-level sweep 107 to 115 s on one core, so the new benches add about 570 s
+of one core, or about 285 s of the spec stage on 2 cores, against the five-level
+sweep that they replace. A schematic transient of the tran bench
 took 31 s on one core (the two runs of the settle test in
 tests/test_tran_bench.py took 62 s). In the CI run of a clean clone of commit
 efdc15b, held to 2 cores with taskset and with an empty HOME, the spec stage of

@@ -155,11 +155,12 @@ def switching_loss(capacitance, voltage, frequency):
 def common_mode_loop_gain(gm, gate_drain_capacitance, frequency, drain_impedance, gate_impedance):
     """Loop gain of the output stage's common mode around the switches' Cgd, at one frequency.
 
-    Both switches move together, so the pair acts as one device: gate current
-    through Cgd from the drain divides into the gate's own network Z_g, and the
-    gate voltage drives gm into the drain's network Z_d. Both impedances leave
-    out Cgd and are taken per switch, so T = -gm Z_d Z_g / (Z_g + 1 / (j w Cgd)).
-    The stage starts to oscillate where T is real and above 1.
+    Both switches move together, so the pair acts as one device: the gate
+    voltage drives gm into the drain's network Z_d, which Cgd and the gate's own
+    network Z_g load, and the drain returns a part of its voltage to the gate
+    through Cgd. Both impedances leave out Cgd and are taken per switch, so
+    T = -gm Z_d Z_g / (Z_d + Z_g + 1 / (j w Cgd)). The stage starts to oscillate
+    where T is real and above 1.
     """
     _positive("gm", gm)
     _positive("gate-drain capacitance", gate_drain_capacitance)
@@ -168,4 +169,4 @@ def common_mode_loop_gain(gm, gate_drain_capacitance, frequency, drain_impedance
         if isinstance(value, bool) or not isinstance(value, (int, float, complex)) or not math.isfinite(abs(value)):
             raise ValueError(f"{name} {value!r} must be a finite number")
     coupling = 1 / complex(0, omega * gate_drain_capacitance)
-    return -gm * drain_impedance * gate_impedance / (gate_impedance + coupling)
+    return -gm * drain_impedance * gate_impedance / (drain_impedance + gate_impedance + coupling)

@@ -130,13 +130,13 @@ def test_hand_figures_refuse_bad_values(call):
 
 def test_common_mode_loop_gain_by_hand():
     # 1/(j w Cgd) is -j 100 ohm; with Z_g = 100 ohm and Z_d = j 50 ohm,
-    # T = -0.05 x j50 x 100 / (100 - j100) = -j250 / (100 - j100) = 1.25 - j1.25
+    # T = -0.05 x j50 x 100 / (j50 + 100 - j100) = -j250 / (100 - j50) = 1 - j2
     frequency = 2.4e9
     cgd = 1 / (2 * math.pi * frequency * 100)
     gain = hand.common_mode_loop_gain(0.05, cgd, frequency, 50j, 100)
-    assert gain.real == pytest.approx(1.25, rel=1e-9)
-    assert gain.imag == pytest.approx(-1.25, rel=1e-9)
+    assert gain.real == pytest.approx(1.0, rel=1e-9)
+    assert gain.imag == pytest.approx(-2.0, rel=1e-9)
 
-    # a gate network far smaller than the coupling leaves T = -j w Cgd gm Z_d Z_g
-    small = hand.common_mode_loop_gain(0.05, cgd, frequency, 50j, 0.01)
-    assert small == pytest.approx(-0.05 * 50j * 0.01 * 1j / 100, rel=1e-3)
+    # swapping the two networks leaves T as it is, and doubling gm doubles it
+    assert hand.common_mode_loop_gain(0.05, cgd, frequency, 100, 50j) == pytest.approx(gain, rel=1e-12)
+    assert hand.common_mode_loop_gain(0.1, cgd, frequency, 50j, 100) == pytest.approx(2 * gain, rel=1e-12)

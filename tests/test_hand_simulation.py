@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from katrf.hand import (driver_output_voltage, load_power, load_resistance, mirror_current_ratio,
+from katrf.hand import (common_mode_loop_gain, driver_output_voltage, load_power, load_resistance, mirror_current_ratio,
                         peak_drain_voltage, switching_energy, switching_loss)
 
 CASES = Path(__file__).parent / "cases" / "hand"
@@ -166,3 +166,29 @@ def test_inductor_q10(tmp_path):
     assert figures["quality"] == pytest.approx(10, rel=0.01)
     assert figures["magnitude"] == pytest.approx(math.hypot(resistance, reactance), rel=0.01)
     assert figures["resistance_dc"] == pytest.approx(resistance, rel=0.01)
+
+
+# common-mode loop gain
+
+def test_common_mode_loop_gain_against_ac(tmp_path):
+    gm, cgd, cgs, cdb, cdrv, ldrv = 57.7e-3, 0.245e-12, 0.96e-12, 0.163e-12, 0.16e-12, 2.4e-9
+    figures = simulate(CASES / "cm_loop.sp", tmp_path)
+
+    omega = 2 * math.pi * FREQUENCY
+
+    def capacitor(value):
+        return 1 / complex(0, omega * value)
+
+    def inductor(value):
+        return complex(omega * value / 10, omega * value)
+
+    def parallel(*impedances):
+        return 1 / sum(1 / impedance for impedance in impedances)
+
+    drain = parallel(inductor(1.8e-9), capacitor(cdb), capacitor(0.6e-12) + 204)
+    driver = parallel(inductor(ldrv), capacitor(cdrv), capacitor(0.6e-12) + 110)
+    gate = parallel(capacitor(cgs), 2000, capacitor(6.1e-12) + driver)
+    gain = common_mode_loop_gain(gm, cgd, FREQUENCY, drain, gate)
+
+    simulated = complex(figures["loop_real"], figures["loop_imag"])
+    assert abs(gain - simulated) < 1e-3 * abs(simulated)
