@@ -32,7 +32,7 @@ rload loadp loadn 50
 ikickp 0 outp dc 0 ac 1 pulse(0 {kick} 1n 10p 10p 180p 1)
 ikickn 0 outn dc 0 ac 1 pulse(0 {kick} 1n 10p 10p 180p 1)
 
-* a 10 uA kick rings at a few millivolts, so the solver's voltage tolerance is tightened under it
+* a 10 uA kick rings at about 0.1 mV, so the solver's voltage tolerance is tightened under it
 .options vntol=1e-9 abstol=1e-15
 
 .control
