@@ -2,8 +2,8 @@ cmcd_pa with no drive: common-mode kicks of 1 mA and 10 uA into the drains, and 
 
 * the kick, the driver supply and the enable level are set again for each run below
 .param kick = 1m
-.param supply = 2.5
-.param enable = 2.5
+.param supply = 2.0
+.param enable = 2.0
 
 * supplies and control, and the source resistance with no EMF
 vpa vdd_pa 0 {vdd}
@@ -22,8 +22,8 @@ rsourcen inn 0 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load
-xl1 drvp vdd_drv inductor_q10 l=2.4n
-xl2 drvn vdd_drv inductor_q10 l=2.4n
+xl1 drvp vdd_drv inductor_q10 l=2.2n
+xl2 drvn vdd_drv inductor_q10 l=2.2n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 rload loadp loadn 50
@@ -41,9 +41,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* code 7, VDD_DRV 2.5 V
-alterparam supply = 2.5
-alterparam enable = 2.5
+* code 7, VDD_DRV 2.0 V
+alterparam supply = 2.0
+alterparam enable = 2.0
 alterparam kick = 1m
 reset
 ac lin 1901 0.5g 10g
@@ -56,9 +56,9 @@ reset
 tran 2p 21.4n 0 2p
 linearize v(outp) v(outn)
 wrdata cm_kick_10ua_code7_nominal.txt v(outp) v(outn)
-* code 7, VDD_DRV 2.75 V
-alterparam supply = 2.75
-alterparam enable = 2.75
+* code 7, VDD_DRV 2.2 V
+alterparam supply = 2.2
+alterparam enable = 2.2
 alterparam kick = 1m
 reset
 ac lin 1901 0.5g 10g
@@ -71,8 +71,8 @@ reset
 tran 2p 21.4n 0 2p
 linearize v(outp) v(outn)
 wrdata cm_kick_10ua_code7_high.txt v(outp) v(outn)
-* code 0, VDD_DRV 2.5 V
-alterparam supply = 2.5
+* code 0, VDD_DRV 2.0 V
+alterparam supply = 2.0
 alterparam enable = 0
 alterparam kick = 1m
 reset
@@ -86,8 +86,8 @@ reset
 tran 2p 21.4n 0 2p
 linearize v(outp) v(outn)
 wrdata cm_kick_10ua_code0_nominal.txt v(outp) v(outn)
-* code 0, VDD_DRV 2.75 V
-alterparam supply = 2.75
+* code 0, VDD_DRV 2.2 V
+alterparam supply = 2.2
 alterparam enable = 0
 alterparam kick = 1m
 reset

@@ -2,19 +2,20 @@ cmcd_pa stepped through control codes 0 to 7 at the rated input, then powered do
 
 * rated drive: an EMF of 0.18 V a side behind 25 ohm a side, -4.9 dBm available
 .param emf = 0.18
+.param vdrv = 2.0
 
 * supplies and source; the codes step every 12 periods after a settle of 110 at code 0,
 * and pd rises after code 7, until the power-control logic drives them
 vpa vdd_pa 0 {vdd}
-vdrv vdd_drv 0 2.5
-vpd pd 0 pwl(0 0 85.833333n 0 85.853333n 2.5)
-ven0 en0 0 pwl(0 0 50.833333n 0 50.853333n 2.5)
-ven1 en1 0 pwl(0 0 55.833333n 0 55.853333n 2.5)
-ven2 en2 0 pwl(0 0 60.833333n 0 60.853333n 2.5)
-ven3 en3 0 pwl(0 0 65.833333n 0 65.853333n 2.5)
-ven4 en4 0 pwl(0 0 70.833333n 0 70.853333n 2.5)
-ven5 en5 0 pwl(0 0 75.833333n 0 75.853333n 2.5)
-ven6 en6 0 pwl(0 0 80.833333n 0 80.853333n 2.5)
+vdrv vdd_drv 0 {vdrv}
+vpd pd 0 pwl(0 0 85.833333n 0 85.853333n {vdrv})
+ven0 en0 0 pwl(0 0 50.833333n 0 50.853333n {vdrv})
+ven1 en1 0 pwl(0 0 55.833333n 0 55.853333n {vdrv})
+ven2 en2 0 pwl(0 0 60.833333n 0 60.853333n {vdrv})
+ven3 en3 0 pwl(0 0 65.833333n 0 65.853333n {vdrv})
+ven4 en4 0 pwl(0 0 70.833333n 0 70.853333n {vdrv})
+ven5 en5 0 pwl(0 0 75.833333n 0 75.853333n {vdrv})
+ven6 en6 0 pwl(0 0 80.833333n 0 80.853333n {vdrv})
 vemfp emfp 0 sin(0 {emf} 2.4g)
 vemfn emfn 0 sin(0 {-emf} 2.4g)
 rsourcep emfp inp 25
@@ -23,8 +24,8 @@ rsourcen emfn inn 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load with its current probe
-xl1 drvp vdd_drv inductor_q10 l=2.4n
-xl2 drvn vdd_drv inductor_q10 l=2.4n
+xl1 drvp vdd_drv inductor_q10 l=2.2n
+xl2 drvn vdd_drv inductor_q10 l=2.2n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 vload loadp loadx 0

@@ -2,6 +2,7 @@ cmcd_pa driven at the rated input with mismatch, 8 periods of 2.4 GHz after a se
 
 * rated drive: an EMF of 0.18 V a side behind 25 ohm a side, -4.9 dBm available
 .param emf = 0.18
+.param vdrv = 2.0
 
 * the floors of the mc_yield row, which the post script reads from the environment too
 .csparam pout_floor = {pout_floor_dbm}
@@ -9,15 +10,15 @@ cmcd_pa driven at the rated input with mismatch, 8 periods of 2.4 GHz after a se
 
 * supplies, control and source
 vpa vdd_pa 0 {vdd}
-vdrv vdd_drv 0 2.5
+vdrv vdd_drv 0 {vdrv}
 vpd pd 0 0
-ven0 en0 0 2.5
-ven1 en1 0 2.5
-ven2 en2 0 2.5
-ven3 en3 0 2.5
-ven4 en4 0 2.5
-ven5 en5 0 2.5
-ven6 en6 0 2.5
+ven0 en0 0 {vdrv}
+ven1 en1 0 {vdrv}
+ven2 en2 0 {vdrv}
+ven3 en3 0 {vdrv}
+ven4 en4 0 {vdrv}
+ven5 en5 0 {vdrv}
+ven6 en6 0 {vdrv}
 vemfp emfp 0 sin(0 {emf} 2.4g)
 vemfn emfn 0 sin(0 {-emf} 2.4g)
 rsourcep emfp inp 25
@@ -26,8 +27,8 @@ rsourcen emfn inn 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load with its current probe
-xl1 drvp vdd_drv inductor_q10 l=2.4n
-xl2 drvn vdd_drv inductor_q10 l=2.4n
+xl1 drvp vdd_drv inductor_q10 l=2.2n
+xl2 drvn vdd_drv inductor_q10 l=2.2n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 vload loadp loadx 0
@@ -35,7 +36,7 @@ rload loadx loadn 50
 
 .control
 set num_threads=1
-* settle for three time constants of the gate bias (2 kohm with C5 and the gate, 15 ns), then 8 periods
+* settle for three time constants of the gate bias (1.4 kohm with C5 and the gate, 15 ns), then 8 periods
 let period = 1 / 2.4e9
 let settle_cycles = 110
 let start = settle_cycles * period

@@ -1,16 +1,18 @@
 cmcd_pa driver two-port from 1 to 20 GHz, inputs to drvp and drvn, with the output stage attached
 
+.param vdrv = 2.0
+
 * supplies and control
 vpa vdd_pa 0 {vdd}
-vdrv vdd_drv 0 2.5
+vdrv vdd_drv 0 {vdrv}
 vpd pd 0 0
-ven0 en0 0 2.5
-ven1 en1 0 2.5
-ven2 en2 0 2.5
-ven3 en3 0 2.5
-ven4 en4 0 2.5
-ven5 en5 0 2.5
-ven6 en6 0 2.5
+ven0 en0 0 {vdrv}
+ven1 en1 0 {vdrv}
+ven2 en2 0 {vdrv}
+ven3 en3 0 {vdrv}
+ven4 en4 0 {vdrv}
+ven5 en5 0 {vdrv}
+ven6 en6 0 {vdrv}
 
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
@@ -24,8 +26,8 @@ cblock3 port3 drvp 1u
 cblock4 port4 drvn 1u
 
 * driver inductors, chokes and load
-xl1 drvp vdd_drv inductor_q10 l=2.4n
-xl2 drvn vdd_drv inductor_q10 l=2.4n
+xl1 drvp vdd_drv inductor_q10 l=2.2n
+xl2 drvn vdd_drv inductor_q10 l=2.2n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 rload loadp loadn 50

@@ -3,18 +3,19 @@ cmcd_pa started from zero: both supplies and the drive ramp up together over 20 
 * rated drive: an EMF of 0.18 V a side behind 25 ohm a side, -4.9 dBm available
 .param emf = 0.18
 .param ramp_time = 20n
+.param vdrv = 2.0
 
 * supplies, control and source, every one ramped from 0 V; the enables follow VDD_DRV at code 7
 vpa vdd_pa 0 pwl(0 0 {ramp_time} {vdd})
-vdrv vdd_drv 0 pwl(0 0 {ramp_time} 2.5)
+vdrv vdd_drv 0 pwl(0 0 {ramp_time} {vdrv})
 vpd pd 0 0
-ven0 en0 0 pwl(0 0 {ramp_time} 2.5)
-ven1 en1 0 pwl(0 0 {ramp_time} 2.5)
-ven2 en2 0 pwl(0 0 {ramp_time} 2.5)
-ven3 en3 0 pwl(0 0 {ramp_time} 2.5)
-ven4 en4 0 pwl(0 0 {ramp_time} 2.5)
-ven5 en5 0 pwl(0 0 {ramp_time} 2.5)
-ven6 en6 0 pwl(0 0 {ramp_time} 2.5)
+ven0 en0 0 pwl(0 0 {ramp_time} {vdrv})
+ven1 en1 0 pwl(0 0 {ramp_time} {vdrv})
+ven2 en2 0 pwl(0 0 {ramp_time} {vdrv})
+ven3 en3 0 pwl(0 0 {ramp_time} {vdrv})
+ven4 en4 0 pwl(0 0 {ramp_time} {vdrv})
+ven5 en5 0 pwl(0 0 {ramp_time} {vdrv})
+ven6 en6 0 pwl(0 0 {ramp_time} {vdrv})
 vramp ramp 0 pwl(0 0 {ramp_time} 1)
 bemfp emfp 0 v = {emf} * v(ramp) * sin(2 * pi * 2.4e9 * time)
 bemfn emfn 0 v = -{emf} * v(ramp) * sin(2 * pi * 2.4e9 * time)
@@ -24,8 +25,8 @@ rsourcen emfn inn 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load
-xl1 drvp vdd_drv inductor_q10 l=2.4n
-xl2 drvn vdd_drv inductor_q10 l=2.4n
+xl1 drvp vdd_drv inductor_q10 l=2.2n
+xl2 drvn vdd_drv inductor_q10 l=2.2n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 rload loadp loadn 50

@@ -2,18 +2,19 @@ cmcd_pa switch drains at turn-on, 8 periods of 2.4 GHz after a settle of 110 per
 
 * rated drive: an EMF of 0.18 V a side behind 25 ohm a side, -4.9 dBm available
 .param emf = 0.18
+.param vdrv = 2.0
 
 * supplies, control and source
 vpa vdd_pa 0 {vdd}
-vdrv vdd_drv 0 2.5
+vdrv vdd_drv 0 {vdrv}
 vpd pd 0 0
-ven0 en0 0 2.5
-ven1 en1 0 2.5
-ven2 en2 0 2.5
-ven3 en3 0 2.5
-ven4 en4 0 2.5
-ven5 en5 0 2.5
-ven6 en6 0 2.5
+ven0 en0 0 {vdrv}
+ven1 en1 0 {vdrv}
+ven2 en2 0 {vdrv}
+ven3 en3 0 {vdrv}
+ven4 en4 0 {vdrv}
+ven5 en5 0 {vdrv}
+ven6 en6 0 {vdrv}
 vemfp emfp 0 sin(0 {emf} 2.4g)
 vemfn emfn 0 sin(0 {-emf} 2.4g)
 rsourcep emfp inp 25
@@ -22,8 +23,8 @@ rsourcen emfn inn 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load with its current probe
-xl1 drvp vdd_drv inductor_q10 l=2.4n
-xl2 drvn vdd_drv inductor_q10 l=2.4n
+xl1 drvp vdd_drv inductor_q10 l=2.2n
+xl2 drvn vdd_drv inductor_q10 l=2.2n
 xchokep outp vdd_pa inductor_q10 l=1.8n
 xchoken outn vdd_pa inductor_q10 l=1.8n
 vload loadp loadx 0

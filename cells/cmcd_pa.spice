@@ -3,12 +3,32 @@
 * instance of 120 fingers carries the model's 35 ohm gate resistance once, undivided
 .subckt cmcd_pa inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv vss
 
-* input coupling and mirror input bias, cut from the supply at power-down
+* reference: a beta multiplier, so that its current holds over VDD_DRV and the corners
+XMRP vp vp vdd_drv vdd_drv sg13_hv_pmos w=74u l=1u ng=7
+XMRQ vn vp vdd_drv vdd_drv sg13_hv_pmos w=74u l=1u ng=7
+XMRA vn vn vss vss sg13_hv_nmos w=54u l=1u ng=5
+XMRB vp vn rs vss sg13_hv_nmos w=216u l=1u ng=22
+XRS rs vss vss rppd w=2u l=3.6u
+
+* start-up: while vn is low, start pulls vp down; the weak pull-up of start costs about 1 uA
+XMSP start pd vdd_drv vdd_drv sg13_hv_pmos w=0.5u l=10u ng=1
+XMSN start vn vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XMSS vp start vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* power-down stops the reference and holds its mirrors off
+XMOFFR vn pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMOFFS start pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMIPDP pdb pd vdd_drv vdd_drv sg13_hv_pmos w=2u l=0.45u ng=1
+XMIPDN pdb pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMPUP vp pdb vdd_drv vdd_drv sg13_hv_pmos w=20u l=0.45u ng=2
+
+* input coupling, and the mirror inputs fed from the reference and pulled down at power-down
 XC1 inp g1p cap_cmim w=63u l=63u
 XC2 inn g1n cap_cmim w=63u l=63u
-XMPD1 ref1 pd vdd_drv vdd_drv sg13_hv_pmos w=40u l=0.45u ng=4
-XR1 ref1 g1p vss rppd w=2u l=9.5u
-XR2 ref1 g1n vss rppd w=2u l=9.5u
+XMO1P g1p vp vdd_drv vdd_drv sg13_hv_pmos w=243u l=1u ng=24
+XMO1N g1n vp vdd_drv vdd_drv sg13_hv_pmos w=243u l=1u ng=24
+XMOFF1P g1p pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMOFF1N g1n pd vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * driver mirror, positive side: M1 the diode, M2 a fixed part and seven legs, each cascoded
 XM1 g1p g1p tail vss sg13_hv_nmos w=60u l=0.45u ng=12
@@ -48,18 +68,17 @@ XM4K5 drvn cas5 legn5 vss sg13_hv_nmos w=30u l=0.45u ng=6
 XM4L6 legn6 g1n tail vss sg13_hv_nmos w=60u l=0.45u ng=12
 XM4K6 drvn cas6 legn6 vss sg13_hv_nmos w=30u l=0.45u ng=6
 
-* tail current: M5 with R3 sets it, M6 mirrors it 18 times
-XMPD3 ref3 pd vdd_drv vdd_drv sg13_hv_pmos w=20u l=0.45u ng=2
-XR3 ref3 g5 vss rppd w=2u l=13.3u
-XM5 g5 g5 vss vss sg13_hv_nmos w=40u l=0.45u ng=8
-XM6 tail g5 vss vss sg13_hv_nmos w=720u l=0.45u ng=144
+* tail current: M5 fed from the reference, M6 mirrors it 18 times
+XMO3 g5 vp vdd_drv vdd_drv sg13_hv_pmos w=250u l=1u ng=25
+XM5 g5 g5 vss vss sg13_hv_nmos w=80u l=0.45u ng=16
+XM6 tail g5 vss vss sg13_hv_nmos w=1440u l=0.45u ng=288
 XMOFF5 g5 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * cascode bias: two diode units in a stack
 XMPDC refc pd vdd_drv vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
 XRC refc vcas vss rppd w=2u l=5u
-XMB2 vcas vcas stack vss sg13_hv_nmos w=10u l=0.45u ng=2
-XMB1 stack stack vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+XMB2 vcas vcas stack vss sg13_hv_nmos w=6u l=0.45u ng=1
+XMB1 stack stack vss vss sg13_hv_nmos w=6u l=0.45u ng=1
 XMOFFC vcas pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XCC vcas vss cap_cmim w=30u l=30u
 
@@ -93,10 +112,9 @@ XMI6N enb6 en6 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMS6P cas6 enb6 vcas vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
 XMS6N cas6 enb6 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* switch gate bias: M7 a scaled copy of the switch, R4 from the driver supply
-XMPD4 ref4 pd vdd_drv vdd_drv sg13_hv_pmos w=4u l=0.45u ng=1
-XR4 ref4 bias vss rppd w=2u l=34u
-XM7 bias bias vss vss sg13_hv_nmos w=15u l=0.45u ng=3
+* switch gate bias: M7 a scaled copy of the switch, fed from the reference
+XMO4 bias vp vdd_drv vdd_drv sg13_hv_pmos w=46u l=1u ng=5
+XM7 bias bias vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 XMOFF7 bias pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XCB bias vss cap_cmim w=30u l=30u
 
@@ -107,12 +125,12 @@ XCDN drvn dmid cap_cmim w=20u l=20u
 XRDM dmid vss vss rppd w=6u l=1u
 
 * gate coupling and bias resistors, and the gates' pull-downs for power-down
-XC5 drvp gatep cap_cmim w=63u l=63u
-XC6 drvn gaten cap_cmim w=63u l=63u
-XR5 gatep bias vss rppd w=2u l=15.2u
-XR6 gaten bias vss rppd w=2u l=15.2u
-XMOFFGP gatep pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-XMOFFGN gaten pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XC5 drvp gatep cap_cmim w=80u l=80u
+XC6 drvn gaten cap_cmim w=80u l=80u
+XR5 gatep bias vss rppd w=2u l=10.3u
+XR6 gaten bias vss rppd w=2u l=10.3u
+XMOFFGP gatep pd vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+XMOFFGN gaten pd vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 
 * switches
 XM8 outp gatep vss vss sg13_hv_nmos w=5u l=0.45u ng=1 m=120

@@ -1191,6 +1191,14 @@ signoff counts the run as failed and never judges a figure from it.
      - later_drift_db, output power of a run settled one bias time constant
        longer over that of the bench's own settle
      - a drift over 0.05 dB
+   * - ``python3 -m katrf.measure.stress``
+     - device_voltage, the greatest of device_voltage_gs, _gd, _ds, _db and _sb
+       over every MOS of the block's schematic netlist, and with ``--group code``
+       device_voltage_codeN for each code in the record's v(code)
+     - a node of a MOS missing from the record, an instance of a model that is
+       neither a kit MOS nor a kit passive, a MOS with other than four nodes, a
+       netlist with no such subcircuit or no MOS, a group vector that is not a
+       whole number
 
 Every command also refuses a missing or empty file, a row with the wrong number of
 columns, a word that is not a number and a value that is not finite. The record's
@@ -1214,7 +1222,9 @@ hand-written S-matrices (a matched attenuator, a two-port with K below 1, a
 unilateral one, and a case where exchanging S11 and S22 turns the sign of B1f),
 the differential conversion of two uncoupled, crossed and unequal halves, the
 ZVS ratio of a waveform with a known drain voltage at the rising and at the
-falling gate edge, and step lists with one equal and one falling step in both
+falling gate edge, step lists with one equal and one falling step in both
+orders, and the device voltages of a driver leg whose drain is a sine of known
+peak (3.2 V by hand), with the worse device and the worse pair named in both
 orders. The K and B1f of two four-port decks of resistors and a
 transconductance (tests/cases/measure_sp) agree with the hand figures within
 2.3e-8.
@@ -1250,15 +1260,16 @@ cells/cmcd_pa.spice is the core's schematic, written by hand from kit devices
 only. Every figure in this section is from ngspice with the kit's models, on the
 schematic, at VDD_PA = 1.0 V and code 7 unless a row says otherwise. The signoff
 figures are those of ``signoff sim signoff/cmcd_pa.toml BENCH --schematic``
-runs on 2026-12-23, the rows below from the runs with the common-mode damper of
-the driver outputs. The figures of the design study are from the runs of
+runs on 2026-12-23, the rows below from the runs with the driver of section
+Driver within 3.6 V (VDD_DRV = 2.0 V). The figures of the design study are from the runs of
 tests/cases/core_study (the decks operating_point.sp, switch_gate.sp and
 driver_ac.sp, and the script ``study.py``, named where they are used) and of
-tests/cases/cm_study/study.py, which change one part of the schematic or of the
-tran bench at a time. The subsections Output network and switch width, Gate
+tests/cases/cm_study/study.py and tests/cases/driver_study/study.py, which change
+one part of the schematic or of the tran bench at a time. The subsections Output network and switch width, Gate
 waveform and driver, Stability and Loss split were run before the damper was
 added, with L1 and L2 at 3.6 nH (core_study/study.py as of commit afe7ef7), and
-their figures are those of that schematic.
+their figures are those of that schematic, as are the figures of the subsection
+Common-mode stability, run with VDD_DRV at 2.5 V and resistor references.
 
 Circuit
 ~~~~~~~
@@ -1272,27 +1283,30 @@ Circuit
    * - input coupling C1, C2
      - cap_cmim 63 by 63 um
      - 6.1 pF
-   * - mirror input bias R1, R2
-     - rppd 2 by 9.5 um, fed through a pmos that pd opens
-     - 1.26 kohm
+   * - reference
+     - a beta multiplier of sg13_hv_nmos 54 um and 216 um (L = 1 um) with rppd 2 by 3.6 um, and a mirror of sg13_hv_pmos 74 um (L = 1 um)
+     - 257 uA at tt, 264 uA at ss, 252 uA at ff, within 2.5 % over VDD_DRV of 1.8 to 2.2 V
+   * - mirror input bias
+     - sg13_hv_pmos 243 um (L = 1 um) from the reference into each of M1 and M3
+     - 0.84 mA each at tt
    * - M1, M3 (diodes) and each part of M2, M4
      - sg13_hv_nmos 60 um in 12 fingers of 5 um, L = 0.45 um
      - M2 is a fixed part and seven legs, W2/W1 = 8 at code 7
    * - cascodes, one for every part of M2 and M4
      - sg13_hv_nmos 30 um in 6 fingers
      - gate at vcas, a leg's gate switched between vcas and vss by its en
-   * - tail M6 with reference M5 and R3
-     - 720 um against 40 um, rppd 2 by 13.3 um
-     - 11.6 mA of tail current from 0.73 mA of reference at tt (operating_point.sp)
+   * - tail M6 with M5
+     - 1440 um against 80 um, M5 fed by a pmos of 250 um from the reference
+     - 13.5 mA of tail current from 0.87 mA at tt
    * - cascode bias vcas
-     - two diode units (10 um) in a stack fed by rppd 2 by 5 um, 1.35 pF to vss
-     - 2.07 V at tt (operating_point.sp)
+     - two diode units (6 um) in a stack fed by rppd 2 by 5 um, 1.35 pF to vss
+     - 1.86 V at tt, 1.72 to 1.99 V over VDD_DRV of 1.8 to 2.2 V
    * - switch gate bias
-     - M7 (15 um, a scaled copy of the switch) fed by R4 (rppd 2 by 34 um), 1.35 pF to vss
-     - 0.94 V at tt, 9.9 mA in each switch (operating_point.sp)
+     - M7 (10 um, a scaled copy of the switch) fed by a pmos of 46 um from the reference, 1.35 pF to vss
+     - 0.94 V at tt (1.02 V at ss, 0.85 V at ff), 9.7 mA in each switch
    * - C5, C6 and R5, R6
-     - cap_cmim 63 by 63 um, rppd 2 by 15.2 um
-     - 6.1 pF, 2.0 kohm
+     - cap_cmim 80 by 80 um, rppd 2 by 10.3 um
+     - 9.6 pF, 1.4 kohm
    * - switches M8, M9
      - sg13_hv_nmos 120 fingers of 5 um, L = 0.45 um, each
      - 600 um each
@@ -1316,14 +1330,18 @@ m = 120 (tests/cases/core_study/switch_gate.sp) gave the same gate input (0.499 
 35 ohm gate resistance is counted once an instance. The kit's mismatch model
 scales with m as with the area, so the Monte Carlo sees a 600 um device.
 
-pd high opens the pmos switches that feed R1 and R2, R3, R4 and the cascode
-stack, and pulls the gates of M5/M6, M7, the cascodes and both switches to vss.
+pd high pulls the reference's nmos gates and its start-up node to vss and its
+pmos gates to VDD_DRV, opens the pmos switch that feeds the cascode stack, and
+pulls M1 to M4's gates, the gates of M5/M6, M7, the cascodes and both switches
+to vss. The start-up device pulls the pmos gates down while the reference's nmos
+gates are low, and its weak pull-up draws about 1 uA while pd is low.
 The leg switches are a pmos from vcas and an nmos to vss, both driven from an
 inverter of en, so that a disabled leg's cascode gate sits at vss. The step-up
 network, tank, chokes, driver inductors, load and source are as in the
-architecture, with the chokes at 1.8 nH and L1 and L2 at 2.4 nH in every bench.
+architecture, with the chokes at 1.8 nH and L1 and L2 at 2.2 nH in every bench.
 L1 and L2 were 3.6 nH before the common-mode damper of the driver outputs was
-added (section Common-mode stability).
+added (section Common-mode stability), and 2.4 nH until C5 and C6 grew to 9.6 pF
+(section Driver within 3.6 V). VDD_DRV is 2.0 V, and its range 1.8 to 2.2 V.
 
 The rated drive is an EMF of 0.18 V amplitude a side behind 25 ohm a side,
 -4.9 dBm of available power.
@@ -1341,49 +1359,49 @@ Rows on the schematic
      - ff
    * - pout (dBm)
      - at least 10
-     - 12.54
-     - 10.56
-     - 13.67
+     - 12.31
+     - 11.00
+     - 13.18
    * - drain_eff (%)
      - at least 30
-     - 49.8
-     - 39.1
-     - 57.4
+     - 48.6
+     - 40.5
+     - 54.8
    * - power_gain (dB)
      - at least 15
-     - 17.44
-     - 15.45
-     - 18.57
+     - 17.21
+     - 15.90
+     - 18.08
    * - pout_agreement (dB)
      - at most 0.2
-     - 0.112
+     - 0.107
      - 0.064
-     - 0.156
+     - 0.155
    * - peak_vds at 1.1 V (V)
      - at most 3.6
-     - 2.10
-     - 1.70
-     - 2.53
+     - 2.05
+     - 1.78
+     - 2.37
    * - peak_vdg at 1.1 V (V)
      - at most 3.6
-     - 2.14
-     - 1.48
-     - 2.85
+     - 2.04
+     - 1.51
+     - 2.58
    * - k_factor, least from 1 to 20 GHz
      - over 1
-     - 31.9
-     - 41.7
-     - 21.8
+     - 31.8
+     - 40.3
+     - 23.2
    * - b1f, least from 1 to 20 GHz
      - over 0
-     - 0.066
-     - 0.055
-     - 0.080
+     - 0.070
+     - 0.061
+     - 0.082
    * - pd_leakage (uA)
      - at most 10
-     - 4.8e-5
-     - 6.3e-4
-     - 5.7e-6
+     - 5.7e-5
+     - 1.0e-3
+     - 1.3e-5
    * - mc_yield at 0.9 V, tt only
      - at least 0.95
      - 1.0 (40 of 40)
@@ -1391,76 +1409,86 @@ Rows on the schematic
      -
    * - ctrl_pd_supply (uA), 52 to 55 ns after pd
      - at most 10
+     - 1.55
+     - 1.69
      - 1.41
-     - 2.62
-     - 1.45
    * - ctrl_monotonic (dB), codes from fixed sources
      - at least 0.1
-     - 0.278
-     - 0.429
-     - 0.125
+     - 0.295
+     - 0.372
+     - 0.190
    * - cm_decay, own row
      - at most 0.01
-     - 1.4e-5
-     - 1.9e-5
+     - 8.1e-6
+     - 6.6e-6
      - 1.8e-3
    * - cm_resistance (ohm), own row
      - at least 0
-     - 2.90
      - 2.89
-     - 2.93
+     - 2.88
+     - 2.66
    * - cm_purity (dBc), own row, worst level of the sweep
      - at most -40
-     - -77.6
-     - -79.5
+     - -78.3
+     - -81.8
      - -76.2
    * - sweep_monotonic (dB), own row
      - over 0
-     - 1.61
-     - 2.32
-     - 0.77
+     - 1.42
+     - 1.99
+     - 0.85
    * - startup_cm_purity (dBc), own row
      - at most -40
-     - -59.5
-     - -53.2
-     - -68.6
+     - -53.8
+     - -52.5
+     - -57.5
+   * - device_voltage (V), own row, code 7, VDD_PA 1.1 V, VDD_DRV 2.2 V
+     - at most 3.6
+     - 3.05
+     - 2.90
+     - 3.23
+   * - device_voltage_codes (V), own row, codes 7 to 0, VDD_PA 1.1 V, VDD_DRV 2.2 V
+     - at most 3.6
+     - 3.05
+     - 2.90
+     - 3.23
    * - pae (%), stretch
      - at least 30
-     - 25.9
-     - 19.9
-     - 28.9
+     - 25.8
+     - 20.3
+     - 30.3
    * - second_harmonic (dBc), stretch
      - at most -30
-     - -92.6
-     - -95.1
-     - -94.2
+     - -95.8
+     - -99.0
+     - -94.0
    * - zvs, stretch
      - at most 0.1
-     - 0.74
-     - 0.92
-     - 0.58
+     - 0.75
+     - 0.89
+     - 0.61
    * - drive_margin (dB), stretch
      - at least 3
-     - 2.48
-     - 1.73
-     - 4.50
+     - 2.83
+     - 2.01
+     - 4.37
 
-The worst corner of every binding tran row is ss, where the switches are hot and
-the driver's gm is lowest, except the stress rows and pout_agreement, which are
-worst at ff. The damper leaves pout 0.56 dB and power_gain 0.45 dB above their
-limits at ss, where the first schematic had 1.86 and 1.76 dB. mc_yield was met on
-the schematic by ``signoff sim`` of the mc bench at tt and VDD_PA = 0.9 V: all 40
-fixed-seed mismatch samples passed, with 11.74 to 11.95 dBm (sigma 0.045 dB) and
-50.5 to 51.6 % of drain efficiency against floors of 7 dBm and 25 %.
-``signoff run`` simulates the same 40 samples on the schematic in CI.
-ctrl_monotonic is met at every corner with the damper, its least step between
-codes 6 and 7 at ff (13.629 and 13.754 dBm). The first schematic missed it there
-(0.058 dB between 14.045 and 14.103 dBm). The ctrl rows belong to the power control, which
-drives the codes in place of the bench's fixed sources.
+The worst corner of every binding tran row is ss, where the switches are hot,
+except the stress rows and pout_agreement, which are worst at ff. pout and
+power_gain stand 1.00 and 0.90 dB above their limits at ss, where the damped
+core with resistor references at VDD_DRV = 2.5 V had 0.56 and 0.45 dB. mc_yield
+was met on the schematic by ``signoff sim`` of the mc bench at tt and VDD_PA =
+0.9 V: all 40 fixed-seed mismatch samples passed, with 11.29 to 11.75 dBm (sigma
+0.094 dB) and 48.1 to 50.6 % of drain efficiency against floors of 7 dBm and
+25 %. ``signoff run`` simulates the same 40 samples on the schematic in CI.
+ctrl_monotonic is met at every corner, its least step between codes 6 and 7 at
+ff (13.030 and 13.219 dBm). The first schematic missed it there (0.058 dB between
+14.045 and 14.103 dBm). The ctrl rows belong to the power control, which drives
+the codes in place of the bench's fixed sources.
 
 The ZVS ratio is high because the gate bias sits above the 0.7 V that the zvs
 bench takes as VTH. The rising gate crosses 0.7 V while the drain of that switch
-is still at 1.34 to 1.47 V, so the switch turns on early and shares the current
+is still at 1.33 to 1.49 V, so the switch turns on early and shares the current
 with the other one over the crossover.
 
 Output network and switch width
@@ -1628,8 +1656,8 @@ Rows of the damped core
 ^^^^^^^^^^^^^^^^^^^^^^^
 
 benches/cm.sp kicks the drains with a 200 ps common-mode pulse of 1 mA and of
-10 uA, with no RF input, at code 7 and code 0 and with VDD_DRV of 2.5 and
-2.75 V, and runs the common-mode impedance of the drains with the bench's chokes
+10 uA, with no RF input, at code 7 and code 0 and with VDD_DRV of 2.0 and
+2.2 V (2.5 and 2.75 V before the driver of section Driver within 3.6 V), and runs the common-mode impedance of the drains with the bench's chokes
 from 0.5 to 10 GHz in the same four states. katrf.measure.cm gives cm_decay, the
 ring 18 to 20 ns after the kick starts over the ring 1.5 to 2.5 ns after it
 (the worst of eight runs), and cm_resistance, the least real part (the worst
@@ -1650,33 +1678,36 @@ deck was written and not kept, and read within 0.2 dB of the limit at ss.
 .. list-table::
    :header-rows: 1
 
-   * - Row, ``signoff sim --schematic``
+   * - Row, ``signoff sim --schematic``, VDD_DRV 2.0 V
      - tt
      - ss
      - ff
    * - cm_decay, worst run
-     - 1.4e-5 (10 uA, code 7, 2.5 V)
-     - 1.9e-5 (10 uA, code 7, 2.5 V)
-     - 1.76e-3 (10 uA, code 0, 2.75 V)
+     - 8.1e-6 (10 uA, code 0, 2.2 V)
+     - 6.6e-6 (10 uA, code 7, 2.0 V)
+     - 1.82e-3 (10 uA, code 0, 2.2 V)
    * - cm_resistance (ohm), least
-     - 2.90 at 0.5 GHz
      - 2.89 at 0.5 GHz
-     - 2.93 at 0.5 GHz
+     - 2.88 at 0.5 GHz
+     - 2.66 at 2.36 GHz (code 0, 2.2 V)
    * - cm_purity (dBc), worst level
-     - -77.6 at 0 dB
-     - -79.5 at 0 dB
+     - -78.3 at 0 dB
+     - -81.8 at 0 dB
      - -76.2 at -4 dB
    * - sweep_monotonic (dB), least rise
-     - 1.61
-     - 2.32
-     - 0.77
+     - 1.42
+     - 1.99
+     - 0.85
    * - startup_cm_purity (dBc)
-     - -59.5
-     - -53.2
-     - -68.6
+     - -53.8
+     - -52.5
+     - -57.5
 
 The least common-mode resistance of the damped core lies at the bottom of the
-band, where it is the chokes' own series resistance. The worst purity line of
+band, where it is the chokes' own series resistance, except at ff with code 0 and
+VDD_DRV = 2.2 V, where the loop's own dip near 2.36 GHz comes down to 2.66 ohm.
+With resistor references the dip sank further with VDD_DRV, and it went
+negative with C5 at 9.6 pF (section Driver within 3.6 V). The worst purity line of
 every level above -16 dB and of the start-up lies beside the second harmonic
 (1.97 or 2.03 carriers), which is leakage of the second harmonic's slow
 settling, not an odd line. The first schematic, run at the same six levels
@@ -1685,10 +1716,267 @@ every level from -20 to -8 dB at tt, with its common-mode line 0 to 11 dB above
 the differential fundamental.
 
 ``make characterise`` (the sweep from -20 to +6 dB in 2 dB steps, each level
-settled as in CI) read a worst cm_purity of -83.1 dBc at tt, -84.2 dBc at ss and
+settled as in CI), run with the first schematic's resistor references at
+VDD_DRV = 2.5 V and not again with the present driver, read a worst cm_purity of -83.1 dBc at tt, -84.2 dBc at ss and
 -79.9 dBc at ff (at +6 dB) over its 14 levels, and a least rise of 0.171, 0.346
 and 0.080 dB, the last between +4 and +6 dB at ff where the stage is in
 compression. That run took 278 s on 6 cores.
+
+Driver within 3.6 V
+~~~~~~~~~~~~~~~~~~~
+
+The driver output swings about VDD_DRV, so the drvp peak is VDD_DRV plus the
+amplitude, and every cascode sees it from drain to bulk. The first schematic fed
+each bias branch from VDD_DRV = 2.5 V through an rppd resistor, so its currents
+rose about 16 % with a 10 % rise of VDD_DRV, and drvp peaked at 4.14 V at ff with
+VDD_PA = 1.1 V and VDD_DRV = 2.75 V (driver_study ``first``, below).
+
+katrf.measure.stress reads every sg13_hv_nmos and sg13_hv_pmos instance of the
+block from the schematic netlist and takes, over a record of every node of the
+block, the greatest magnitude of gate to source, gate to drain, drain to source,
+drain to bulk and source to bulk over all of them, and names the device, the pair
+and the time. The tran bench writes that record (nodes.txt) beside its own, and
+benches/stress.sp holds each code from 7 down to 0 for 16 periods after 110
+periods at code 7, with the code in its record as v(code), so the post script
+gives the worst at every code. The codes step down because a leg then turns off
+from a settled drive, and the gate's mean, which rises with the gate bias time
+constant after a step down, makes each trough deeper than when settled. Both
+rows, device_voltage on the tran bench and device_voltage_codes on the stress
+bench, run at VDD_PA = 1.1 V and VDD_DRV = 2.2 V at tt, ss and ff. The
+tests hold the measurement to a drain sine written by hand (3.2 V peak), and the
+stress bench's first window to the settled tran bench at ff (3.2298 V against
+3.2304 V). Its code 6 window reads 3.229 V against 3.178 V of a run settled at
+code 6 (driver_study ``chosen``), because the window starts at the step, so the
+bench errs on the high side.
+
+The SG13G2 Process Specification gives, for the thick-oxide devices, a junction
+breakdown of source and drain to the well of at least 12 V (BVNPWhv, section
+2.4, and BVPNWhv, section 2.5, at 1 mA per cm2), a drain-source breakdown of at
+least 5.3 V for sg13_hv_nmos at L = 0.45 um (section 2.4), and a gate-source
+voltage of at most 3.3 V for gate lengths of at least 0.6 um (sg13_hv_nmos) and
+0.5 um (sg13_hv_pmos). These are breakdown figures and a gate rating for longer
+devices, not operating ratings of the junctions, so 3.6 V holds for every pair.
+The present schematic stays under it, and its gate pairs stay under 3.3 V as
+well (3.20 V gate to drain at ff, the worst of the stress bench).
+
+Candidates
+^^^^^^^^^^
+
+tests/cases/driver_study/study.py, group tran, runs each candidate with the tran
+bench at tt and ss with nominal VDD_DRV and VDD_PA = 1.0 V, at ss with VDD_DRV
+at 0.9 times nominal, and at ff with VDD_PA = 1.1 V and VDD_DRV at 1.1 times
+nominal at codes 7 and 6. zvs is taken over the last 8 periods of the tran record
+with VTH = 0.7 V as the zvs bench takes it. The group impedance gives the least
+common-mode resistance of the drains over 12 conditions (three corners, codes 7
+and 0, nominal and 1.1 times nominal VDD_DRV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - VDD_DRV (V)
+     - Bias
+     - C5, R5, L1
+   * - first (the landed schematic)
+     - 2.5
+     - rppd from VDD_DRV
+     - 6.1 pF, 2.0 kohm, 2.4 nH
+   * - resistors_2v0
+     - 2.0
+     - rppd from VDD_DRV, retuned for the first currents, M5 and M6 doubled
+     - 6.1 pF, 2.0 kohm, 2.4 nH
+   * - resistors_2v1_c80
+     - 2.1
+     - as resistors_2v0, retuned at 2.1 V
+     - 9.6 pF, 2.0 kohm, 2.2 nH
+   * - reference_c63
+     - 2.0
+     - beta-multiplier reference
+     - 6.1 pF, 2.0 kohm, 2.4 nH
+   * - chosen
+     - 2.0
+     - beta-multiplier reference, switch bias 0.94 V at tt
+     - 9.6 pF, 1.4 kohm, 2.2 nH
+   * - chosen_bias_low
+     - 2.0
+     - as chosen, switch bias 0.86 V at tt (6.0 mA idle a switch)
+     - 9.6 pF, 1.4 kohm, 2.2 nH
+   * - chosen_bias_high
+     - 2.0
+     - as chosen, switch bias 1.01 V at tt (14.5 mA idle a switch)
+     - 9.6 pF, 1.4 kohm, 2.2 nH
+
+At the rated drive, tt and ss with nominal VDD_DRV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Pout (dBm)
+     - drain eff. (%)
+     - gain (dB)
+     - PAE (%)
+     - zvs
+     - driver (mW)
+   * - first
+     - 12.53, 10.54
+     - 49.7, 39.0
+     - 17.43, 15.44
+     - 25.9, 19.9
+     - 0.74, 0.92
+     - 31.9, 26.4
+   * - resistors_2v0
+     - 12.34, 10.27
+     - 48.8, 37.9
+     - 17.23, 15.17
+     - 26.2, 20.2
+     - 0.75, 0.94
+     - 29.0, 23.1
+   * - resistors_2v1_c80
+     - 12.45, 10.54
+     - 49.3, 39.1
+     - 17.34, 15.44
+     - 26.0, 20.5
+     - 0.74, 0.92
+     - 30.7, 24.7
+   * - reference_c63
+     - 12.42, 10.99
+     - 49.4, 40.5
+     - 17.31, 15.89
+     - 26.4, 20.2
+     - 0.74, 0.89
+     - 29.6, 29.5
+   * - chosen
+     - 12.31, 11.00
+     - 48.6, 40.5
+     - 17.21, 15.90
+     - 25.8, 20.3
+     - 0.75, 0.89
+     - 29.6, 29.4
+   * - chosen_bias_low
+     - 11.50, 9.87
+     - 45.7, 37.2
+     - 16.40, 14.76
+     - 22.9, 16.9
+     - 0.83, 0.97
+     - 29.5, 29.3
+   * - chosen_bias_high
+     - 12.92, 11.78
+     - 50.6, 42.2
+     - 17.82, 16.67
+     - 28.1, 22.6
+     - 0.71, 0.85
+     - 29.8, 29.7
+
+Stress at ff with VDD_PA = 1.1 V and 1.1 times nominal VDD_DRV, pout at ss with
+0.9 times nominal VDD_DRV, and the common-mode resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - peak_vds (V)
+     - peak_vdg (V)
+     - device_voltage, code 7 (V)
+     - device_voltage, code 6 (V)
+     - pout, ss, low VDD_DRV (dBm)
+     - least cm resistance (ohm)
+   * - first
+     - 2.61
+     - 3.02
+     - 4.14 (cascode, drain to bulk)
+     - 4.08 (disabled cascode, gate to drain)
+     - 9.56
+     - 2.89
+   * - resistors_2v0
+     - 2.56
+     - 2.80
+     - 3.51
+     - 3.49
+     - 9.00
+     - 2.89
+   * - resistors_2v1_c80
+     - 2.58
+     - 2.92
+     - 3.53
+     - 3.50
+     - 9.31
+     - -22.1 (ff, code 0, 2.31 V)
+   * - reference_c63
+     - 2.43
+     - 2.72
+     - 3.42
+     - 3.36
+     - 10.35
+     - 2.90
+   * - chosen
+     - 2.41
+     - 2.66
+     - 3.23
+     - 3.18
+     - 10.42
+     - 2.66
+   * - chosen_bias_low
+     - 2.25
+     - 2.54
+     - 3.17
+     - 3.12
+     - 9.16
+     - 2.87
+   * - chosen_bias_high
+     - 2.55
+     - 2.75
+     - 3.28
+     - 3.23
+     - 11.22
+     - -11.8 (ff, code 0, 2.2 V)
+
+With resistor references no VDD_DRV serves both ends. The drive at ss follows the
+reference currents, which fall with VDD_DRV, and the drvp peak at ff follows
+VDD_DRV and the currents, which rise with it. At 2.0 V the drvp peak comes down
+to 3.51 V, but pout at ss is 10.27 dBm and 9.00 dBm at 1.8 V; at 2.1 V with the
+larger C5 the margin at ss returns, the peak is 3.53 V, and the common-mode loop
+goes unstable at ff. A beta multiplier sets its current by its resistor and the
+mobility, not by VDD_DRV, so every bias current holds within 2.5 % over 1.8 to
+2.2 V and within 3 % over the corners (257, 264 and 252 uA at tt, ss and ff). The
+ss drive no longer falls with the supply, and ff no longer gains 19 % of current
+at the top of the range. The larger C5 passes more of the drvp swing to the gate
+(0.88 of it at tt against 0.82), so the same gate swing needs less at drvp, and R5 is
+cut to 1.4 kohm to keep the time constant (1.4 kohm with 9.6 pF and the gate,
+15 ns). With the chosen driver the drvp swing at code 7 runs from 0.95 to 2.80 V
+at tt and from 1.14 to 2.65 V at ss at 2.0 V, and from 0.90 to 3.23 V at ff at
+2.2 V and VDD_PA = 1.1 V, the last the device_voltage figure. The switch gates
+swing from 0.02 to 1.64 V at tt and from -0.27 to 1.74 V at the ff stress point.
+
+A disabled leg keeps its mirror device on g1p, which holds the leg node near the
+tail, so its cascode's drain-source voltage is the drvp peak less the tail voltage
+(about 0.35 V) and
+its drain-gate voltage the whole peak with its gate at vss. With the drvp peak
+held at 3.23 V neither is near 3.6 V (3.18 V gate to drain at code 6, at ff), so
+the leg's mirror gate is not switched and its cascode gate stays at vss. That
+keeps the RF path of g1p free of switches.
+
+The switch gate bias decides the class. Lowering it to 0.86 V at tt does not
+bring the drain nearer the half sine here: the gate swing (about 0.8 V at tt)
+then no longer turns the switch hard on, the stage acts more as a transconductor,
+zvs rises to 0.83 and pout at ss falls 1.1 dB, to 9.87 dBm, under its limit. A
+higher bias (1.01 V) gains 0.8 dB at ss and 2.3 points of PAE, and makes the
+common mode unstable at ff with code 0 (-11.8 ohm at 2.46 GHz), so 0.94 V stays.
+The gate trough stays above -0.14 V only at tt and ss; at ff it reaches -0.27 V,
+and peak_vdg still holds (2.66 V at the ff stress point), because the drain
+peaks at 2.2 times VDD_PA, not pi times. PAE reaches the stretch row only at ff
+(30.3 %), with the driver at 29.6 mW against 31.9 mW in the first schematic at
+tt.
+
+Low end of VDD_DRV
+^^^^^^^^^^^^^^^^^^
+
+At ss with VDD_DRV = 1.8 V (0.9 times nominal) and VDD_PA = 1.0 V, the chosen
+driver gives 10.42 dBm, 15.32 dB of gain and 37.7 % of drain efficiency
+(driver_study ``chosen``, ss_low), against 9.56 dBm, 14.46 dB and 35.3 % for the
+first schematic at 2.25 V. The drvp trough is then 1.04 V, above the cascode's
+edge of saturation near vcas less its threshold (1.74 V less about 0.8 V). This
+run is outside CI, as the first of the crossing runs.
 
 Gate waveform and driver
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1752,13 +2040,15 @@ ports, so it is the lower of the two. B1f's least is at 20 GHz, 0.14 at ss.
 Bias time constant and settle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-R5 with C5 and the gate is 2.0 kohm times 7.5 pF, 15 ns, 36 periods. The
-tran, zvs, mc and sweep benches settle for 110 periods (3.05 time constants),
-and tests/test_tran_bench.py runs the tran bench at tt twice, settled for 110
-and for 146 periods, and holds the two output powers within 0.05 dB (0.0085 dB
-in a run of that test's two decks on 2026-12-23). R5 of
-1 kohm would halve the settle but cost 0.2 to 0.4 dB of output and gain (study.py
-group settle), so it was not taken.
+R5 with C5 and the gate is 1.4 kohm times about 10.8 pF, 15 ns, 36 periods
+(2.0 kohm times 7.5 pF in the first schematic). The tran, zvs, mc, stress and
+sweep benches settle for 110 periods (3.05 time constants), and
+tests/test_tran_bench.py runs the tran bench at tt twice, settled for 110 and
+for 146 periods, and holds the two output powers within 0.05 dB (0.0085 dB in a
+run of that test's two decks on the first schematic; the test passed again with
+the present driver in the pytest run of 2026-12-23, which prints no figure). R5
+of 1 kohm with the first C5 would have halved the settle but cost 0.2 to 0.4 dB of
+output and gain (core_study/study.py group settle), so it was not taken.
 
 Loss split
 ~~~~~~~~~~
@@ -1812,10 +2102,14 @@ simulated carrier at 100 samples a period:
      - Runs
      - Periods a run
      - Periods
-   * - tran at 1.0 V and 1.1 V
-     - 6
+   * - tran at 1.0 V, at 1.1 V, and at 1.1 V with VDD_DRV = 2.2 V
+     - 9
      - 142
-     - 852
+     - 1278
+   * - stress, codes 7 to 0 after the settle
+     - 3
+     - 238
+     - 714
    * - zvs
      - 3
      - 118
@@ -1845,7 +2139,8 @@ simulated carrier at 100 samples a period:
      - no transient
      -
 
-In transients of the plan (56 periods) that is 208 without the fault entries,
+In transients of the plan (56 periods) that is 228 without the fault entries (208
+before the device-voltage rows),
 against the plan's 54, because every settle is three bias time constants
 (110 periods) where the plan took a short one, because every sweep level now
 settles on its own, and because ctrl waits 55 ns for the inductors and bias

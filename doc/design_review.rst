@@ -99,13 +99,13 @@ A second reading of the plan found three further cases. The figures in the faili
      - high
      - Common-mode damping that the differential signal does not see, sized at the idle bias. The switches of the core schematic are drawn finger by finger, because one instance with many fingers carries the model's 35 ohm gate resistance once and damps the loop as the layout never does.
      - undriven transient with a common-mode kick, and the common-mode impedance at the drains, both at every corner
-     - Closed on the schematic. The first damper (the tank's centre tap through 102 ohm) did not stop the loop, and a centre-tapped RC at drvp and drvn (0.60 pF a side, 55 ohm) with L1 and L2 retuned to 2.4 nH does, at a cost of 0.84 dB and 5.6 points at tt (design notes, section Common-mode stability). The cm bench's rows cm_decay and cm_resistance are met at tt, ss and ff, at codes 7 and 0 and VDD_DRV of 2.5 and 2.75 V, and wait for the extracted netlist of step 6. See the runs below.
+     - Closed on the schematic. The first damper (the tank's centre tap through 102 ohm) did not stop the loop, and a centre-tapped RC at drvp and drvn (0.60 pF a side, 55 ohm) with L1 and L2 retuned to 2.4 nH does, at a cost of 0.84 dB and 5.6 points at tt (design notes, section Common-mode stability). The cm bench's rows cm_decay and cm_resistance are met at tt, ss and ff, at codes 7 and 0 and VDD_DRV of 2.5 and 2.75 V, and again at 2.0 and 2.2 V with the driver of the design notes' section Driver within 3.6 V, and wait for the extracted netlist of step 6. See the runs below.
    * - 2
      - At code 6, rated drive and VDD_DRV = 2.5 V, the disabled leg on each side has its cascode gate at vss while its drain stays on drvp or drvn. The amplitude drops only from 1.3 V to about 1.14 V, so that drain and its drain-gate voltage peak at 3.64 V, and at about 3.9 V with VDD_DRV = 2.75 V. The peak_vds and peak_vdg rows judge only M8 and M9.
      - high
-     - The cascode gate of a disabled leg is held at a low bias that keeps it off (about 0.5 V) instead of at vss.
-     - project check of the driver device voltages at every code and at VDD_DRV = 2.75 V
-     - Not built yet (step 7), listed in signoff/pending as katrf:review2-2
+     - The drvp peak is held under 3.6 V instead, with VDD_DRV at 2.0 V (1.8 to 2.2 V) and every bias current from a reference that does not follow VDD_DRV, so a disabled cascode's gate stays at vss (design notes, section Driver within 3.6 V).
+     - stress bench, row device_voltage_codes: codes 7 to 0 at VDD_PA = 1.1 V and VDD_DRV = 2.2 V, 3.18 V gate to drain of a disabled cascode at code 6 at ff in a settled run, 3.23 V the worst of the bench
+     - Met on the schematic at tt, ss and ff; the row waits for the extracted netlist of step 6
    * - 3
      - The distance rule finds a missing group ring only when some device then lies farther than one stated distance from the next ring out, and that distance must exceed the depth of the deepest device in the largest intact group (15 um, for example). A small group at the lower edge of the block (M5/M6 and R3), with its deepest device 5 um inside its ring and the outer ring 5 um beyond, passes all three rules with its own ring removed.
      - high
@@ -137,15 +137,15 @@ Second simulations of the core schematic found cases 18 to 21, and one reviewer 
    * - 19
      - drvp peaks at 3.74 V at tt and 4.06 V at ff with VDD_PA = 1.1 V, so every cascode has more than 3.6 V from drain to bulk, and a disabled leg's cascode sees 3.96 V from drain to gate at VDD_DRV = 2.75 V.
      - high
-     - A device_voltage row over every MOS, and VDD_DRV, the drvp swing and the disabled cascodes set together by the driver design.
-     - the driver study
-     - Open, listed as katrf:review2-2
+     - A device_voltage row over every MOS, and VDD_DRV, the drvp swing and the disabled cascodes set together by the driver design. VDD_DRV is 2.0 V, the bias comes from a beta-multiplier reference, and C5 and C6 are 9.6 pF.
+     - tran bench row device_voltage and stress bench row device_voltage_codes (katrf.measure.stress, tests/test_stress.py); tests/cases/driver_study/study.py group tran
+     - Met on the schematic at tt, ss and ff (3.23 V at ff, a cascode's drain to bulk); the rows wait for the extracted netlist of step 6
    * - 20
      - The drain peaks at about 2.1 times VDD_PA and zvs reads 0.57 to 0.87, because the gate bias above threshold lets both switches conduct over the crossover.
      - medium
-     - The driver study weighs a gate bias nearer threshold.
-     - zvs bench, driver study
-     - Open, listed as katrf:bench-zvs
+     - The driver study weighs a gate bias nearer threshold. At 0.86 V (tt) the gate swing no longer turns the switch hard on, zvs rises to 0.83 at tt and pout falls to 9.87 dBm at ss, so the bias stays at 0.94 V. The hand analysis still credits pi VDD_PA and the load formula to the reference, and is mended with the hand analysis's sources.
+     - zvs bench; tests/cases/driver_study/study.py group tran, candidate chosen_bias_low
+     - Open as a stretch miss, listed as katrf:bench-zvs (0.75, 0.89 and 0.61)
    * - 21
      - A sweep post line whose level list differs from the deck's reads the windows of other levels and reports a drive margin of 1.16 dB against 2.43 dB, with exit 0.
      - medium
@@ -156,20 +156,20 @@ Second simulations of the core schematic found cases 18 to 21, and one reviewer 
      - With a half-sine drain the off switch's drain peaks at its own gate trough, so at VDD_PA = 1.1 V a drain of pi VDD_PA with the gate at -0.34 V (tt) or -0.54 V (ff) gives 3.80 to 4.0 V from drain to gate.
      - high
      - The gate trough stays above -0.14 V at 1.1 V, and the study weighs on-resistance rather than more swing.
-     - tran at VDD_PA = 1.1 V, row peak_vdg, in the driver study
-     - Open, for the driver study (peak_vdg is met on the present schematic, 2.85 V at ff)
+     - tran at VDD_PA = 1.1 V, row peak_vdg; tests/cases/driver_study/study.py group tran at ff, VDD_PA = 1.1 V and VDD_DRV = 2.2 V
+     - Met on the schematic (2.58 V at ff, 2.66 V at the ff stress point). The gate trough reaches -0.27 V at ff, which holds only because the drain peaks at 2.2 times VDD_PA, not pi times; the row waits for the extracted netlist of step 6
    * - 23
      - A disabled leg's mirror device holds the leg node near the tail, so its cascode's drain-source voltage follows the drvp peak whatever its gate bias, and no VDD_DRV fits both ends of its range.
      - high
      - The disabled leg's node is lifted, or the range narrowed, and the crossing runs take pout, power_gain and drain_eff at ss with VDD_DRV at the bottom of its range.
-     - the driver study and the crossing runs
-     - Open, listed as katrf:review2-2 and katrf:crossings
+     - tests/cases/driver_study/study.py group tran, ss at 0.9 times nominal VDD_DRV: 10.42 dBm, 15.32 dB and 37.7 % with the reference, against 9.00 dBm with resistor references at 2.0 V; stress bench row device_voltage_codes at the top of the range
+     - Closed on the schematic by a reference that does not follow VDD_DRV, with the range 1.8 to 2.2 V; the rest of the crossing runs is listed as katrf:crossings
    * - 24
      - Disabled cascodes exist only at codes 0 to 6, while the tran record is code 7 and the ctrl bench runs at VDD_PA = 1.0 V with nominal VDD_DRV, so the device-voltage row would never meet its worst case.
      - high
      - device_voltage at every code with VDD_PA = 1.1 V and VDD_DRV at the top of its range, at tt, ss and ff.
-     - the driver study
-     - Open, listed as katrf:review2-2
+     - stress bench (codes 7 to 0, each held 16 periods, VDD_PA = 1.1 V, VDD_DRV = 2.2 V), row device_voltage_codes, at tt, ss and ff
+     - Met on the schematic (3.05, 2.90 and 3.23 V); the row waits for the extracted netlist of step 6
    * - 25
      - The mean gate voltage moves with the drive level with the 15 ns bias time constant, so a 12-cycle window read after a step leaves about 0.1 dB of error, as large as the ctrl_monotonic limit.
      - medium
@@ -179,8 +179,8 @@ Second simulations of the core schematic found cases 18 to 21, and one reviewer 
    * - 26
      - The switches' idle current comes from VDD_DRV through R4 and rises at the top of the range, and the common-mode loop is worst at ff.
      - medium
-     - The cm bench runs at VDD_DRV of 2.5 V and 2.75 V; a supply-independent switch bias was not built.
-     - cm bench, worst run at ff, code 0 and 2.75 V (cm_decay 1.76e-3 against at most 0.01)
+     - The cm bench runs at nominal VDD_DRV and at the top of its range (2.0 and 2.2 V), and the switch bias now comes from the supply-independent reference, so the idle current of a switch moves 2.3 % over 1.8 to 2.2 V.
+     - cm bench, worst run at ff, code 0 and 2.2 V (cm_decay 1.82e-3 against at most 0.01)
      - Closed on the schematic
 
 Common-mode oscillation of the output stage

@@ -13,7 +13,6 @@ folder under build/cm_study and prints its figures. The groups:
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -106,12 +105,7 @@ print least_resistance least_frequency
 def impedance(name, changes, inductance, corner, code, supply):
     mos, res, cap, temperature = core.CORNERS[corner]
     folder = OUT / f"{name}_{corner}_code{code}_{supply}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    shutil.copy(ROOT / "models" / "inductor_q10.spice", folder)
-    (folder / "cmcd_pa.spice").write_text(core.cell(changes))
+    pdk_root = core.run_folder(folder, core.cell(changes))
     enables = "\n".join(f"ven{index} en{index} 0 {supply if code > index else 0}" for index in range(7))
     (folder / "impedance.sp").write_text(IMPEDANCE.format(mos=mos, res=res, cap=cap, temperature=temperature,
                                                           supply=supply, enables=enables, inductance=inductance))
@@ -190,14 +184,16 @@ def hand_group(pool):
 GROUPS = {"impedance": impedance_group, "cost": cost_group, "hand": hand_group}
 
 
-def main(groups):
+def main(groups, table=None):
+    """Run the named groups of table (this study's by default) on a pool of all cores but one."""
+    table = table or GROUPS
+    unknown = [group for group in groups if group not in table]
+    if unknown or not groups:
+        raise SystemExit(f"usage: study.py GROUP ...; groups: {', '.join(table)}")
     with ThreadPoolExecutor(max(1, (os.cpu_count() or 2) - 1)) as pool:
         for group in groups:
-            GROUPS[group](pool)
+            table[group](pool)
 
 
 if __name__ == "__main__":
-    unknown = [group for group in sys.argv[1:] if group not in GROUPS]
-    if unknown or not sys.argv[1:]:
-        raise SystemExit(f"usage: study.py GROUP ...; groups: {', '.join(GROUPS)}")
     main(sys.argv[1:])

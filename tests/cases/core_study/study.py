@@ -77,7 +77,7 @@ def cell(changes):
     return text
 
 
-def bench(corner, l_drv=2.4, l_choke=1.8, emf=0.18, loss=False):
+def bench(corner, l_drv=2.2, l_choke=1.8, emf=0.18, loss=False):
     mos, res, cap, temperature = CORNERS[corner]
     text = (ROOT / "benches" / "tran.sp").read_text()
     replacements = {r"^\.param emf = \S+$": f".param emf = {emf}",
@@ -95,14 +95,20 @@ def bench(corner, l_drv=2.4, l_choke=1.8, emf=0.18, loss=False):
     return text
 
 
-def run(name, changes, bench_changes, corner):
-    folder = OUT / name
+def run_folder(folder, text):
+    """An empty run folder with the kit's .spiceinit, the inductor model and the cell text; the PDK root."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     shutil.copy(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     shutil.copy(ROOT / "models" / "inductor_q10.spice", folder)
-    (folder / "cmcd_pa.spice").write_text(cell(changes))
+    (folder / "cmcd_pa.spice").write_text(text)
+    return pdk_root
+
+
+def run(name, changes, bench_changes, corner):
+    folder = OUT / name
+    pdk_root = run_folder(folder, cell(changes))
     (folder / "tran.sp").write_text(bench(corner, **bench_changes))
     environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     simulation = subprocess.run(["ngspice", "-b", "tran.sp"], cwd=folder, env=environment,
