@@ -1,4 +1,6 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+# the benches' post scripts are modules of katrf, so signoff runs with the project's environment first
+SIGNOFF := $(if $(wildcard .venv/bin/python),PATH="$(CURDIR)/.venv/bin:$$PATH" signoff,signoff)
 CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core guard_ring cap_array resistor \
          mirror_nmos mirror_nmos_separate mirror_pmos resistor_one_bend cap_array_narrow mirror_long
 GDS := $(CASES:%=build/gds/%.gds)
@@ -38,12 +40,12 @@ build/klvs/%/done: build/gds/%.gds tests/cases/$$*/$$*.spice katrf/klvs.py
 	touch $@
 
 signoff: gds
-	signoff run signoff/primitives.toml
-	signoff run signoff/cmcd_pa.toml
+	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/cmcd_pa.toml
 
 # the full input sweep of the core, outside CI
 characterise:
-	signoff sim signoff/characterise.toml sweep --schematic
+	$(SIGNOFF) sim signoff/characterise.toml sweep --schematic
 
 clean:
 	rm -rf build

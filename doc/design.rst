@@ -1090,8 +1090,10 @@ Hand analysis and measurement
 
 ``katrf.hand`` gives the figures that the core's design starts from, and each is
 compared at one point with a simulation of a small deck from the kit's devices
-(tests/test_hand_simulation.py, decks in tests/cases/hand). The equations are
-those of the reference "Current-Mode Amp Powers 2.4 GHz".
+(tests/test_hand_simulation.py, decks in tests/cases/hand). Eq. 2 and Eq. 7 are
+those of the reference "Current-Mode Amp Powers 2.4 GHz". pi VDD_PA and the load
+formula are derived here from the half-sine drain that its Fig. 2 draws, since
+the reference gives neither.
 
 .. list-table::
    :header-rows: 1
@@ -1143,6 +1145,17 @@ holds only when C is the whole input node (Cgs and overlap of both devices, the
 gate-bulk terms and the output's Cgd, 168 fF). With Cgs1 + Cgs2 alone (133 fF)
 it comes out 19 % high, and with the output swinging across Z_p the output's Cgd
 counts 1 + gm2 Z_p times (3.22 by hand against 3.12).
+
+The first two rows hold for the ideal stage of those decks. The core does not
+reach them. The first schematic, with 1.8 nH chokes at Q = 10, peaked at about
+2.1 times VDD_PA (peak_vds 2.27 V at tt and VDD_PA = 1.1 V, the figure of the
+fourth review) and delivered 13.28 dBm at tt (section Common-mode stability)
+against the 16.93 dBm that the formula gives for its 100 ohm drain load. The
+present schematic peaks at 2.05 V at tt and 1.1 V and delivers 12.31 dBm. The loss split of the CMCD core (section Loss split, run on
+the first schematic) accounts for the difference. The switches take 28.4 % of
+the VDD_PA power, because they conduct together over the crossover, which also
+holds the drain under the half sine, and the chokes take 15.3 %. The drain's
+amplitude ratio of about 2.1 / pi alone is 3.5 dB of the 3.65 dB.
 
 models/inductor_q10.spice is the inductor of every bench, an ideal L with
 R = 2 pi (2.4 GHz) L / 10 in series. It carries that R at DC too. It never appears
@@ -1201,7 +1214,13 @@ signoff counts the run as failed and never judges a figure from it.
        whole number
 
 Every command also refuses a missing or empty file, a row with the wrong number of
-columns, a word that is not a number and a value that is not finite. The record's
+columns, a word that is not a number and a value that is not finite, and names
+the file once in its line. A coherent window needs at least three samples a
+period, because at two the fundamental falls in the Nyquist bin, where a sine of
+amplitude A reads 2 A \|cos phi\| (1.41 for a 1 V sine at 45 degrees, 0 for one
+sampled at its zero crossings). tests/test_boundaries.py pins each boundary of the
+measurement code and the hand analysis that a fault draw over 50 lines found
+unpinned (the fourth review's fault draw), and all its cases pass. The record's
 vector names are options, with defaults that follow the plan's port names
 (``v(loadp)``, ``i(vload)`` for a 0 V source in series with the load,
 ``i(vpa)`` and ``i(vdrv)`` for the supplies, ``v(emfp)`` and ``v(emfn)`` for the
@@ -1716,11 +1735,13 @@ every level from -20 to -8 dB at tt, with its common-mode line 0 to 11 dB above
 the differential fundamental.
 
 ``make characterise`` (the sweep from -20 to +6 dB in 2 dB steps, each level
-settled as in CI), run with the first schematic's resistor references at
-VDD_DRV = 2.5 V and not again with the present driver, read a worst cm_purity of -83.1 dBc at tt, -84.2 dBc at ss and
--79.9 dBc at ff (at +6 dB) over its 14 levels, and a least rise of 0.171, 0.346
-and 0.080 dB, the last between +4 and +6 dB at ff where the stage is in
-compression. That run took 278 s on 6 cores.
+settled as in CI) with the present driver read a worst cm_purity of -83.3 dBc at
+tt (at -2 dB), -85.7 dBc at ss (at +2 dB) and -73.9 dBc at ff (at +6 dB) over its
+14 levels, a least rise of 0.188, 0.364 and 0.082 dB, each between +4 and +6 dB
+where the stage is in compression, and a drive margin of 2.95, 2.19 and 4.44 dB.
+That run took 299 s on 6 cores on 2026-12-23. With the first schematic's resistor
+references at VDD_DRV = 2.5 V it had read -83.1, -84.2 and -79.9 dBc and a least
+rise of 0.171, 0.346 and 0.080 dB.
 
 Driver within 3.6 V
 ~~~~~~~~~~~~~~~~~~~

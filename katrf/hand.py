@@ -78,9 +78,11 @@ def _positive(name, value):
 def peak_drain_voltage(supply):
     """Peak drain-source voltage of a current-mode class-D switch, pi VDD_PA.
 
-    The drain is a half sine whose average is the supply that the choke holds,
-    so its peak is pi times the supply (reference "Current-Mode Amp Powers
-    2.4 GHz", Fig. 2).
+    Derived here from the half-sine drain that the reference "Current-Mode Amp
+    Powers 2.4 GHz" draws in Fig. 2, which gives the waveform but not this
+    formula. A half sine whose average is the supply that the choke holds peaks
+    at pi times the supply. The core's drain peaks lower (about 1.9 to 2.1 times
+    VDD_PA), because its switches conduct together over the crossover.
     """
     return math.pi * _positive("supply", supply)
 
@@ -88,8 +90,9 @@ def peak_drain_voltage(supply):
 def load_resistance(supply, power):
     """Differential load in ohm that takes power (W) from a stage on supply (V).
 
-    The differential drain voltage is a sine of amplitude pi VDD_PA, so
-    R = pi^2 VDD_PA^2 / (2 Pout).
+    Derived from the same half sine: the differential drain voltage is then a
+    sine of amplitude pi VDD_PA, so R = pi^2 VDD_PA^2 / (2 Pout). The reference
+    gives no load formula.
     """
     return (math.pi * _positive("supply", supply)) ** 2 / (2 * _positive("output power", power))
 

@@ -233,3 +233,19 @@ def test_bias_fails_on_a_vector_ngspice_cannot_find(tmp_path):
     (tmp_path / "run.sp").write_text(DECK.replace("op\n", "op\nlet lost = v(xp.nowhere)\n"))
     with pytest.raises(BiasError, match="ngspice failed"):
         device_bias.run(tmp_path, "pair", "xp", "ref", "src")
+
+
+@pytest.mark.parametrize("program, options", [
+    ("tran", []),
+    ("mc", ["--pout-floor-dbm", "7", "--eff-floor-pct", "25"]),
+    ("sweep", ["--levels-db=-2,0", "--window-cycles", "142", "--record-cycles", "32"]),
+    ("zvs", ["--vth", "0.7", "--frequency", "2.4e9", "--cycles", "8"]),
+    ("purity", ["--cycles", "32"]),
+    ("stress", []),
+])
+def test_a_missing_record_is_named_once(tmp_path, program, options):
+    missing = tmp_path / "none.txt"
+    result = subprocess.run([sys.executable, "-m", f"katrf.measure.{program}", *options, "--record", str(missing)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr == f"{program}: {missing}: cannot read the record (No such file or directory)\n"

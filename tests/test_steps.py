@@ -104,13 +104,19 @@ def test_refused_log(tmp_path, text, words):
     assert words in result.stderr
 
 
-def test_single_code(tmp_path, capsys):
+@pytest.mark.parametrize("codes", ["1", "0", "-1"])
+def test_too_few_codes_named_as_given(tmp_path, capsys, codes):
     (tmp_path / "run.log").write_text(log([5.0]))
-    assert steps.main(["--prefix", "pout_code", "--suffix", "_dbm", "--codes", "1",
+    assert steps.main(["--prefix", "pout_code", "--suffix", "_dbm", "--codes", codes,
                        "--log", str(tmp_path / "run.log")]) == 1
-    assert "at least two codes, not 1" in capsys.readouterr().err
+    assert capsys.readouterr().err == f"steps: {tmp_path / 'run.log'}: --codes {codes} must be a whole number of at least 2\n"
+
+
+def test_single_power_is_refused():
+    with pytest.raises(steps.StepError, match="at least two codes, not 1"):
+        steps.least_step([5.0])
 
 
 def test_missing_log(tmp_path, capsys):
     assert steps.main(["--prefix", "pout_code", "--codes", "8", "--log", str(tmp_path / "run.log")]) == 1
-    assert "No such file" in capsys.readouterr().err
+    assert capsys.readouterr().err == f"steps: cannot read {tmp_path / 'run.log'} (No such file or directory)\n"

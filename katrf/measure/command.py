@@ -17,12 +17,21 @@ def input_path(given, default, parser, option="--record"):
 
 
 def report(program, compute, path=None):
-    """Print each figure that compute returns as 'name = number' and return 0, or one error line and 1."""
+    """Print each figure that compute returns as 'name = number' and return 0, or one error line and 1.
+
+    The line names the file once: a RecordError that begins with the path is
+    printed as it is, and an OSError gives the file it could not read.
+    """
     try:
         results = compute()
-    except (OSError, RecordError) as error:
-        where = f"{path}: " if path is not None else ""
-        print(f"{program}: {where}{error}", file=sys.stderr)
+    except OSError as error:
+        print(f"{program}: cannot read {error.filename or path} ({error.strerror or error})", file=sys.stderr)
+        return 1
+    except RecordError as error:
+        message = str(error)
+        if path is not None and not message.startswith(f"{path}:"):
+            message = f"{path}: {message}"
+        print(f"{program}: {message}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy
 
 STEP_TOLERANCE = 1e-3
+MIN_SAMPLES = 3
 
 
 class RecordError(ValueError):
@@ -98,9 +99,9 @@ def vector(vectors, name, source="record"):
 def window(time, frequency, cycles):
     """Indices of the last whole `cycles` periods of a uniformly sampled record.
 
-    The step must be uniform and divide the period into a whole number of
-    samples, and the record must hold the full window, so that an FFT over it
-    needs no window function.
+    The step must be uniform and divide the period into a whole number of at
+    least three samples, and the record must hold the full window, so that an
+    FFT over it needs no window function.
     """
     if not (isinstance(frequency, (int, float)) and math.isfinite(frequency) and frequency > 0):
         raise RecordError(f"frequency {frequency!r} must be a positive number")
@@ -117,8 +118,11 @@ def window(time, frequency, cycles):
     period = 1 / frequency
     per_period = period / step
     samples = round(per_period)
-    if samples < 2 or abs(per_period - samples) > 1e-4 * samples:
+    if samples < 1 or abs(per_period - samples) > 1e-4 * samples:
         raise RecordError(f"the step {step:.6g} s does not divide the period {period:.6g} s into whole samples")
+    # at two samples a period the fundamental falls in the Nyquist bin, where a sine reads 2 A |cos phi|
+    if samples < MIN_SAMPLES:
+        raise RecordError(f"the record holds {samples} samples a period, at least {MIN_SAMPLES} are needed")
     count = samples * cycles
     if len(time) < count:
         raise RecordError(f"the record holds {len(time)} samples, {cycles} periods need {count}")

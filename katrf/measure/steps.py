@@ -32,6 +32,8 @@ def least_step(powers):
 
 
 def powers(text, prefix, suffix, codes):
+    if isinstance(codes, bool) or not isinstance(codes, int) or codes < 2:
+        raise StepError(f"--codes {codes} must be a whole number of at least 2")
     try:
         values = printed(text)
     except MeasureError as error:

@@ -23,6 +23,23 @@ layout (`make check-guards`), and `make signoff` runs both sign-off
 configurations. `make characterise` runs the full input sweep of the core, from
 20 dB below to 6 dB above the rated drive at tt, ss and ff, outside CI.
 
+## Running one bench
+
+A bench of the core runs alone, on the schematic and at one corner, with
+
+    . .venv/bin/activate
+    signoff sim signoff/cmcd_pa.toml tran --corner tt --schematic
+
+which prints every figure of the bench and the rows that it holds. The post
+scripts are modules of katrf (for example `python3 -m katrf.measure.tran`), so
+the environment that holds the project must come first on the PATH. `.ci/run`
+sets it, and `make signoff` and `make characterise` put `.venv/bin` first when
+`.venv` exists. Each run leaves its deck, log and
+records under build/signoff/cmcd_pa.sim.tran/spec/, and the figures of all its
+runs in spec/table.md and spec/values.csv there. `make characterise` leaves its
+table in build/signoff/characterise.sim.sweep/spec/table.md, with the output
+power, drive margin and common-mode purity at every level.
+
 ## Tools
 
 | Tool | Use |
