@@ -1789,7 +1789,10 @@ at 0.9 times nominal, and at ff with VDD_PA = 1.1 V and VDD_DRV at 1.1 times
 nominal at codes 7 and 6. zvs is taken over the last 8 periods of the tran record
 with VTH = 0.7 V as the zvs bench takes it. The group impedance gives the least
 common-mode resistance of the drains over 12 conditions (three corners, codes 7
-and 0, nominal and 1.1 times nominal VDD_DRV).
+and 0, nominal and 1.1 times nominal VDD_DRV). It stands in for the common-mode
+rows of the candidates. cm_decay, cm_purity, sweep_monotonic and
+startup_cm_purity were run on the chosen driver only, with ``signoff sim``
+(section Rows on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1987,7 +1990,9 @@ The gate trough stays above -0.14 V only at tt and ss; at ff it reaches -0.27 V,
 and peak_vdg still holds (2.66 V at the ff stress point), because the drain
 peaks at 2.2 times VDD_PA, not pi times. PAE reaches the stretch row only at ff
 (30.3 %), with the driver at 29.6 mW against 31.9 mW in the first schematic at
-tt.
+tt. The driver draws 15.1 mA from VDD_DRV at every corner (14.3 mA at 1.8 V,
+15.7 mA at 2.2 V, from operating points at tt), of which 13.5 mA is the tail of
+the mirrors and 0.51 mA the two branches of the reference.
 
 Low end of VDD_DRV
 ^^^^^^^^^^^^^^^^^^
