@@ -2188,6 +2188,16 @@ extracted netlist has 240 switch fingers with their wiring, and its time decides
 the cuts in the layout step: a precharged gate bias that a test shows within 0.05 dB of the
 settled run, which would cut every settle to a few periods, comes first.
 
+In the CI run on a clean clone of commit 7f40c79 (the driver of section Driver
+within 3.6 V with the device-voltage rows), held to 2 cores with taskset and with
+an empty HOME, the spec stage took 994 s and the whole of .ci/run 22 min 14 s
+(pytest 121 s). Read from the times of each run's files, the three tran runs at
+VDD_DRV = 2.2 V took 22 to 26 s and the three stress runs 35 to 37 s on one core,
+177 s of one core or about 89 s of the spec stage on 2 cores, and a schematic
+transient of the tran bench took 20 to 24 s. The rest of the 117 s over the
+run of commit e40ccd4 is the larger schematic in the other benches (a corner of
+cm took 83 to 85 s against 70 to 73 s).
+
 LVS decks and tap devices
 -------------------------
 

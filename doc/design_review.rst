@@ -41,7 +41,7 @@ Findings
      - high
      - The spec stage is budgeted by bench in transient-equivalents. CI runs five sweep points after one settle, the ctrl codes share one settle, and the full sweep runs only in ``make characterise``. That is about 54 transient-equivalents, with a ceiling of 30 s for one extracted transient on one core.
      - run count closed on the core schematic, extracted transient time measured on the first layout and recorded in the design document
-     - Counted on the schematic (design notes, section CMCD core): 208 transients of the plan's 56 periods without the faults, over the 54 of the fix, because every settle is three bias time constants and the CI sweep now reads six levels, each settled on its own (fourth review case 25), with the cm and startup benches added. The spec stage took 752 to 841 s on 2 cores in three clean-clone CI runs. Listed as katrf:review-4 until the extracted time and the cuts of step 6
+     - Counted on the schematic (design notes, section CMCD core): 228 transients of the plan's 56 periods without the faults, over the 54 of the fix, because every settle is three bias time constants and the CI sweep now reads six levels, each settled on its own (fourth review case 25), with the cm, startup and stress benches added. The spec stage took 752 to 841 s on 2 cores in three clean-clone CI runs before the stress bench and the tran runs at VDD_DRV = 2.2 V, and 994 s with them. Listed as katrf:review-4 until the extracted time and the cuts of step 6
    * - 5
      - In the core every device lies inside its group ring, which lies inside the outer ring. A check that only asks whether each device is enclosed still passes with the outer ring removed, or with one group ring removed, so the guard-ring fault entry fails.
      - high
