@@ -2004,6 +2004,70 @@ first schematic at 2.25 V. The drvp trough is then 1.04 V, above the cascode's
 edge of saturation near vcas less its threshold (1.74 V less about 0.8 V). This
 run is outside CI, as the first of the crossing runs.
 
+The group crossings of tests/cases/driver_study/study.py runs the tran bench at
+six crossings of process, temperature and passives, each with both supplies at
+nominal, at 0.9 times nominal (VDD_PA = 0.9 V, VDD_DRV = 1.8 V) and at 1.1 times
+nominal (1.1 V, 2.2 V), code 7, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pout, nominal (dBm)
+     - gain, nominal (dB)
+     - drain eff., nominal (%)
+     - pout, bottom (dBm)
+     - device_voltage, top (V)
+     - driver, nominal (mW)
+   * - ss, -40 C, res and cap wcs
+     - 12.56
+     - 17.46
+     - 49.3
+     - 11.64
+     - 2.99
+     - 22.2
+   * - ff, 85 C, res and cap bcs
+     - 11.97
+     - 16.87
+     - 46.7
+     - 10.92
+     - 3.06
+     - 38.9
+   * - ss, 85 C, res and cap bcs
+     - 11.44
+     - 16.34
+     - 43.5
+     - 10.30
+     - 2.96
+     - 38.3
+   * - ff, -40 C, res and cap wcs
+     - 12.99
+     - 17.89
+     - 51.4
+     - 12.10
+     - 3.02
+     - 22.5
+   * - tt, 85 C
+     - 11.59
+     - 16.49
+     - 44.1
+     - 10.51
+     - 2.98
+     - 33.7
+   * - tt, -40 C
+     - 13.01
+     - 17.91
+     - 52.8
+     - 12.09
+     - 3.11
+     - 25.6
+
+Every crossing keeps pout, power_gain, drain_eff and device_voltage. The
+reference current goes as the inverse of the mobility and of the square of its
+resistor, so at tt, ss and ff, where the two move together, it stays within
+3 %, while against each other they move the driver power from 22.2 to 38.9 mW. The least gain of the crossings, 16.34 dB, is at slow transistors
+with fast passives, and the greatest device voltage, 3.11 V, at tt and -40 C.
+
 Gate waveform and driver
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

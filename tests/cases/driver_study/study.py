@@ -8,6 +8,7 @@ and prints one line a run. The groups:
 |---|---|---|
 | tran | every candidate at tt and ss (nominal VDD_DRV, VDD_PA 1.0 V), ss at 0.9 times VDD_DRV, ff at VDD_PA 1.1 V and 1.1 times VDD_DRV at codes 7 and 6 | tran figures, zvs over the last 8 periods, device voltages |
 | impedance | every candidate at tt, ss and ff, codes 7 and 0, nominal and 1.1 times VDD_DRV | least real part of the drains' common-mode impedance, 0.5 to 10 GHz |
+| crossings | the schematic at the crossings of process, temperature and passives, at both supplies nominal, at their bottom and at their top | as tran |
 """
 
 import importlib.util
@@ -77,6 +78,12 @@ CANDIDATES = {
 }
 
 
+# the crossings of the specification's ranges: slow and cold, fast and hot, passives against transistors
+CROSSINGS = {"ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -40), "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 85),
+             "ss_fastpassives": ("mos_ss", "res_bcs", "cap_bcs", 85), "ff_slowpassives": ("mos_ff", "res_wcs", "cap_wcs", -40),
+             "tt_hot": ("mos_tt", "res_typ", "cap_typ", 85), "tt_cold": ("mos_tt", "res_typ", "cap_typ", -40)}
+
+
 def conditions(nominal):
     top = round(1.1 * nominal, 3)
     return [("tt", 1.0, nominal, 7), ("ss", 1.0, nominal, 7), ("ss_low", 1.0, round(0.9 * nominal, 3), 7),
@@ -90,8 +97,8 @@ def nodes_line(text):
     return "wrdata nodes.txt " + " ".join(columns)
 
 
-def tran_run(name, changes, nominal, inductance, label, vdd, supply, code):
-    corner = label.split("_")[0]
+def tran_run(name, changes, nominal, inductance, label, vdd, supply, code, corner=None):
+    corner = corner or label.split("_")[0]
     folder = OUT / f"{name}_{label}"
     text = core.cell(changes)
     pdk_root = core.run_folder(folder, text)
@@ -126,6 +133,17 @@ def tran_group(pool):
         print(line, flush=True)
 
 
+def crossings_group(pool):
+    core.CORNERS.update(CROSSINGS)
+    changes, nominal, inductance = CANDIDATES["chosen"]
+    runs = [("crossing", changes, nominal, inductance, f"{corner}_{name}", vdd, supply, 7, corner)
+            for corner in CROSSINGS
+            for name, vdd, supply in (("nominal", 1.0, nominal), ("bottom", 0.9, round(0.9 * nominal, 3)),
+                                      ("top", 1.1, round(1.1 * nominal, 3)))]
+    for line in pool.map(lambda entry: tran_run(*entry), runs):
+        print(line, flush=True)
+
+
 def impedance_group(pool):
     cm_study.OUT = OUT
     cm_study.core.OUT = OUT
@@ -141,7 +159,7 @@ def impedance_group(pool):
               flush=True)
 
 
-GROUPS = {"tran": tran_group, "impedance": impedance_group}
+GROUPS = {"tran": tran_group, "impedance": impedance_group, "crossings": crossings_group}
 
 
 if __name__ == "__main__":
