@@ -10,7 +10,7 @@ XMRA vn vn vss vss sg13_hv_nmos w=54u l=1u ng=5
 XMRB vp vn rs vss sg13_hv_nmos w=216u l=1u ng=22
 XRS rs vss vss rppd w=2u l=3.6u
 
-* start-up: while vn is low, start pulls vp down; the weak pull-up of start costs about 1 uA
+* start-up: while vn is low, start pulls vp down; the weak pull-up of start draws 1.0 to 1.8 uA
 XMSP start pd vdd_drv vdd_drv sg13_hv_pmos w=0.5u l=10u ng=1
 XMSN start vn vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMSS vp start vss vss sg13_hv_nmos w=2u l=0.45u ng=1

@@ -1353,7 +1353,8 @@ pd high pulls the reference's nmos gates and its start-up node to vss and its
 pmos gates to VDD_DRV, opens the pmos switch that feeds the cascode stack, and
 pulls M1 to M4's gates, the gates of M5/M6, M7, the cascodes and both switches
 to vss. The start-up device pulls the pmos gates down while the reference's nmos
-gates are low, and its weak pull-up draws about 1 uA while pd is low.
+gates are low, and its weak pull-up draws 1.0 to 1.8 uA while pd is low
+(operating points at ss and ff).
 The leg switches are a pmos from vcas and an nmos to vss, both driven from an
 inverter of en, so that a disabled leg's cascode gate sits at vss. The step-up
 network, tank, chokes, driver inductors, load and source are as in the
