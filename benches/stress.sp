@@ -33,8 +33,8 @@ rload loadp loadn 50
 
 .control
 set num_threads=1
-* the driver tank settles within two periods of a code step, and the switch gates' mean falls
-* behind with the gate bias, which makes a lower code's trough deeper than when settled
+* the switch gates' mean lags a code step with the gate bias, which makes a lower code's trough
+* deeper than when settled, so each code's window reads high rather than low
 let period = 1 / 2.4e9
 let start = 110 * period
 let stop = 238 * period
