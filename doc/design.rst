@@ -1962,10 +1962,13 @@ VDD_DRV and the currents, which rise with it. At 2.0 V the drvp peak comes down
 to 3.51 V, but pout at ss is 10.27 dBm and 9.00 dBm at 1.8 V; at 2.1 V with the
 larger C5 the margin at ss returns, the peak is 3.53 V, and the common-mode loop
 goes unstable at ff. A beta multiplier sets its current by its resistor and the
-mobility, not by VDD_DRV, so every bias current holds within 2.5 % over 1.8 to
-2.2 V and within 3 % over the corners (257, 264 and 252 uA at tt, ss and ff). The
-ss drive no longer falls with the supply, and ff no longer gains 19 % of current
-at the top of the range. The larger C5 passes more of the drvp swing to the gate
+mobility, not by VDD_DRV, so the currents that it feeds (M1 and M3, M5 and M7)
+hold within 2.5 % over 1.8 to 2.2 V and within 3 % over the corners (257, 264
+and 252 uA at tt, ss and ff). The cascode stack is still fed by an rppd from
+VDD_DRV, so vcas follows the supply (1.72 to 1.99 V at tt over 1.8 to 2.2 V),
+which keeps the drvp trough's headroom at the bottom of the range. The ss drive
+no longer falls with the supply, and ff no longer gains 19 % of current at the
+top of the range. The larger C5 passes more of the drvp swing to the gate
 (0.88 of it at tt against 0.82), so the same gate swing needs less at drvp, and R5 is
 cut to 1.4 kohm to keep the time constant (1.4 kohm with 9.6 pF and the gate,
 15 ns). With the chosen driver the drvp swing at code 7 runs from 0.95 to 2.80 V

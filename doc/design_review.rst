@@ -103,7 +103,7 @@ A second reading of the plan found three further cases. The figures in the faili
    * - 2
      - At code 6, rated drive and VDD_DRV = 2.5 V, the disabled leg on each side has its cascode gate at vss while its drain stays on drvp or drvn. The amplitude drops only from 1.3 V to about 1.14 V, so that drain and its drain-gate voltage peak at 3.64 V, and at about 3.9 V with VDD_DRV = 2.75 V. The peak_vds and peak_vdg rows judge only M8 and M9.
      - high
-     - The drvp peak is held under 3.6 V instead, with VDD_DRV at 2.0 V (1.8 to 2.2 V) and every bias current from a reference that does not follow VDD_DRV, so a disabled cascode's gate stays at vss (design notes, section Driver within 3.6 V).
+     - The drvp peak is held under 3.6 V instead, with VDD_DRV at 2.0 V (1.8 to 2.2 V) and the bias currents of M1 and M3, M5 and M7 from a reference that does not follow VDD_DRV, so a disabled cascode's gate stays at vss (design notes, section Driver within 3.6 V).
      - stress bench, row device_voltage_codes: codes 7 to 0 at VDD_PA = 1.1 V and VDD_DRV = 2.2 V, 3.18 V gate to drain of a disabled cascode at code 6 at ff in a settled run, 3.23 V the worst of the bench
      - Met on the schematic at tt, ss and ff; the row waits for the extracted netlist of step 6
    * - 3
