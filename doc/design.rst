@@ -1750,7 +1750,8 @@ Driver within 3.6 V
 The driver output swings about VDD_DRV, so the drvp peak is VDD_DRV plus the
 amplitude, and every cascode sees it from drain to bulk. The first schematic fed
 each bias branch from VDD_DRV = 2.5 V through an rppd resistor, so its currents
-rose about 16 % with a 10 % rise of VDD_DRV, and drvp peaked at 4.14 V at ff with
+rose about 17 % with a 10 % rise of VDD_DRV (15.5 to 18.2 mA of driver current
+at ff), and drvp peaked at 4.14 V at ff with
 VDD_PA = 1.1 V and VDD_DRV = 2.75 V (driver_study ``first``, below).
 
 katrf.measure.stress reads every sg13_hv_nmos and sg13_hv_pmos instance of the
@@ -1978,8 +1979,7 @@ swing from 0.02 to 1.64 V at tt and from -0.27 to 1.74 V at the ff stress point.
 
 A disabled leg keeps its mirror device on g1p, which holds the leg node near the
 tail, so its cascode's drain-source voltage is the drvp peak less the tail voltage
-(about 0.35 V) and
-its drain-gate voltage the whole peak with its gate at vss. With the drvp peak
+(about 0.35 V) and its drain-gate voltage the whole peak with its gate at vss. With the drvp peak
 held at 3.23 V neither is near 3.6 V (3.18 V gate to drain at code 6, at ff), so
 the leg's mirror gate is not switched and its cascode gate stays at vss. That
 keeps the RF path of g1p free of switches.
@@ -1994,7 +1994,7 @@ The gate trough stays above -0.14 V only at tt and ss; at ff it reaches -0.27 V,
 and peak_vdg still holds (2.66 V at the ff stress point), because the drain
 peaks at 2.2 times VDD_PA, not pi times. PAE reaches the stretch row only at ff
 (30.3 %), with the driver at 29.6 mW against 31.9 mW in the first schematic at
-tt. The driver draws 15.1 mA from VDD_DRV at every corner (14.3 mA at 1.8 V,
+tt. The driver draws 15.1 mA from VDD_DRV at tt, ss and ff (14.3 mA at 1.8 V,
 15.7 mA at 2.2 V, from operating points at tt), of which 13.5 mA is the tail of
 the mirrors and 0.51 mA the two branches of the reference.
 
