@@ -193,3 +193,29 @@ def test_every_node_of_the_core_is_written(deck):
     line = next(line for line in (ROOT / deck).read_text().splitlines() if line.startswith("wrdata nodes.txt "))
     missing = needed - set(line.split()[2:])
     assert not missing, f"{deck} does not write {', '.join(sorted(missing))}"
+
+
+@pytest.mark.parametrize("stray, refused", [(2, False), (3, True)])
+def test_steps_of_the_group_vector_just_inside_and_past_one_percent(stray, refused):
+    # 201 samples: 2 between codes are 1.0 %, 3 are 1.5 %
+    def code(time):
+        values = numpy.where(time < PERIOD, 7.0, 6.0)
+        values[SAMPLES:SAMPLES + stray] = 6.5
+        return values
+
+    if refused:
+        with pytest.raises(StressError, match=f"not a whole number at {stray} of 201 samples"):
+            figures(leg(code=code), group="code")
+    else:
+        values, _ = figures(leg(code=code), group="code")
+        assert set(values) >= {"device_voltage_code7", "device_voltage_code6"}
+
+
+@pytest.mark.parametrize("offset, refused", [(0.009, False), (0.011, True)])
+def test_group_values_just_inside_and_past_the_tolerance(offset, refused):
+    columns = leg(code=lambda time: 6.0 + offset + 0 * time)
+    if refused:
+        with pytest.raises(StressError, match="not a whole number"):
+            figures(columns, group="code")
+    else:
+        assert figures(columns, group="code")[0]["device_voltage_code6"] == pytest.approx(3.2, abs=1e-9)
