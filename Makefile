@@ -2,7 +2,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 # the benches' post scripts are modules of katrf, so signoff runs with the project's environment first
 SIGNOFF := $(if $(wildcard .venv/bin/python),PATH="$(CURDIR)/.venv/bin:$$PATH" signoff,signoff)
 CASES := switch_pair switch_pair_oneside switch_pair_pmos switch_pair_core guard_ring cap_array resistor \
-         mirror_nmos mirror_nmos_separate mirror_pmos resistor_one_bend cap_array_narrow mirror_long
+         mirror_nmos mirror_nmos_separate mirror_pmos resistor_one_bend cap_array_narrow mirror_long transistor
 GDS := $(CASES:%=build/gds/%.gds)
 
 export PDK_ROOT ?= /opt/pdk
@@ -12,7 +12,11 @@ export PDK := ihp-sg13g2
 
 all: gds
 
-gds: $(GDS)
+gds: $(GDS) build/gds/cmcd_pa.gds
+
+# the core is drawn by its own script from the primitives
+build/gds/cmcd_pa.gds: layout/cmcd_pa.py $(wildcard katrf/*.py)
+	$(PYTHON) -m katrf.build $< --out build/gds
 
 # the paths hold the stem twice, and make fills in only the first %
 .SECONDEXPANSION:
@@ -28,12 +32,18 @@ test: gds klvs check-guards
 # (listed miss katrf:resistor-bent-klvs)
 KLVS_CASES := $(filter-out resistor_one_bend,$(CASES))
 
-klvs: $(KLVS_CASES:%=build/klvs/%/done)
+klvs: $(KLVS_CASES:%=build/klvs/%/done) build/klvs/cmcd_pa/done
 
 check-guards: gds
 	@status=0; for cell in $(CASES); do \
 	  $(PYTHON) -m katrf.checks.guard_rings build/gds/$$cell.gds --groups tests/cases/$$cell/rings.toml || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m katrf.checks.guard_rings build/gds/cmcd_pa.gds --groups layout/cmcd_pa.rings.toml || status=1; \
+	exit $$status
+
+build/klvs/cmcd_pa/done: build/gds/cmcd_pa.gds cells/cmcd_pa.spice katrf/klvs.py
+	$(PYTHON) -m katrf.klvs cmcd_pa build/gds/cmcd_pa.gds cells/cmcd_pa.spice build/klvs/cmcd_pa
+	touch $@
 
 build/klvs/%/done: build/gds/%.gds tests/cases/$$*/$$*.spice katrf/klvs.py
 	$(PYTHON) -m katrf.klvs $* build/gds/$*.gds tests/cases/$*/$*.spice build/klvs/$*

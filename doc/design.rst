@@ -441,10 +441,12 @@ Capacitor array
 ``CapArray`` (katrf/cap_array.py) draws the tank capacitor of the output stage as two
 halves of unit MIM capacitors, each unit a ``cmim`` PCell of the kit. Half B is the
 mirror image of half A about the vertical centre line, so that every plate, strap
-and bus of one half has an equal twin in the other. In the core the halves are
-cross-joined, half A's top plate and half B's bottom plate to outp and the other
-two to outn, so that each drain sees the same top-plate and bottom-plate
-parasitics.
+and bus of one half has an equal twin in the other. The halves can be
+cross-joined, half A's top plate and half B's bottom plate to one drain and the
+other two to the other, so that each drain sees the same top-plate and
+bottom-plate parasitics, or they can share their bottom net. The core uses the
+shared bottom, with the top plates on outp and outn and both bottoms on the
+centre tap ctm.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +465,8 @@ parasitics.
    * - ``max_bus_width``
      - widest bus allowed in um
    * - ``names``
-     - top of A, bottom of A, top of B, bottom of B
+     - top of A, bottom of A, top of B, bottom of B, all different except that
+       the two bottoms may share a net (a centre-tapped tank)
 
 Each half holds its units in rows and columns. A TopMetal1 strap covers every
 column of top plates and runs into a TopMetal1 bus above the units. Where a unit
@@ -473,7 +476,8 @@ bottom plates of a half are one Metal5 sheet that reaches down to a bus below th
 units. That bus is Metal5 alone where Metal5 meets the current within
 ``max_bus_width``, and otherwise Metal5 and TopMetal1 joined by a TopVia1 array.
 The ports are labelled on metal at the middle of each bus, the top plates on
-TopMetal1 and the bottom plates on Metal5.
+TopMetal1 and the bottom plates on Metal5. Where the bottoms share a net, both
+bottom buses carry its label, and the layout around the array joins them.
 
 Sizing follows the strap rules above. The top bus is sized for the whole current
 of the half, and so is the bottom bus, with its TopVia1 count where it is stacked.
@@ -751,6 +755,124 @@ extraction, and the kit's KLayout LVS. The kit's KLayout LVS deck reads a bent
 rppd as longer than its PCell's l, so ``make klvs`` cannot check a bent Resistor
 against a schematic that gives the PCell's l. signoff's LVS accepts it.
 
+Transistor
+----------
+
+``Transistor`` (katrf/transistor.py) draws one device of the kit's ``nmosHV`` or
+``pmosHV`` PCell, for the many small devices of the core, such as the power-down
+pulls, the inverters, the leg switches, the beta-multiplier reference and the
+start-up devices. It is one PCell with ``ng`` set to the finger count. The
+diffusion strips are counted from the left and the even ones are the source, so a
+single finger has its source on the left and its drain on the right. The PCell
+marks neither, and both LVS decks take the two as interchangeable.
+
+The gates are contacted in one row above the channel and joined by a Metal1 bar,
+which runs out to the left to a pad of Metal1, Via1 and Metal2. A router thus
+reaches the gate on Metal2 without crossing the drain risers. The source strips
+drop on Metal1 to a source bus below the channel, and the drain strips rise on
+Metal2 over the gate row to a drain bus above it. When the gate net is the drain
+net the device is a diode, and a Via1 joins every drain strip to the gate bar. A
+pmos gets an NWell over the device, as a mirror row does. Its bulk is the ntap
+ring or tap that the user draws around it, and the bulk of an nmos is the
+substrate.
+
+The three pins are on Metal2, on the drain bus, the source bus and the gate pad,
+each labelled with its net. After ``draw()``, ``geometry`` gives the box
+(x0, y0, x1, y1) in um of each pin's metal under ``drain``, ``source`` and
+``gate``, the layer of each pin under ``layers``, and under ``outline`` the box of
+everything drawn, the well of a pmos included. ``report()`` gives the finger
+width, the strip width, the two bus widths and the current of one strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Unit
+     - Meaning
+   * - ``kind``
+     - nmos
+     -
+     - nmos or pmos, drawn as nmosHV or pmosHV for the models sg13_hv_nmos and
+       sg13_hv_pmos
+   * - ``width``
+     - 1.0
+     - um
+     - total gate width
+   * - ``fingers``
+     - 1
+     -
+     - finger count, a whole number of at least 1, so that the finger width is
+       the width over this count
+   * - ``length``
+     - the kit's least
+     - um
+     - gate length on the 5 nm grid, at least 0.45 um for nmos and 0.4 um for pmos
+   * - ``current``
+     - 0.5
+     - mA
+     - RMS drain current, which sizes the strips and buses
+   * - ``names``
+     - d, g, s
+     -
+     - the drain, gate and source nets, where a gate equal to the drain makes a
+       diode
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - GatPoly and Cont
+     - every gate contacted in a row above the channel
+   * - Metal1
+     - the gate bar and its run-out to the pad, widened strips over every
+       diffusion strip, and the source bus
+   * - Via1
+     - along each drain strip, across the source bus, in the gate pad, and for a
+       diode where each drain strip crosses the gate bar
+   * - Metal2
+     - drain strips rising over the gate row to the drain bus, the drain bus, the
+       source bus with Metal1, and the gate pad
+   * - NWell
+     - over a pmos
+
+An inner strip serves the fingers on both sides of it, so every strip is sized
+for the current of two fingers, or for all of it in a single finger. A drain strip
+is Metal1 and Metal2 over its finger and Metal2 alone over the gate row, and a
+source strip is Metal1 alone. Each is at least 0.29 um wide and leaves 0.21 um of
+metal space within the finger pitch. A drain strip then grows in 50 nm steps
+until the Via1 that its current needs fit along the finger. The source bus is
+Metal1 and Metal2 and the drain bus Metal2, each at least 0.5 um and sized by
+``katrf.straps`` for the whole current. The contacts that the PCell puts on one
+diffusion strip are counted too. A 0.5 um finger holds one contact of 0.3 mA, so
+the core's 0.5 um start-up pmos must be given its own current, under the 0.5 mA
+default. A current that no strip, bus or row of cuts holds raises
+``SizingError``. A parameter outside the table's limits, or a width that does not
+give a finger width the kit accepts (a multiple of 10 nm and at least 0.3 um),
+raises ``TransistorError`` with the parameter and its value before anything is
+drawn.
+
+Every device size of the core draws. The nmos sizes are 1, 2 and 4 um in one
+finger, 10 um in two, and at L = 1 um 54 um in five and 220 um in 22. The pmos
+sizes are 0.5 um in one finger at L = 10 um, 2 and 4 um in one finger, 20 um in
+two, 46 and 50 um in five, and at L = 1 um 70 um in seven and 250 um in 25. The
+core's first figures of 216 um in 22 and 74 um in seven give finger widths off the
+10 nm grid, which the kit's PCells draw broken.
+
+Test cell
+~~~~~~~~~
+
+tests/cases/transistor holds an nmos of 4 um in two fingers, an nmos diode of
+10 um in two fingers and a pmos of 4 um in one finger at L = 1 um, each on nets of
+its own. The pmos has its source on vdd, in an ntap ring on vdd joined to its
+source bus. The three stand 2 um apart inside a ptap ring on vss. The cell is
+clean in signoff's DRC and LVS, the kit's KLayout LVS deck and the guard-ring
+check. The kit's DRC, as signoff runs it, also passed every size above in a row
+3 um apart, both plain and as diodes, each pmos in an ntap ring of its own, all
+inside one ptap ring. With the same devices 2 um apart and no ntap rings, it
+found only LU.a, the well tie that a pmos needs within 20 um.
+
 Ratioed mirror
 --------------
 
@@ -767,10 +889,11 @@ centroid offsets. Within each half, a device with few units is placed near the
 middle of the half (oooorooooooooroooo for 2 and 16 units).
 
 The output can be split into a fixed part and equal switched legs, as the power
-control of the core needs. Each section then has a cascode of the same fingers,
-and its gate is a port of its own (cas for the fixed part, cas0 to cas6 for the
-legs), so the cascode is also the leg switch. The cascodes share one row of one
-PCell above the mirror, drain strips shared between sections.
+control of the core needs. Each section then has a cascode with as many fingers,
+whose width and length may differ from the mirror's, and its gate is a port of
+its own (cas for the fixed part, cas0 to cas6 for the legs), so the cascode is
+also the leg switch. The cascodes share one row of one PCell above the mirror,
+drain strips shared between sections.
 
 .. list-table::
    :header-rows: 1
@@ -807,6 +930,9 @@ PCell above the mirror, drain strips shared between sections.
    * - ``finger_width``, ``length``
      - 5.0 um, the kit's least length
      - size of a finger; ``cascode_length`` for the cascodes
+   * - ``cascode_finger_width``
+     - ``finger_width``
+     - finger width of the cascode row in um, which keeps two fingers a unit
    * - ``reference``, ``output``
      - 2, 16
      - units of two fingers, so the ratio is output over reference

@@ -15,7 +15,8 @@ from .switch_pair import Currents
 PRIMITIVES = {"SwitchPair": "katrf.switch_pair:SwitchPair",
               "CapArray": "katrf.cap_array:CapArray",
               "Resistor": "katrf.resistor:Resistor",
-              "RatioedMirror": "katrf.mirror:RatioedMirror"}
+              "RatioedMirror": "katrf.mirror:RatioedMirror",
+              "Transistor": "katrf.transistor:Transistor"}
 
 
 def primitive_class(name):

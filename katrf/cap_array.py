@@ -57,8 +57,9 @@ class CapArray:
         self._check_unit()
         if not isinstance(self.names, tuple) or len(self.names) != 4 \
                 or not all(isinstance(name, str) and name for name in self.names) \
-                or len(set(self.names)) != 4:
-            raise ValueError(f"names {self.names!r} must be four different net names")
+                or len(set(self.names)) != (3 if self.names[1] == self.names[3] else 4):
+            raise ValueError(f"names {self.names!r} must be four net names, all different except that the two "
+                             "bottom plates may share one")
         least_gap = max(kit.rule("TM1_b"), kit.rule("Mn_f"))
         if self.gap < least_gap - 1e-9:
             raise ValueError(f"gap between the halves {self.gap} um is under {least_gap} um")

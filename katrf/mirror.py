@@ -1,6 +1,7 @@
 """Ratioed current mirror on the kit's nmosHV and pmosHV PCells."""
 
 import math
+import numbers
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -15,7 +16,7 @@ BUS_GAP = 0.3
 ROW_GAP = 1.0
 MIN_BUS = 0.5
 MIN_STRIP = 0.29
-MAX_BUS = 4.0
+MAX_BUS = 8.0
 
 
 class MirrorError(ValueError):
@@ -26,6 +27,15 @@ def _whole(name, value, least):
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise MirrorError(f"{name} {value!r} must be a whole number of at least {least}")
     return value
+
+
+def _finger(name, value):
+    try:
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise ValueError(f"finger width {value!r} is not a number")
+        return kit.check_finger_width(value)
+    except ValueError as error:
+        raise MirrorError(str(error).replace("finger width", name, 1)) from None
 
 
 def _length(name, value):
@@ -91,6 +101,7 @@ class RatioedMirror:
     dummies: int = 1
     cascode: bool = False
     cascode_length: float | None = None
+    cascode_finger_width: float | None = None
     current: float = 0.5
     arrangement: str = "interdigitated"
     gap: float = 5.0
@@ -105,10 +116,9 @@ class RatioedMirror:
                                       self.length if self.cascode_length is None else self.cascode_length)
         if self.length < default_length - 1e-9 or self.cascode_length < default_length - 1e-9:
             raise MirrorError(f"gate length under the kit's {default_length} um for {self.pcell_name}")
-        try:
-            kit.check_finger_width(self.finger_width)
-        except ValueError as error:
-            raise MirrorError(str(error)) from None
+        self.finger_width = _finger("finger width", self.finger_width)
+        self.cascode_finger_width = _finger("cascode finger width", self.finger_width
+                                            if self.cascode_finger_width is None else self.cascode_finger_width)
         _whole("reference unit count", self.reference, 1)
         _whole("output unit count", self.output, 1)
         _whole("leg count", self.legs, 0)
@@ -164,7 +174,9 @@ class RatioedMirror:
         ref, out, src, _ = self.names
 
         # every strip carries one unit, and must leave metal space to the next strip
-        room = min(self._pitch(self.length), self._pitch(self.cascode_length)) - max(kit.rule("M1_b"), METAL_SPACE)
+        pitch = min(self._pitch(self.finger_width, self.length),
+                    self._pitch(self.cascode_finger_width, self.cascode_length))
+        room = pitch - max(kit.rule("M1_b"), METAL_SPACE)
         strip = straps.stack_width(ref, unit, ["Metal1", "Metal2"], room, min_width_um=MIN_STRIP)
         strip = max(strip, straps.single_width(ref, unit, "Metal2", room))
         if self.cascode:
@@ -202,12 +214,17 @@ class RatioedMirror:
         straps.cut_count(ref, unit, "Via2", room=count("Via2", strip, side=True) * count("Via2", narrowest))
         if self.cascode:
             straps.cut_count(out, unit, "Via3", room=count("Via3", strip, side=True) * count("Via3", narrowest))
+
+            # cascode sources climb to Metal4 along their own fingers
+            for cut in ("Via1", "Via2", "Via3"):
+                straps.cut_count(out, unit, cut,
+                                 room=count(cut, strip, side=True) * count(cut, self.cascode_finger_width))
         return {"strip": snap(strip), "drains": drains, "currents": currents, "source": snap(source),
                 "output": snap(output), "gate": MIN_GATE_ROW}
 
-    def _pitch(self, length):
+    def _pitch(self, width, length):
         layout = kit.new_layout()
-        device = kit.pcell(layout, self.pcell_name, w=f"{self.finger_width * 2:.3f}u", l=f"{length}u", ng=2)
+        device = kit.pcell(layout, self.pcell_name, w=f"{width * 2:.3f}u", l=f"{length}u", ng=2)
         strips = sorted(box.left for box in boxes(layout, device, "Metal1"))
         return (strips[1] - strips[0]) / 1000
 
@@ -338,7 +355,7 @@ class RatioedMirror:
     def _draw_cascodes(self, layout, canvas, geometry, sequence, buses, bottom):
         """One row of cascodes, a section each, sharing drain strips; sources drop on Metal4 to their buses."""
         plan = self.plan
-        wf = self.finger_width
+        wf = self.cascode_finger_width
         present = [section for section in self.sections if section["device"] in sequence]
         fingers = 2 * sum(section["units"] for section in present)
         device = kit.pcell(layout, self.pcell_name, w=f"{wf * fingers:.3f}u", l=f"{self.cascode_length}u",

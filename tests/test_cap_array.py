@@ -142,6 +142,30 @@ def test_strap_over_a_narrow_plate():
     assert metal.width_check(kit.to_nm(kit.rule("TM1_a"))).is_empty()
 
 
+# net names
+
+def test_shared_bottom_net():
+    layout = kit.new_layout()
+    top = CapArray(names=("outp", "ctm", "outn", "ctm")).draw(layout)
+    pins = [(name, shape.text_string, shape.text.trans.disp) for name in ("TopMetal1", "Metal5")
+            for shape in top.shapes(kit.layer(layout, name, kit.TEXT_DATATYPE)).each()]
+    assert sorted((name, text) for name, text, _ in pins) == [
+        ("Metal5", "ctm"), ("Metal5", "ctm"), ("TopMetal1", "outn"), ("TopMetal1", "outp")]
+    assert len({point.x for name, _, point in pins if name == "Metal5"}) == 2
+    for name, _, point in pins:
+        mark = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        assert not region(layout, top, name, kit.PIN_DATATYPE).interacting(mark).is_empty()
+
+
+@pytest.mark.parametrize("names", [
+    ("out", "na", "out", "nb"), ("out", "ctm", "out", "ctm"), ("pa", "pa", "pb", "nb"), ("pa", "na", "na", "nb"),
+    ("pa", "na", "pb", "pa"),
+])
+def test_repeated_names_refused(names):
+    with pytest.raises(ValueError, match="all different except that the two bottom plates may share one"):
+        CapArray(names=names)
+
+
 def test_bus_vias_counted():
     array = CapArray(current=23.0)
     assert array.plan["bus_vias"] == 17

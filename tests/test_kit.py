@@ -181,6 +181,7 @@ def test_make_gds_in_parallel(tmp_path):
     shutil.copy(ROOT / "Makefile", copy)
     shutil.copytree(ROOT / "katrf", copy / "katrf", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "tests" / "cases", copy / "tests" / "cases")
+    shutil.copytree(ROOT / "layout", copy / "layout")
     shared = tmp_path / "shared"
     shared.mkdir()
     env = dict(os.environ, TMPDIR=str(shared))
@@ -188,5 +189,6 @@ def test_make_gds_in_parallel(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     made = sorted(path.stem for path in (copy / "build" / "gds").glob("*.gds"))
-    assert made == sorted(path.parent.name for path in (copy / "tests" / "cases").glob("*/layout.*"))
+    cells = [path.parent.name for path in (copy / "tests" / "cases").glob("*/layout.*")]
+    assert made == sorted(cells + [path.stem for path in (copy / "layout").glob("*.py")])
     assert list(shared.iterdir()) == []

@@ -80,6 +80,10 @@ def test_unequal_counts_in_both_orders(first, second):
     ({"cascode": "yes"}, "cascode 'yes'"),
     ({"finger_width": 0.25}, "under the 0.3 um minimum"),
     ({"finger_width": 2.005}, "off the 10 nm grid"),
+    ({"cascode_finger_width": 0.25, "cascode": True}, "cascode finger width 0.25 um is under the 0.3 um minimum"),
+    ({"cascode_finger_width": 5.003}, "cascode finger width 5.003 um is off the 10 nm grid"),
+    ({"cascode_finger_width": "5.0"}, "cascode finger width '5.0' is not a number"),
+    ({"cascode_finger_width": True}, "cascode finger width True is not a number"),
     ({"length": 0.4}, "gate length under the kit's 0.45 um"),
     ({"length": 0.4513}, "off the 5 nm grid"),
     ({"names": ("ref", "out", "src")}, "four distinct nets"),
@@ -145,6 +149,52 @@ def test_gate_contacts_keep_the_poly_enclosure():
     contacts = db.Region(top.begin_shapes_rec(kit.layer(layout, "Cont"))).overlapping(poly)
     assert contacts.count() > 0
     assert poly.enclosing_check(contacts, kit.to_nm(kit.rule("Cnt_d"))).is_empty()
+
+
+def finger_widths(mirror):
+    """Finger width by the PCell parameters and by the Activ of each device, keyed by finger count."""
+    layout = kit.new_layout()
+    mirror.draw(layout, "mirror")
+    widths = {}
+    for cell in layout.each_cell():
+        if cell.is_pcell_variant():
+            parameters = cell.pcell_parameters_by_name()
+            fingers = int(parameters["ng"])
+            activ = cell.dbbox_per_layer(kit.layer(layout, "Activ"))
+            widths[fingers] = (round(float(parameters["w"].rstrip("u")) / fingers, 3), round(activ.height(), 3))
+    return widths
+
+
+def test_cascode_finger_width():
+    # 2 reference and 4 output units with a dummy at each end are 14 fingers, the cascodes 8
+    mirror = RatioedMirror(reference=2, output=4, legs=1, leg_units=2, cascode=True, cascode_finger_width=2.5)
+    assert finger_widths(mirror) == {14: (5.0, 5.0), 8: (2.5, 2.5)}
+
+
+def test_cascode_finger_width_defaults_to_the_mirror_finger():
+    mirror = RatioedMirror(finger_width=4.0, reference=2, output=4, legs=1, leg_units=2, cascode=True)
+    assert mirror.cascode_finger_width == 4.0
+    assert finger_widths(mirror) == {14: (4.0, 4.0), 8: (4.0, 4.0)}
+
+
+def test_cascode_finger_holds_the_unit_vias():
+    # 0.41 mA a unit needs two Via1 along a 0.29 um strip; a 0.6 um finger holds one row, a 1 um finger two
+    options = dict(reference=2, output=4, legs=1, leg_units=2, current=0.82)
+    assert RatioedMirror(cascode=True, cascode_finger_width=1.0, **options).plan["strip"] == pytest.approx(0.29)
+    with pytest.raises(SizingError, match="0.41 mA RMS needs 2 cuts of Via1"):
+        RatioedMirror(cascode=True, cascode_finger_width=0.6, **options)
+    RatioedMirror(cascode=False, cascode_finger_width=0.6, **options)
+
+
+def test_driver_mirror_of_the_core():
+    # 19.8 mA on the source bus puts 2/7 on its Metal1, and 17.6 mA on the output bus half on Metal4
+    mirror = RatioedMirror(finger_width=10.0, cascode_finger_width=5.0, reference=3, output=24, legs=7, leg_units=3,
+                           cascode=True, current=2.2, names=("g1p", "drvp", "tail", "cas"))
+    assert (mirror.plan["source"], mirror.plan["output"]) == (pytest.approx(5.66), pytest.approx(4.4))
+    assert finger_widths(mirror) == {56: (10.0, 10.0), 48: (5.0, 5.0)}
+    figures = mirror.report()
+    assert not figures["common_centroid"]
+    assert figures["centroid_offset_um"]["output"] == pytest.approx(0, abs=1e-3)
 
 
 def test_nothing_drawn_when_refused():

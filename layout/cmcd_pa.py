@@ -1,0 +1,805 @@
+"""Layout of the CMCD core, cmcd_pa, from the primitives of katrf."""
+
+import klayout.db as db
+
+from katrf import kit
+from katrf.cap_array import CapArray
+from katrf.draw import Canvas, snap
+from katrf.guard_ring import GuardRing
+from katrf.mirror import METAL_SPACE, RatioedMirror
+from katrf.resistor import Resistor
+from katrf.route import RouteError, moved, pin, pins, place, stack, wire
+from katrf.switch_pair import Currents, SwitchPair, cuts
+from katrf.transistor import Transistor
+
+TOP = "cmcd_pa"
+RING_GAP = 2.0
+TM1_SPACE = 1.64
+RISER = 0.3
+
+# switches: 120 fingers of 5 um each, for 40 mA RMS a switch and 16 mA RMS into each gate
+SWITCH = SwitchPair(kind="nmos", fingers=120, finger_width=5.0, gate_contacts="both", bus_width=10.0,
+                    max_gate_bus_width=8.0, currents=Currents(40.0, 40.0, 16.0),
+                    names=("outp", "outn", "gatep", "gaten", "vss"))
+
+# tank halves on a centre tap, series step-up capacitors outside them
+TANK = CapArray(w=20.0, l=20.0, rows=1, columns=1, current=12.0, names=("outp", "ctm", "outn", "ctm"))
+SERIES_GAP = 2 * TANK.plan["width"] + TANK.gap + 2 * 4.0
+SERIES = CapArray(w=42.0, l=42.0, rows=1, columns=1, current=20.0, gap=snap(SERIES_GAP),
+                  names=("outp", "loadp", "outn", "loadn"))
+TAP_RESISTOR = Resistor(width=4.0, length=1.3, current=1.0, names=("ctm", "vss"))
+BLEED = Resistor(width=1.0, length=78.0, current=0.1, names=("load", "vss"))
+
+# gate coupling, 2 by 2 units of 40 um a side
+DAMPER = CapArray(w=20.0, l=20.0, rows=1, columns=1, current=4.0, names=("drvp", "dmid", "drvn", "dmid"))
+DRIVER_DROP = 40.0
+INPUT_SPACE = 3.0
+INPUT_PLATE_WIDTH = 2.0
+CENTRE_GAP = 14.0
+RISER_WIDTH = 6.0
+
+COUPLING = CapArray(w=40.0, l=40.0, rows=2, columns=2, current=16.0, gap=6.0,
+                    names=("drvp", "gatep", "drvn", "gaten"))
+
+
+def driver_mirror(side):
+    names = ("g1p", "drvp", "tail", "cas") if side == "p" else ("g1n", "drvn", "tail", "cas")
+    return RatioedMirror(kind="nmos", finger_width=10.0, cascode_finger_width=5.0, reference=3, output=24,
+                         legs=7, leg_units=3, dummies=1, cascode=True, current=1.0, names=names)
+
+
+# each half of M5/M6 sits under its driver mirror, for 7.8 mA of tail current
+TAIL = RatioedMirror(kind="nmos", finger_width=20.0, reference=1, output=18, dummies=1, current=0.44,
+                     names=("g5", "tail", "vss", "unused"))
+
+
+def ring_around(layout, cell, names=("vss",), kind="ptap"):
+    ring = GuardRing(kind=kind, names=names)
+    ring.draw(layout, cell, cell)
+    return ring
+
+
+def output_group(layout):
+    """The switch pair in its own ring, centred on x = 0."""
+    group = layout.create_cell(f"{TOP}_output")
+    canvas = Canvas(layout, group)
+    pair = SWITCH.draw(layout, f"{TOP}_switch")
+    geometry = SWITCH.geometry
+    total = 2 * geometry["right"] + SWITCH.gap
+    trans = place(canvas, pair, -snap(total / 2), 0)
+    ring = ring_around(layout, group)
+
+    # the ring reaches the pair's tie at the middle
+    x0, y0, x1, y1 = moved(geometry["tie"], trans)
+    canvas.box("Metal1", -0.5, ring.inner_edges[0][1], 0.5, snap(y0 + 0.39))
+    return group, trans, ring, total
+
+
+def draw(layout):
+    top = layout.create_cell(TOP)
+    canvas = Canvas(layout, top)
+
+    # output stage
+    output, pair_trans, pair_ring, total = output_group(layout)
+    place(canvas, output)
+    geometry = SWITCH.geometry
+    drain_top = geometry["drain_bus"][1]
+
+    # tank and series capacitors hang upside down from the drain buses
+    arrays = {}
+    for array, name in ((TANK, "tank"), (SERIES, "series")):
+        cell = array.draw(layout, f"{TOP}_{name}")
+        width = 2 * array.plan["width"] + array.gap
+        trans = place(canvas, cell, -snap(width / 2), snap(drain_top + array.geometry["top_bus"][1]), mirror_y=True)
+        arrays[name] = (array, cell, trans)
+    join_bottoms(canvas, *arrays["tank"])
+
+    # coupling capacitors below the pair, gate plates up
+    coupling = COUPLING.draw(layout, f"{TOP}_coupling")
+    width = 2 * COUPLING.plan["width"] + COUPLING.gap
+    y = snap(output.dbbox().bottom - RING_GAP + COUPLING.geometry["bottom_bus"][0])
+    coupling_trans = place(canvas, coupling, -snap(width / 2), y, mirror_y=True)
+    gate_routes(layout, canvas, pair_trans, coupling, coupling_trans)
+
+    # driver groups below the coupling capacitors, the n side the mirror image of the p side
+    below = coupling.dbbox().transformed(coupling_trans).bottom
+    drivers = {}
+    for side in ("p", "n"):
+        group, info = driver_group(layout, side)
+        box = group.dbbox()
+        y = snap(below - DRIVER_DROP - box.top)
+        if side == "p":
+            trans = place(canvas, group, snap(-CENTRE_GAP / 2 - box.right), y)
+        else:
+            trans = place(canvas, group, snap(CENTRE_GAP / 2 + box.right), y, mirror_x=True)
+        drivers[side] = (group, info, trans)
+    damper, damper_trans = driver_outputs(layout, canvas, drivers, coupling, coupling_trans)
+    join_bottoms(canvas, DAMPER, damper, damper_trans)
+    centre_joins(canvas, drivers)
+    inputs, inputs_trans, drops = input_capacitors(layout, canvas, drivers)
+
+    # bias and power-control rows below, joined through a band of Metal3 lines
+    floor = min(inputs.dbbox().transformed(inputs_trans).bottom,
+                *(info[0].dbbox().transformed(info[2]).bottom for info in drivers.values()))
+    band = Band(canvas, BAND_NETS, snap(floor - 3.0))
+    rows = bottom_rows(layout, canvas, band)
+    upper_columns(layout, canvas, band, drivers, inputs, inputs_trans)
+    for net, drop in drops.items():
+        band.column(net, drop)
+    for side in ("p", "n"):
+        gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans)
+
+    heads = resistors_to_vss(layout, canvas, arrays, damper, damper_trans, drivers)
+
+    # the outer ring, and what ties to it
+    ring = GuardRing(kind="ptap", names=("vss",), width=OUTER_RING_WIDTH)
+    ring.draw(layout, top, top)
+    inner = ring.inner_edges[0]
+    for head in heads:
+        canvas.box("Metal2", head[0], head[1], head[2], inner[3] + 0.1)
+        canvas.box("Metal1", head[0], head[1], head[2], inner[3] + 0.1)
+        cuts(canvas, "Via1", *head, array=True)
+    straps = tail_returns(layout, canvas, ring, drivers, band)
+    for bottom in rows["cap_bottoms"]:
+        canvas.box("Metal5", bottom[0], ring.outline[1], bottom[2], bottom[3])
+        stack(canvas, (bottom[0], ring.outline[1], bottom[2], inner[1]), "Metal1", "Metal5")
+    vss_links(layout, canvas, band, ring, drivers, rows, straps)
+    band.finish()
+    labels(layout, canvas, output, pair_trans, arrays, coupling, coupling_trans, drivers, inputs, inputs_trans)
+    return top
+
+
+def driver_outputs(layout, canvas, drivers, coupling, coupling_trans):
+    """Each cascode output bus up to its coupling capacitor, and the damper between the two."""
+    damper = DAMPER.draw(layout, f"{TOP}_damper")
+    width = 2 * DAMPER.plan["width"] + DAMPER.gap
+    coupling_low = coupling.dbbox().transformed(coupling_trans).bottom
+    damper_trans = place(canvas, damper, -snap(width / 2), snap(coupling_low - 3.0 - DAMPER.geometry["top_bus"][1]))
+    for side, net in (("p", "drvp"), ("n", "drvn")):
+        group, info, trans = drivers[side]
+        x0, y0, x1, y1 = moved(info["out_bus"], trans)
+        riser_x = snap((x0 + x1) / 2 - RISER_WIDTH / 2)
+        stack(canvas, (riser_x, y0, snap(riser_x + RISER_WIDTH), y1), "Metal4", "TopMetal1")
+        plate = pin(layout, coupling, net, "TopMetal1", coupling_trans)
+        canvas.box("TopMetal1", riser_x, y0, snap(riser_x + RISER_WIDTH), plate[3])
+
+        # the damper's plate joins the riser on TopMetal1
+        bus = pin(layout, damper, net, "TopMetal1", damper_trans)
+        reach = (min(riser_x, bus[0]), bus[1], max(snap(riser_x + RISER_WIDTH), bus[2]), bus[3])
+        canvas.box("TopMetal1", *reach)
+    return damper, damper_trans
+
+
+def centre_joins(canvas, drivers):
+    """Tail and M5's gate across the centre line, on Metal3."""
+    _, p_info, p_trans = drivers["p"]
+    _, n_info, n_trans = drivers["n"]
+    for key in ("tail_bus", "g5_bus"):
+        left = moved(p_info[key], p_trans)
+        right = moved(n_info[key], n_trans)
+        canvas.box("Metal3", left[2] - 0.5, left[1], right[0] + 0.5, left[3])
+
+
+def input_capacitors(layout, canvas, drivers):
+    """Input coupling capacitors beside the driver groups, mirror plates up, each joined to its mirror input."""
+    _, p_info, p_trans = drivers["p"]
+    _, n_info, n_trans = drivers["n"]
+    p_ring = moved(p_info["ring"], p_trans)
+    n_ring = moved(n_info["ring"], n_trans)
+    width = INPUT_PLATE_WIDTH
+    gap = snap(n_ring[2] - p_ring[0] + 2 * INPUT_SPACE)
+    array = CapArray(w=63.0, l=63.0, rows=1, columns=1, current=2.0, gap=gap, names=("inp", "g1p", "inn", "g1n"))
+    drops = {}
+    cell = array.draw(layout, f"{TOP}_input")
+    total = 2 * array.plan["width"] + gap
+    top_edge = max(p_ring[3], n_ring[3])
+    trans = place(canvas, cell, -snap(total / 2), snap(top_edge + array.geometry["bottom_bus"][0]), mirror_y=True)
+    for side, net, info, group_trans in (("p", "g1p", p_info, p_trans), ("n", "g1n", n_info, n_trans)):
+        bus = pin(layout, cell, net, "Metal5", trans)
+        ref = moved(info["ref_bus"], group_trans)
+        if side == "p":
+            x0 = snap(-total / 2 + array.plan["width"] - width)
+            near = ref[0]
+        else:
+            x0 = snap(total / 2 - array.plan["width"])
+            near = ref[2]
+        drop = (x0, bus[1], snap(x0 + width), bus[3])
+        stack(canvas, drop, "Metal3", "Metal5")
+        canvas.box("Metal3", drop[0], ref[1], drop[2], drop[3])
+        canvas.box("Metal3", min(drop[0], near), ref[1], max(drop[2], near), ref[3])
+        drops[net] = (drop[0], ref[1], drop[2], ref[3])
+    return cell, trans, drops
+
+
+def driver_group(layout, side):
+    """One driver mirror with its cascodes, the half of M5/M6 under it, in a ring."""
+    group = layout.create_cell(f"{TOP}_driver_{side}")
+    canvas = Canvas(layout, group)
+    mirror = driver_mirror(side)
+    mirror_cell = mirror.draw(layout, f"{TOP}_mirror_{side}")
+    tail_cell = TAIL.draw(layout, f"{TOP}_tail_{side}")
+    tail_geometry = TAIL.geometry
+
+    # tail half centred under the mirror, its output bus joined to the mirror's source bus
+    middle = (mirror.geometry["left"] + mirror.geometry["right"]) / 2
+    tail_middle = (tail_geometry["left"] + tail_geometry["right"]) / 2
+    source_low = mirror.geometry["source_bus"][0]
+    tail_top = tail_geometry["top"]
+    gap = 3.0
+    place(canvas, mirror_cell)
+    tail_trans = place(canvas, tail_cell, snap(middle - tail_middle), snap(source_low - gap - tail_top))
+    bus = moved(tail_geometry["buses"]["tail"], tail_trans)
+    canvas.box("Metal3", bus[0], bus[1], bus[2], source_low)
+    tracks = cascode_taps(layout, canvas, mirror, mirror_cell)
+
+    # the row ends of the tail and of M5's gate run out to the centre side
+    right = snap(max(mirror.geometry["right"], bus[2]) + 2.0)
+    g5 = moved(tail_geometry["buses"]["g5"], tail_trans)
+    tail_bus = (mirror.geometry["right"], mirror.geometry["source_bus"][0], right,
+                mirror.geometry["source_bus"][1])
+    canvas.box("Metal3", *tail_bus)
+    g5_bus = (g5[2], g5[1], right, g5[3])
+    canvas.box("Metal3", *g5_bus)
+    ring = ring_around(layout, group)
+    info = {"out_bus": mirror.geometry["buses"][mirror.names[1]], "tracks": tracks,
+            "track_span": (mirror.geometry["left"], mirror.geometry["right"]),
+            "tail_bus": tail_bus, "g5_bus": g5_bus, "ref_bus": mirror.geometry["buses"][mirror.names[0]],
+            "ring": ring.outline, "tail_source": moved((tail_geometry["left"], tail_geometry["source_bus"][0],
+                                                        tail_geometry["right"], tail_geometry["source_bus"][1]),
+                                                       tail_trans)}
+    return group, info
+
+
+CASCODE_GATES = ["cas"] + [f"cas{index}" for index in range(7)]
+TRACK_PITCH = 1.0
+TRACK_WIDTH = 0.4
+
+
+def free_spans(region, x0, x1, y0, y1, width):
+    """Stretches of x from x0 to x1 where a band from y0 to y1 holds none of region, at least width wide."""
+    band = db.Region(db.Box(kit.to_nm(x0), kit.to_nm(y0), kit.to_nm(x1), kit.to_nm(y1)))
+    spans = []
+    for polygon in (band - region.sized(kit.to_nm(METAL_SPACE))).each():
+        box = polygon.bbox()
+        if box.bottom <= kit.to_nm(y0) and box.top >= kit.to_nm(y1) and box.width() >= kit.to_nm(width):
+            spans.append((box.left / 1000, box.right / 1000))
+    return spans
+
+
+def cascode_taps(layout, canvas, mirror, mirror_cell):
+    """Metal2 from each cascode gate row up over the output bus to its own Metal3 track."""
+    metal2 = db.Region(mirror_cell.begin_shapes_rec(kit.layer(layout, "Metal2")))
+    top = mirror.geometry["top"]
+    left, right = mirror.geometry["left"], mirror.geometry["right"]
+    tracks = {}
+    for index, net in enumerate(CASCODE_GATES):
+        y = snap(top + 1.0 + index * TRACK_PITCH)
+        tracks[net] = y
+        canvas.box("Metal3", left, y, right, snap(y + TRACK_WIDTH))
+    for net, (x0, y0, x1, y1) in mirror.geometry["cascode_gates"].items():
+        spans = free_spans(metal2, x0, x1, y0, tracks[net] + TRACK_WIDTH, RISER)
+        if not spans:
+            raise RouteError(f"no room for a riser over the gate row of {net}")
+        middle = (x0 + x1) / 2
+        start, stop = min(spans, key=lambda span: abs((span[0] + span[1]) / 2 - middle))
+        centre = snap((start + stop) / 2)
+        riser = (snap(centre - RISER / 2), y0, snap(centre + RISER / 2), snap(tracks[net] + TRACK_WIDTH))
+        canvas.box("Metal2", *riser)
+        cuts(canvas, "Via1", riser[0], y0, riser[2], y1, side=True)
+        cuts(canvas, "Via2", riser[0], tracks[net], riser[2], riser[3], side=True)
+    return tracks
+
+
+def gate_routes(layout, canvas, pair_trans, coupling, coupling_trans):
+    """TopMetal1 from each coupling capacitor's gate plate up the pair's outer side into its gate link."""
+    geometry = SWITCH.geometry
+    link = SWITCH.plan["gate_link"]
+    left = geometry["left"]
+    low, high = geometry["bottom_bus"][0], geometry["top_bus"][1]
+    for net, side in (("gatep", -1), ("gaten", 1)):
+        x0, y0, x1, y1 = moved((left, low, left + link, high), pair_trans)
+        if side > 0:
+            x0, x1 = -x1, -x0
+        inner = (snap(x0 + 0.5), snap(y0 + 0.8), snap(x1 - 2.0), snap(y1 - 0.8)) if side < 0 else \
+            (snap(x0 + 2.0), snap(y0 + 0.8), snap(x1 - 0.5), snap(y1 - 0.8))
+        stack(canvas, inner, "Metal2", "TopMetal1")
+        bus = pin(layout, coupling, net, "Metal5", coupling_trans)
+        strap = (inner[0], bus[1], snap(inner[0] + 4.0), inner[3]) if side < 0 else \
+            (snap(inner[2] - 4.0), bus[1], inner[2], inner[3])
+        canvas.box("TopMetal1", *strap)
+        reach = (strap[0], bus[1], bus[0], bus[3]) if side < 0 else (bus[2], bus[1], strap[2], bus[3])
+        canvas.box("TopMetal1", *reach)
+
+
+ROW_SPACE = 3.0
+TRACK_REACH = 8.0
+CHANNEL_PITCH = 1.0
+STUB = 0.3
+RAIL = 1.5
+
+
+def device_row(layout, name, devices, rail, ring_kind, exits=()):
+    """A row of Transistors on a common source rail, in its own ring, with a routing channel above.
+
+    devices is a list of Transistors. Every net but the rail gets a Metal3 track in the
+    channel, reached from each pin by a Metal2 stub. Nets in exits run out past the ring
+    on both sides. Returns the group cell and {net: track box} in the group's coordinates.
+    """
+    group = layout.create_cell(f"{TOP}_{name}")
+    canvas = Canvas(layout, group)
+    x = 0.0
+    placed = []
+    for index, device in enumerate(devices):
+        cell = device.draw(layout, f"{TOP}_{name}_{index}")
+        outline = device.geometry["outline"]
+        trans = place(canvas, cell, snap(x - outline[0]), 0.0)
+        geometry = {role: moved(device.geometry[role], trans) for role in ("drain", "source", "gate", "outline")}
+        placed.append((device, geometry))
+        x = snap(geometry["outline"][2] + ROW_SPACE)
+
+    # the rail below every source bus, joined to the sources on it
+    low = min(geometry["source"][1] for _, geometry in placed)
+    rail_box = (snap(placed[0][1]["outline"][0] - 2.0), snap(low - 1.0 - RAIL), placed[-1][1]["outline"][2],
+                snap(low - 1.0))
+    for metal in ("Metal1", "Metal2"):
+        canvas.box(metal, *rail_box)
+    cuts(canvas, "Via1", *rail_box, array=True)
+    for device, geometry in placed:
+        if device.names[2] == rail:
+            source = geometry["source"]
+            canvas.box("Metal2", source[0], rail_box[3], source[2], source[1])
+
+    ring = GuardRing(kind=ring_kind, names=(rail,))
+    ring.draw(layout, group, group)
+    inner = ring.inner_edges[0]
+    middle = snap((rail_box[0] + rail_box[2]) / 2)
+    canvas.box("Metal1", middle - 1.0, inner[1], middle + 1.0, rail_box[1])
+
+    # stubs and tracks
+    top = max(geometry["outline"][3] for _, geometry in placed)
+    base = snap(max(top, ring.outline[3]) + 1.0)
+    stubs = {rail: [(snap(rail_box[0] + 0.5), rail_box[1])]}
+    for device, geometry in placed:
+        drain, gate, source = device.names
+        x0, y0, x1, y1 = geometry["drain"]
+        stubs.setdefault(drain, []).append((snap((x0 + x1) / 2), y1 - STUB))
+        x0, y0, x1, y1 = geometry["gate"]
+        stubs.setdefault(gate, []).append((snap((x0 + x1) / 2), y0))
+        if source != rail:
+            x0, y0, x1, y1 = geometry["source"]
+            column = snap(x1 + 0.6)
+            canvas.box("Metal2", x1 - 0.3, y0, snap(column + STUB / 2), y1)
+            stubs.setdefault(source, []).append((column, y0))
+    tracks = {}
+    left_end = snap(ring.outline[0] - 1.0)
+    right_end = snap(ring.outline[2] + 1.0)
+    for index, net in enumerate(sorted(stubs, key=lambda net: min(x for x, _ in stubs[net]))):
+        y = snap(base + index * CHANNEL_PITCH)
+        xs = [x for x, _ in stubs[net]]
+        start, stop = (left_end, right_end) if net in exits else (min(xs) - STUB, max(xs) + STUB)
+        start = max(left_end, min(start, max(xs) - TRACK_REACH))
+        stop = min(right_end, max(stop, min(xs) + TRACK_REACH))
+        track = (snap(start), y, snap(stop), snap(y + TRACK_WIDTH))
+        canvas.box("Metal3", *track)
+        tracks[net] = track
+        for column, bottom in stubs[net]:
+            riser = (snap(column - STUB / 2), bottom, snap(column + STUB / 2), track[3])
+            canvas.box("Metal2", *riser)
+            cuts(canvas, "Via2", riser[0], track[1], riser[2], track[3], side=True)
+    return group, tracks, ring
+
+
+def nmos(width, fingers, names, length=None, current=0.1):
+    return Transistor(kind="nmos", width=width, fingers=fingers, length=length, current=current, names=names)
+
+
+def pmos(width, fingers, names, length=0.45, current=0.1):
+    return Transistor(kind="pmos", width=width, fingers=fingers, length=length, current=current, names=names)
+
+
+REFERENCE_PMOS = [
+    pmos(0.5, 1, ("start", "pd", "vdd_drv"), length=10.0, current=0.05),
+    pmos(2.0, 1, ("pdb", "pd", "vdd_drv")),
+    pmos(20.0, 2, ("vp", "pdb", "vdd_drv")),
+    pmos(74.0, 10, ("vp", "vp", "vdd_drv"), length=1.0, current=0.3),
+    pmos(74.0, 10, ("vn", "vp", "vdd_drv"), length=1.0, current=0.3),
+    pmos(243.0, 27, ("g1p", "vp", "vdd_drv"), length=1.0, current=1.0),
+    pmos(243.0, 27, ("g1n", "vp", "vdd_drv"), length=1.0, current=1.0),
+    pmos(250.0, 25, ("g5", "vp", "vdd_drv"), length=1.0, current=1.0),
+    pmos(46.0, 5, ("bias", "vp", "vdd_drv"), length=1.0, current=0.2),
+    pmos(4.0, 1, ("refc", "pd", "vdd_drv")),
+]
+
+REFERENCE_NMOS = [
+    nmos(54.0, 5, ("vn", "vn", "vss"), length=1.0, current=0.3),
+    nmos(216.0, 24, ("vp", "vn", "rs"), length=1.0, current=0.3),
+    nmos(2.0, 1, ("start", "vn", "vss")),
+    nmos(2.0, 1, ("vp", "start", "vss")),
+    nmos(1.0, 1, ("vn", "pd", "vss")),
+    nmos(1.0, 1, ("start", "pd", "vss")),
+    nmos(1.0, 1, ("pdb", "pd", "vss")),
+    nmos(4.0, 1, ("g1p", "pd", "vss")),
+    nmos(4.0, 1, ("g1n", "pd", "vss")),
+    nmos(1.0, 1, ("g5", "pd", "vss")),
+    nmos(6.0, 1, ("stack", "stack", "vss")),
+    nmos(6.0, 1, ("vcas", "vcas", "stack")),
+    nmos(1.0, 1, ("vcas", "pd", "vss")),
+    nmos(10.0, 2, ("bias", "bias", "vss"), current=0.2),
+    nmos(2.0, 1, ("bias", "pd", "vss")),
+]
+
+LEG_PMOS = [device for index in range(7) for device in (
+    pmos(2.0, 1, (f"enb{index}", f"en{index}", "vdd_drv")),
+    pmos(4.0, 1, (f"cas{index}", f"enb{index}", "vcas")))]
+
+LEG_NMOS = [device for index in range(7) for device in (
+    nmos(1.0, 1, (f"enb{index}", f"en{index}", "vss")),
+    nmos(1.0, 1, (f"cas{index}", f"enb{index}", "vss")))]
+
+
+BAND_PITCH = 1.0
+COLUMN_PITCH = 0.8
+BAND_NETS = ["vss", "vdd_drv", "pd", "pdb", "start", "vp", "vn", "rs", "g1p", "g1n", "g5", "bias", "refc", "vcas"] + \
+    [f"{prefix}{index}" for index in range(7) for prefix in ("en", "enb", "cas")]
+
+
+class Band:
+    """Metal3 lines of the nets that join the groups, reached by Metal4 columns."""
+
+    def __init__(self, canvas, nets, top):
+        self.canvas = canvas
+        self.top = top
+        self.lines = {net: snap(top - (index + 1) * BAND_PITCH) for index, net in enumerate(nets)}
+        self.bottom = snap(top - (len(nets) + 1) * BAND_PITCH)
+        self.columns = []
+        self.reach = {}
+
+    def _free(self, x, y0, y1):
+        return all(abs(cx - x) >= COLUMN_PITCH - 1e-9 or cy0 > y1 + 0.5 or y0 > cy1 + 0.5
+                   for cx, cy0, cy1 in self.columns)
+
+    def free_over(self, x0, x1, y0, y1):
+        return all(cx < x0 - COLUMN_PITCH or cx > x1 + COLUMN_PITCH or cy0 > y1 + 0.5 or y0 > cy1 + 0.5
+                   for cx, cy0, cy1 in self.columns)
+
+    def column(self, net, shape, prefer=None, layer="Metal3"):
+        """A Metal4 column from a Metal3 shape (x0, y0, x1, y1) to the net's line, at a free x in the shape.
+
+        A shape on Metal4 (the top of a via stack) takes the column with no cut of its own."""
+        x0, y0, x1, y1 = shape
+        line = self.lines[net]
+        low, high = min(y0, line), max(y1, line + TRACK_WIDTH)
+        start, stop = snap(x0 + 0.3), snap(x1 - 0.3)
+        candidates = [snap(start + step * 0.05) for step in range(int(round((stop - start) / 0.05)) + 1)]
+        target = (x0 + x1) / 2 if prefer is None else prefer
+        candidates.sort(key=lambda x: abs(x - target))
+        for x in candidates:
+            if self._free(x, low, high):
+                break
+        else:
+            raise RouteError(f"no free column for {net} over {shape}")
+        self.columns.append((x, low, high))
+        half = STUB / 2
+        self.canvas.box("Metal4", snap(x - half), low, snap(x + half), high)
+        if layer == "Metal3":
+            cuts(self.canvas, "Via3", snap(x - half), y0, snap(x + half), y1, side=True)
+        cuts(self.canvas, "Via3", snap(x - half), line, snap(x + half), snap(line + TRACK_WIDTH), side=True)
+        self.reach.setdefault(net, []).append(x)
+        return x
+
+    def finish(self):
+        for net, xs in self.reach.items():
+            line = self.lines[net]
+            if len(xs) < 2:
+                raise RouteError(f"band line {net} reaches only one column")
+            box = (snap(min(xs) - 0.3), line, snap(max(xs) + 0.3), snap(line + TRACK_WIDTH))
+            self.canvas.box("Metal3", *box)
+            middle = snap((box[0] + box[2]) / 2)
+            self.canvas.cell.shapes(kit.layer(self.canvas.layout, "Metal3", kit.TEXT_DATATYPE)).insert(
+                db.Text(net, db.Trans(db.Vector(kit.to_nm(middle), kit.to_nm(line + TRACK_WIDTH / 2)))))
+
+
+def bottom_rows(layout, canvas, band):
+    """The reference, power-down and leg-switch rows, each joined to the band by its channel tracks."""
+    placed = {}
+    y = snap(band.bottom - 2.0)
+
+    # row A: the reference's pmos, centred
+    group, tracks, ring = device_row(layout, "reference_p", REFERENCE_PMOS, "vdd_drv", "ntap")
+    box = group.dbbox()
+    trans = place(canvas, group, snap(-(box.left + box.right) / 2), snap(y - box.top))
+    placed["reference_p"] = (group, tracks, trans)
+    y = snap(y - box.height() - ROW_GAP_Y)
+
+    # row B: the reference's nmos and the leg inverters' nmos side by side
+    left, left_tracks, _ = device_row(layout, "reference_n", REFERENCE_NMOS, "vss", "ptap")
+    right, right_tracks, _ = device_row(layout, "legs_n", LEG_NMOS, "vss", "ptap")
+    lbox, rbox = left.dbbox(), right.dbbox()
+    width = lbox.width() + GROUP_SPACE + rbox.width()
+    x = -width / 2
+    placed["reference_n"] = (left, left_tracks, place(canvas, left, snap(x - lbox.left), snap(y - lbox.top)))
+    x += lbox.width() + GROUP_SPACE
+    placed["legs_n"] = (right, right_tracks, place(canvas, right, snap(x - rbox.left), snap(y - rbox.top)))
+    y = snap(y - max(lbox.height(), rbox.height()) - ROW_GAP_Y)
+
+    # row C: the leg inverters' pmos and the passives of the bias
+    group, tracks, _ = device_row(layout, "legs_p", LEG_PMOS, "vdd_drv", "ntap")
+    box = group.dbbox()
+    trans = place(canvas, group, snap(x - box.left), snap(y - box.top))
+    placed["legs_p"] = (group, tracks, trans)
+    placed["cap_bottoms"] = bias_passives(layout, canvas, band, snap(x - GROUP_SPACE), y)
+
+    for name, entry in placed.items():
+        if name == "cap_bottoms":
+            continue
+        group, tracks, trans = entry
+        for net, track in tracks.items():
+            if net in band.lines:
+                band.column(net, moved(track, trans))
+    return placed
+
+
+ROW_GAP_Y = 3.0
+GROUP_SPACE = 4.0
+RESISTOR_SOURCE = Resistor(width=2.0, length=3.6, current=0.3, names=("rs", "vss"))
+RESISTOR_CASCODE = Resistor(width=2.0, length=5.0, current=0.1, names=("refc", "vcas"))
+BIAS_CAPACITORS = CapArray(w=30.0, l=30.0, rows=1, columns=1, current=1.0, names=("vcas", "vss", "bias", "vss"))
+
+
+def landing(canvas, pin_box, up=3.0):
+    """A Metal2 pin carried up to a Metal3 pad above it, for a band column."""
+    x0, y0, x1, y1 = pin_box
+    stack(canvas, pin_box, "Metal2", "Metal3")
+    pad = (snap(x0 - 3.0), y0, snap(x1 + 3.0), snap(max(y1, y0 + 0.6)))
+    canvas.box("Metal3", *pad)
+    return pad
+
+
+def bias_passives(layout, canvas, band, right_edge, top):
+    """rs and the cascode bias resistor, and the bias decoupling capacitors, left of the leg row."""
+    x = right_edge
+    for resistor, name in ((RESISTOR_SOURCE, "rs"), (RESISTOR_CASCODE, "cascode")):
+        cell = resistor.draw(layout, f"{TOP}_resistor_{name}")
+        box = cell.dbbox()
+        trans = place(canvas, cell, snap(x - box.right), snap(top - box.top))
+        x = snap(x - box.width() - 10.0)
+        for net in resistor.names:
+            pad = landing(canvas, pin(layout, cell, net, "Metal2", trans))
+            if net in band.lines:
+                band.column(net, pad)
+    caps = BIAS_CAPACITORS.draw(layout, f"{TOP}_bias_capacitors")
+    box = caps.dbbox()
+    trans = place(canvas, caps, snap(x - box.right), snap(top - box.top))
+    for net in ("vcas", "bias"):
+        plate = pin(layout, caps, net, "TopMetal1", trans)
+        middle = (plate[0] + plate[2]) / 2
+        pad = (snap(middle - 5.0), snap(plate[3] + 1.0), snap(middle + 5.0), snap(plate[3] + 3.0))
+        canvas.box("TopMetal1", pad[0], plate[1], pad[2], pad[3])
+        stack(canvas, pad, "Metal4", "TopMetal1")
+        band.column(net, pad, layer="Metal4")
+    join_bottoms(canvas, BIAS_CAPACITORS, caps, trans)
+    return [box for _, box in pins(layout, caps, trans)["vss"]]
+
+
+def upper_columns(layout, canvas, band, drivers, inputs, inputs_trans):
+    """Columns from the band up to the cascode gate tracks, M5's gate and the mirror inputs."""
+    _, p_info, p_trans = drivers["p"]
+    _, n_info, n_trans = drivers["n"]
+
+    # cascode gate tracks meet across the centre line, and columns drop from there
+    for net, y in p_info["tracks"].items():
+        left = moved((p_info["track_span"][1] - 1.0, y, p_info["track_span"][1], y + TRACK_WIDTH), p_trans)
+        right = moved((n_info["track_span"][1] - 1.0, y, n_info["track_span"][1], y + TRACK_WIDTH), n_trans)
+        span = (left[0], left[1], right[2], left[3])
+        canvas.box("Metal3", *span)
+        band.column("vcas" if net == "cas" else net, (snap(-CENTRE_GAP / 2 + 1.0), span[1],
+                                                       snap(CENTRE_GAP / 2 - 1.0), span[3]))
+    g5 = moved(p_info["g5_bus"], p_trans)
+    band.column("g5", (snap(-CENTRE_GAP / 2 + 1.0), g5[1], snap(CENTRE_GAP / 2 - 1.0), g5[3]))
+
+
+OUTER_RING_WIDTH = 2.0
+TAIL_STRAP = 6.0
+TAIL_COLUMN = 80.0
+BIAS_RESISTOR = Resistor(width=2.0, length=10.3, current=1.0, names=("gate", "bias"))
+TANK_RESISTOR = Resistor(width=4.0, length=1.3, current=1.0, names=("ctm", "vss"))
+DAMPER_RESISTOR = Resistor(width=6.0, length=1.0, current=1.0, names=("vss", "dmid"))
+
+
+def join_bottoms(canvas, array, cell, trans):
+    """Both halves' bottom buses of an array whose halves share their bottom net, joined across the gap."""
+    width = array.plan["width"]
+    y0, y1 = array.geometry["bottom_bus"]
+    for layer in array.plan["bottom_layers"]:
+        box = moved((width - 1.0, y0, width + array.gap + 1.0, y1), trans)
+        canvas.box(layer, *box)
+
+
+def jumper(canvas, x, lower, upper):
+    """A Metal4 column at x from a Metal3 shape up to the Metal4 of a via stack, with Via3 in the first."""
+    half = STUB / 2
+    canvas.box("Metal4", snap(x - half), lower[1], snap(x + half), upper[3])
+    cuts(canvas, "Via3", snap(x - half), lower[1], snap(x + half), lower[3], side=True)
+
+
+def ring_pad(canvas, ring, x, side="bottom"):
+    """A Metal3 pad on one side of a ring's Metal1, 4 um long, joined by Via1 and Via2."""
+    outer, inner = ring.outline, ring.inner_edges[0]
+    y0, y1 = (outer[1], inner[1]) if side == "bottom" else (inner[3], outer[3])
+    box = (snap(x - 2.0), y0, snap(x + 2.0), y1)
+    stack(canvas, box, "Metal1", "Metal3")
+    return box
+
+
+def gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans):
+    """The gate's power-down pull and its bias resistor, beside the coupling capacitor."""
+    net = "gatep" if side == "p" else "gaten"
+    device = Transistor(kind="nmos", width=10.0, fingers=2, current=0.5, names=(net, "pd", "vss"))
+    group, tracks, ring = device_row(layout, f"pull_{side}", [device], "vss", "ptap")
+    box = group.dbbox()
+    plate = moved(pin_box_of(layout, coupling, net, "Metal5"), coupling_trans)
+    array_box = coupling.dbbox().transformed(coupling_trans)
+    if side == "p":
+        x = snap(array_box.left - 3.0 - box.right)
+    else:
+        x = snap(array_box.right + 3.0 - box.left)
+    y = snap(array_box.top - 12.0 - box.top)
+    trans = place(canvas, group, x, y)
+    band.column("pd", moved(tracks["pd"], trans))
+    band.column("vss", moved(tracks["vss"], trans))
+
+    # the gate net reaches the pull's track from the TopMetal1 that feeds the pair's gate
+    hub_y = snap(array_box.top - 6.0)
+    gate_track = moved(tracks[net], trans)
+    hub = (gate_track[0], hub_y, gate_track[2], snap(hub_y + 2.0))
+    stack(canvas, hub, "Metal4", "TopMetal1")
+    canvas.box("TopMetal1", hub[0], hub[1], hub[2], array_box.top)
+    jumper(canvas, snap(gate_track[0] + 0.5), gate_track, hub)
+
+    # the bias resistor under the pull, gate end up
+    resistor = Resistor(width=2.0, length=10.3, current=1.0, names=(f"{net}_r", "bias"))
+    cell = resistor.draw(layout, f"{TOP}_bias_resistor_{side}")
+    rbox = cell.dbbox()
+    group_box = group.dbbox().transformed(trans)
+    rx = snap((group_box.left + group_box.right) / 2 - (rbox.left + rbox.right) / 2)
+    rtrans = place(canvas, cell, rx, snap(group_box.bottom - 3.0 - rbox.top), turn=False)
+    heads = pins(layout, cell, rtrans)
+    top_pin = max((box for _, box in heads[f"{net}_r"] + heads["bias"]), key=lambda box: box[3])
+    low_pin = min((box for _, box in heads[f"{net}_r"] + heads["bias"]), key=lambda box: box[1])
+    upper = landing(canvas, top_pin)
+    lower = landing(canvas, low_pin)
+    jumper(canvas, snap(upper[2] - 0.5), upper, hub)
+    band.column("bias", lower)
+    return group
+
+
+def pin_box_of(layout, cell, net, layer):
+    return pin(layout, cell, net, layer)
+
+
+def vss_links(layout, canvas, band, ring, drivers, rows, straps):
+    """Every group ring on vss joins the band's vss line, and so the outer ring."""
+    for side in ("p", "n"):
+        group, info, trans = drivers[side]
+        outline = moved(info["ring"], trans)
+        x = snap((outline[0] + outline[2]) / 2)
+        pad = ring_pad_box(canvas, outline, x)
+        band.column("vss", pad)
+    for name in ("reference_n", "legs_n"):
+        group, tracks, trans = rows[name]
+        band.column("vss", moved(tracks["vss"], trans))
+    # the outer ring's bottom side, at the first place left of the middle that no column crosses
+    outer, inner = ring.outline, ring.inner_edges[0]
+    for x in (snap(-step * 5.0) for step in range(40)):
+        clear = all(x + 3.0 < strap[0] or x - 3.0 > strap[2] for strap in straps)
+        if clear and band.free_over(x - 1.7, x + 1.7, outer[1], band.lines["vss"] + TRACK_WIDTH):
+            band.column("vss", ring_pad(canvas, ring, x, "bottom"))
+            break
+    else:
+        raise RouteError("no free column from the outer ring's bottom side to the band")
+
+
+def ring_pad_box(canvas, outline, x):
+    """A Metal3 pad on the bottom side of a ring of the default width whose outline is given."""
+    box = (snap(x - 2.0), outline[1], snap(x + 2.0), snap(outline[1] + 0.5))
+    stack(canvas, box, "Metal1", "Metal3")
+    return box
+
+
+def resistors_to_vss(layout, canvas, arrays, damper, damper_trans, drivers):
+    """The tank's centre tap, the bleed resistors and the damper's centre, each through its resistor to vss.
+
+    Returns the vss heads that the outer ring's top side must reach."""
+    to_ring = []
+
+    # tank centre tap: resistor above the tank, vss end up to the outer ring
+    tank, tank_cell, tank_trans = arrays["tank"]
+    bus = moved((0, tank.geometry["bottom_bus"][0], 2 * tank.plan["width"] + tank.gap,
+                 tank.geometry["bottom_bus"][1]), tank_trans)
+    cell = TANK_RESISTOR.draw(layout, f"{TOP}_tank_resistor")
+    rbox = cell.dbbox()
+    trans = place(canvas, cell, snap(-(rbox.left + rbox.right) / 2), snap(bus[3] + 2.0 - rbox.bottom))
+    heads = pins(layout, cell, trans)
+    low = heads["ctm"][0][1]
+    high = heads["vss"][0][1]
+    stack(canvas, low, "Metal2", "Metal5")
+    canvas.box("Metal5", low[0], bus[1], low[2], low[3])
+    to_ring.append(high)
+
+    # bleed resistors lie along the top, each from its load bus end to the ring
+    series, series_cell, series_trans = arrays["series"]
+    for net, sign in (("loadp", -1), ("loadn", 1)):
+        load = pin(layout, series_cell, net, "Metal5", series_trans)
+        cell = BLEED.draw(layout, f"{TOP}_bleed_{net}")
+        rbox = cell.dbbox()
+        y = snap(load[3] + 6.0)
+        if sign < 0:
+            trans = place(canvas, cell, snap(load[2] + rbox.top), y, turn=True)
+        else:
+            trans = place(canvas, cell, snap(load[0] + rbox.bottom + rbox.height()), y, turn=True)
+        heads = pins(layout, cell, trans)
+        near = min((box for _, box in heads["load"] + heads["vss"]), key=lambda box: abs((box[0] + box[2]) / 2
+                                                                                     - (load[0] + load[2]) / 2))
+        far = max((box for _, box in heads["load"] + heads["vss"]), key=lambda box: abs((box[0] + box[2]) / 2
+                                                                                    - (load[0] + load[2]) / 2))
+        stack(canvas, near, "Metal2", "Metal5")
+        canvas.box("Metal5", near[0], load[1], near[2], near[3])
+        to_ring.append(far)
+
+    # damper centre: resistor under the damper, vss end to the p driver's ring
+    width = 2 * DAMPER.plan["width"] + DAMPER.gap
+    bus = moved((0, DAMPER.geometry["bottom_bus"][0], width, DAMPER.geometry["bottom_bus"][1]), damper_trans)
+    cell = DAMPER_RESISTOR.draw(layout, f"{TOP}_damper_resistor")
+    rbox = cell.dbbox()
+    trans = place(canvas, cell, snap(-(rbox.left + rbox.right) / 2), snap(bus[1] - 2.0 - rbox.top))
+    heads = pins(layout, cell, trans)
+    high = heads["dmid"][0][1]
+    low = heads["vss"][0][1]
+    stack(canvas, high, "Metal2", "Metal5")
+    canvas.box("Metal5", high[0], high[1], high[2], bus[3])
+    _, info, group_trans = drivers["p"]
+    outline = moved(info["ring"], group_trans)
+    canvas.box("Metal1", low[0], outline[3] - 0.5, low[2], low[3])
+    canvas.box("Metal1", outline[2] - 0.5, outline[3] - 0.5, low[2], outline[3])
+    cuts(canvas, "Via1", low[0], low[1], low[2], low[3], array=True)
+    return to_ring
+
+
+def tail_returns(layout, canvas, ring, drivers, band):
+    """TopMetal1 from each tail half's source bus down past the band and out beside the bias capacitors,
+    to the outer ring's bottom side, where the block's vss meets it."""
+    inner = ring.inner_edges[0]
+    drawn = []
+    for side, sign in (("p", -1), ("n", 1)):
+        group, info, trans = drivers[side]
+        bus = moved(info["tail_source"], trans)
+        middle = (bus[0] + bus[2]) / 2
+        half = TAIL_STRAP / 2
+        jog_top = snap(band.top - 0.5)
+        column = snap(sign * TAIL_COLUMN)
+        stack(canvas, (snap(middle - half), bus[1], snap(middle + half), bus[3]), "Metal3", "TopMetal1")
+        canvas.box("TopMetal1", snap(middle - half), snap(jog_top - TAIL_STRAP), snap(middle + half), bus[3])
+        canvas.box("TopMetal1", min(snap(middle - half), snap(column - half)), snap(jog_top - TAIL_STRAP),
+                   max(snap(middle + half), snap(column + half)), jog_top)
+        strap = (snap(column - half), ring.outline[1], snap(column + half), jog_top)
+        canvas.box("TopMetal1", *strap)
+        stack(canvas, (strap[0], ring.outline[1], strap[2], inner[1]), "Metal1", "TopMetal1")
+        canvas.pin("TopMetal1", "vss", strap[0], ring.outline[1], strap[2], inner[1])
+        drawn.append(strap)
+    return drawn
+
+
+def labels(layout, canvas, output, pair_trans, arrays, coupling, coupling_trans, drivers, inputs, inputs_trans):
+    """Every port on metal in the top cell."""
+    pair_pins = pins(layout, output.layout().cell(f"{TOP}_switch"), pair_trans)
+    for net in ("outp", "outn", "vss"):
+        canvas.pin("TopMetal1", net, *pair_pins[net][0][1])
+    series, series_cell, series_trans = arrays["series"]
+    for net in ("loadp", "loadn"):
+        canvas.pin("Metal5", net, *pin(layout, series_cell, net, "Metal5", series_trans))
+    for net in ("gatep", "gaten"):
+        canvas.pin("Metal5", net, *pin(layout, coupling, net, "Metal5", coupling_trans))
+    for net in ("drvp", "drvn"):
+        canvas.pin("TopMetal1", net, *pin(layout, coupling, net, "TopMetal1", coupling_trans))
+    for net in ("inp", "inn"):
+        canvas.pin("TopMetal1", net, *pin(layout, inputs, net, "TopMetal1", inputs_trans))
