@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all gds test klvs check-guards signoff characterise clean
 
-all: gds
+all: gds build/extracted/cmcd_pa.merged.spice
 
 gds: $(GDS) build/gds/cmcd_pa.gds
 
@@ -24,6 +24,11 @@ build/gds/cmcd_pa.gds: layout/cmcd_pa.py $(wildcard katrf/*.py)
 # a test cell is drawn from its parameters (layout.toml) or by its own script (layout.py)
 build/gds/%.gds: $$(wildcard tests/cases/$$*/layout.*) $(wildcard katrf/*.py)
 	$(PYTHON) -m katrf.build $< --out build/gds
+
+# Magic's netlist of the core, its parallel fingers joined, is the one that signoff simulates
+build/extracted/cmcd_pa.merged.spice: build/gds/cmcd_pa.gds cells/cmcd_pa.spice katrf/netlist.py
+	$(SIGNOFF) extract signoff/cmcd_pa.toml cmcd_pa -D extracted=
+	$(PYTHON) -m katrf.netlist build/extracted/cmcd_pa.spice --out $@
 
 test: gds klvs check-guards
 	$(PYTHON) -m pytest -q tests

@@ -22,10 +22,10 @@ rsourcen inn 0 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load
-xl1 drvp vdd_drv inductor_q10 l=2.2n
-xl2 drvn vdd_drv inductor_q10 l=2.2n
-xchokep outp vdd_pa inductor_q10 l=1.8n
-xchoken outn vdd_pa inductor_q10 l=1.8n
+xl1 drvp vdd_drv inductor_q10 l=2.0n
+xl2 drvn vdd_drv inductor_q10 l=2.0n
+xchokep outp vdd_pa inductor_q10 l=1.7n
+xchoken outn vdd_pa inductor_q10 l=1.7n
 rload loadp loadn 50
 
 * a 200 ps common-mode kick at 1 ns into both drains, and 1 A of ac current into each for the impedance

@@ -26,10 +26,10 @@ cblock3 port3 drvp 1u
 cblock4 port4 drvn 1u
 
 * driver inductors, chokes and load
-xl1 drvp vdd_drv inductor_q10 l=2.2n
-xl2 drvn vdd_drv inductor_q10 l=2.2n
-xchokep outp vdd_pa inductor_q10 l=1.8n
-xchoken outn vdd_pa inductor_q10 l=1.8n
+xl1 drvp vdd_drv inductor_q10 l=2.0n
+xl2 drvn vdd_drv inductor_q10 l=2.0n
+xchokep outp vdd_pa inductor_q10 l=1.7n
+xchoken outn vdd_pa inductor_q10 l=1.7n
 rload loadp loadn 50
 
 .control

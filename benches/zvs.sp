@@ -23,10 +23,10 @@ rsourcen emfn inn 25
 xdut inp inn drvp drvn outp outn loadp loadn gatep gaten en0 en1 en2 en3 en4 en5 en6 pd vdd_drv 0 cmcd_pa
 
 * driver inductors, chokes and the 50 ohm load with its current probe
-xl1 drvp vdd_drv inductor_q10 l=2.2n
-xl2 drvn vdd_drv inductor_q10 l=2.2n
-xchokep outp vdd_pa inductor_q10 l=1.8n
-xchoken outn vdd_pa inductor_q10 l=1.8n
+xl1 drvp vdd_drv inductor_q10 l=2.0n
+xl2 drvn vdd_drv inductor_q10 l=2.0n
+xchokep outp vdd_pa inductor_q10 l=1.7n
+xchoken outn vdd_pa inductor_q10 l=1.7n
 vload loadp loadx 0
 rload loadx loadn 50
 

@@ -87,6 +87,8 @@ def pin(layout, cell, net, layer=None, trans=None):
 def place(canvas, child, x=0.0, y=0.0, mirror_x=False, mirror_y=False, turn=False):
     """Place a cell; mirror_x flips it about its vertical axis, mirror_y about its horizontal one,
     turn rotates it a quarter anticlockwise."""
+    if turn and (mirror_x or mirror_y):
+        raise RouteError("a quarter turn takes no mirror here")
     if turn:
         rotation = db.DTrans.R90
     elif mirror_x and mirror_y:

@@ -32,7 +32,7 @@ BLEED = Resistor(width=1.0, length=78.0, current=0.1, names=("load", "vss"))
 
 # gate coupling, 2 by 2 units of 40 um a side
 DAMPER = CapArray(w=20.0, l=20.0, rows=1, columns=1, current=4.0, names=("drvp", "dmid", "drvn", "dmid"))
-DRIVER_DROP = 40.0
+DRIVER_DROP = 32.0
 INPUT_SPACE = 3.0
 INPUT_PLATE_WIDTH = 2.0
 CENTRE_GAP = 14.0
@@ -116,6 +116,13 @@ def draw(layout):
     damper, damper_trans = driver_outputs(layout, canvas, drivers, coupling, coupling_trans)
     join_bottoms(canvas, DAMPER, damper, damper_trans)
     centre_joins(canvas, drivers)
+    for side in ("p", "n"):
+        _, info, trans = drivers[side]
+        for net, box in info["sections"].items():
+            x0, y0, x1, y1 = moved(box, trans)
+            label(canvas, "Metal3", net, (x0 + x1) / 2, (y0 + y1) / 2)
+    x0, y0, x1, y1 = moved(drivers["p"][1]["tail_bus"], drivers["p"][2])
+    label(canvas, "Metal3", "tail", (x0 + x1) / 2, (y0 + y1) / 2)
     inputs, inputs_trans, drops = input_capacitors(layout, canvas, drivers)
 
     # bias and power-control rows below, joined through a band of Metal3 lines
@@ -244,10 +251,18 @@ def driver_group(layout, side):
     info = {"out_bus": mirror.geometry["buses"][mirror.names[1]], "tracks": tracks,
             "track_span": (mirror.geometry["left"], mirror.geometry["right"]),
             "tail_bus": tail_bus, "g5_bus": g5_bus, "ref_bus": mirror.geometry["buses"][mirror.names[0]],
+            "sections": {schematic_name(section["drain"], side): mirror.geometry["buses"][section["drain"]]
+                         for section in mirror.sections},
             "ring": ring.outline, "tail_source": moved((tail_geometry["left"], tail_geometry["source_bus"][0],
                                                         tail_geometry["right"], tail_geometry["source_bus"][1]),
                                                        tail_trans)}
     return group, info
+
+
+def schematic_name(net, side):
+    """The schematic's name of a mirror section's drain, drvp_leg0 as legp0 and drvp_fixed as fixp."""
+    section = net.split("_", 1)[1]
+    return f"fix{side}" if section == "fixed" else f"leg{side}{section[3:]}"
 
 
 CASCODE_GATES = ["cas"] + [f"cas{index}" for index in range(7)]
@@ -312,6 +327,13 @@ def gate_routes(layout, canvas, pair_trans, coupling, coupling_trans):
 
 
 ROW_SPACE = 3.0
+# nets that carry a mirror's reference current between groups, and the device current that takes them wide
+WIDE = {"g1p": 0.8, "g1n": 0.8, "g5": 0.8}
+WIDE_CURRENT = 0.5
+
+
+def wire_width(net, default=None):
+    return WIDE.get(net, TRACK_WIDTH if default is None else default)
 TRACK_REACH = 8.0
 CHANNEL_PITCH = 1.0
 STUB = 0.3
@@ -358,35 +380,38 @@ def device_row(layout, name, devices, rail, ring_kind, exits=()):
     # stubs and tracks
     top = max(geometry["outline"][3] for _, geometry in placed)
     base = snap(max(top, ring.outline[3]) + 1.0)
-    stubs = {rail: [(snap(rail_box[0] + 0.5), rail_box[1])]}
+    stubs = {rail: [(snap(rail_box[0] + 0.5), rail_box[1], STUB)]}
     for device, geometry in placed:
         drain, gate, source = device.names
         x0, y0, x1, y1 = geometry["drain"]
-        stubs.setdefault(drain, []).append((snap((x0 + x1) / 2), y1 - STUB))
+        width = wire_width(drain) if device.current >= WIDE_CURRENT else STUB
+        stubs.setdefault(drain, []).append((snap((x0 + x1) / 2), y1 - STUB, width))
         x0, y0, x1, y1 = geometry["gate"]
-        stubs.setdefault(gate, []).append((snap((x0 + x1) / 2), y0))
+        stubs.setdefault(gate, []).append((snap((x0 + x1) / 2), y0, STUB))
         if source != rail:
             x0, y0, x1, y1 = geometry["source"]
             column = snap(x1 + 0.6)
             canvas.box("Metal2", x1 - 0.3, y0, snap(column + STUB / 2), y1)
-            stubs.setdefault(source, []).append((column, y0))
+            stubs.setdefault(source, []).append((column, y0, STUB))
     tracks = {}
     left_end = snap(ring.outline[0] - 1.0)
     right_end = snap(ring.outline[2] + 1.0)
-    for index, net in enumerate(sorted(stubs, key=lambda net: min(x for x, _ in stubs[net]))):
-        y = snap(base + index * CHANNEL_PITCH)
-        xs = [x for x, _ in stubs[net]]
+    y = base
+    for net in sorted(stubs, key=lambda net: min(x for x, _, _ in stubs[net])):
+        width = wire_width(net)
+        xs = [x for x, _, _ in stubs[net]]
         start, stop = (left_end, right_end) if net in exits else (min(xs) - STUB, max(xs) + STUB)
         start = max(left_end, min(start, max(xs) - TRACK_REACH))
         stop = min(right_end, max(stop, min(xs) + TRACK_REACH))
-        track = (snap(start), y, snap(stop), snap(y + TRACK_WIDTH))
+        track = (snap(start), y, snap(stop), snap(y + width))
         canvas.box("Metal3", *track)
         tracks[net] = track
-        for column, bottom in stubs[net]:
-            riser = (snap(column - STUB / 2), bottom, snap(column + STUB / 2), track[3])
+        for column, bottom, stub in stubs[net]:
+            riser = (snap(column - stub / 2), bottom, snap(column + stub / 2), track[3])
             canvas.box("Metal2", *riser)
             cuts(canvas, "Via2", riser[0], track[1], riser[2], track[3], side=True)
-    return group, tracks, ring
+        y = snap(y + width + CHANNEL_PITCH - TRACK_WIDTH)
+    return group, tracks, ring, rail_box
 
 
 def nmos(width, fingers, names, length=None, current=0.1):
@@ -437,8 +462,8 @@ LEG_NMOS = [device for index in range(7) for device in (
     nmos(1.0, 1, (f"cas{index}", f"enb{index}", "vss")))]
 
 
-BAND_PITCH = 1.0
-COLUMN_PITCH = 0.8
+BAND_PITCH = 0.8
+COLUMN_SPACE = 0.5
 BAND_NETS = ["vss", "vdd_drv", "pd", "pdb", "start", "vp", "vn", "rs", "g1p", "g1n", "g5", "bias", "refc", "vcas"] + \
     [f"{prefix}{index}" for index in range(7) for prefix in ("en", "enb", "cas")]
 
@@ -449,18 +474,27 @@ class Band:
     def __init__(self, canvas, nets, top):
         self.canvas = canvas
         self.top = top
-        self.lines = {net: snap(top - (index + 1) * BAND_PITCH) for index, net in enumerate(nets)}
-        self.bottom = snap(top - (len(nets) + 1) * BAND_PITCH)
+        self.lines = {}
+        y = top
+        for net in nets:
+            y = snap(y - (BAND_PITCH - TRACK_WIDTH) - wire_width(net))
+            self.lines[net] = y
+        self.bottom = snap(y - BAND_PITCH)
         self.columns = []
         self.reach = {}
 
-    def _free(self, x, y0, y1):
-        return all(abs(cx - x) >= COLUMN_PITCH - 1e-9 or cy0 > y1 + 0.5 or y0 > cy1 + 0.5
-                   for cx, cy0, cy1 in self.columns)
+    def _free(self, x, half, y0, y1):
+        return all(abs(cx - x) >= half + other + COLUMN_SPACE - 1e-9 or cy0 > y1 + 0.5 or y0 > cy1 + 0.5
+                   for cx, other, cy0, cy1 in self.columns)
+
+    def block(self, box):
+        """Keep every column off a box that holds Metal4 of another net."""
+        x0, y0, x1, y1 = box
+        self.columns.append(((x0 + x1) / 2, (x1 - x0) / 2, y0, y1))
 
     def free_over(self, x0, x1, y0, y1):
-        return all(cx < x0 - COLUMN_PITCH or cx > x1 + COLUMN_PITCH or cy0 > y1 + 0.5 or y0 > cy1 + 0.5
-                   for cx, cy0, cy1 in self.columns)
+        return all(cx + other < x0 - COLUMN_SPACE or cx - other > x1 + COLUMN_SPACE or cy0 > y1 + 0.5
+                   or y0 > cy1 + 0.5 for cx, other, cy0, cy1 in self.columns)
 
     def column(self, net, shape, prefer=None, layer="Metal3"):
         """A Metal4 column from a Metal3 shape (x0, y0, x1, y1) to the net's line, at a free x in the shape.
@@ -468,22 +502,23 @@ class Band:
         A shape on Metal4 (the top of a via stack) takes the column with no cut of its own."""
         x0, y0, x1, y1 = shape
         line = self.lines[net]
-        low, high = min(y0, line), max(y1, line + TRACK_WIDTH)
-        start, stop = snap(x0 + 0.3), snap(x1 - 0.3)
+        width = wire_width(net)
+        half = wire_width(net, STUB) / 2
+        low, high = min(y0, line), max(y1, line + width)
+        start, stop = snap(x0 + half + 0.15), snap(x1 - half - 0.15)
         candidates = [snap(start + step * 0.05) for step in range(int(round((stop - start) / 0.05)) + 1)]
         target = (x0 + x1) / 2 if prefer is None else prefer
         candidates.sort(key=lambda x: abs(x - target))
         for x in candidates:
-            if self._free(x, low, high):
+            if self._free(x, half, low, high):
                 break
         else:
             raise RouteError(f"no free column for {net} over {shape}")
-        self.columns.append((x, low, high))
-        half = STUB / 2
+        self.columns.append((x, half, low, high))
         self.canvas.box("Metal4", snap(x - half), low, snap(x + half), high)
         if layer == "Metal3":
             cuts(self.canvas, "Via3", snap(x - half), y0, snap(x + half), y1, side=True)
-        cuts(self.canvas, "Via3", snap(x - half), line, snap(x + half), snap(line + TRACK_WIDTH), side=True)
+        cuts(self.canvas, "Via3", snap(x - half), line, snap(x + half), snap(line + width), side=True)
         self.reach.setdefault(net, []).append(x)
         return x
 
@@ -492,11 +527,25 @@ class Band:
             line = self.lines[net]
             if len(xs) < 2:
                 raise RouteError(f"band line {net} reaches only one column")
-            box = (snap(min(xs) - 0.3), line, snap(max(xs) + 0.3), snap(line + TRACK_WIDTH))
+            width = wire_width(net)
+            box = (snap(min(xs) - 0.5), line, snap(max(xs) + 0.5), snap(line + width))
             self.canvas.box("Metal3", *box)
             middle = snap((box[0] + box[2]) / 2)
-            self.canvas.cell.shapes(kit.layer(self.canvas.layout, "Metal3", kit.TEXT_DATATYPE)).insert(
-                db.Text(net, db.Trans(db.Vector(kit.to_nm(middle), kit.to_nm(line + TRACK_WIDTH / 2)))))
+            if net in PORTS:
+                self.canvas.pin("Metal3", net, snap(middle - 0.5), line, snap(middle + 0.5), box[3])
+            elif net not in SUPPLIES:
+                label(self.canvas, "Metal3", net, middle, line + width / 2)
+
+
+PORTS = {"pd"} | {f"en{index}" for index in range(7)}
+# the supplies' pins are on their wide metal, never on a band line
+SUPPLIES = {"vdd_drv", "vss"}
+
+
+def label(canvas, layer, net, x, y):
+    """A net's name on its metal in the top cell, where a bench may probe it."""
+    canvas.cell.shapes(kit.layer(canvas.layout, layer, kit.TEXT_DATATYPE)).insert(
+        db.Text(net, db.Trans(db.Vector(kit.to_nm(x), kit.to_nm(y)))))
 
 
 def bottom_rows(layout, canvas, band):
@@ -505,15 +554,25 @@ def bottom_rows(layout, canvas, band):
     y = snap(band.bottom - 2.0)
 
     # row A: the reference's pmos, centred
-    group, tracks, ring = device_row(layout, "reference_p", REFERENCE_PMOS, "vdd_drv", "ntap")
+    group, tracks, ring, rail = device_row(layout, "reference_p", REFERENCE_PMOS, "vdd_drv", "ntap")
     box = group.dbbox()
     trans = place(canvas, group, snap(-(box.left + box.right) / 2), snap(y - box.top))
     placed["reference_p"] = (group, tracks, trans)
+
+    # vdd_drv reaches the reference's rail, which feeds every mirror of the bias, on TopMetal1
+    x0, y0, x1, y1 = moved(rail, trans)
+    middle = snap((x0 + x1) / 2)
+    pad = (snap(middle - SUPPLY_PAD / 2), y0, snap(middle + SUPPLY_PAD / 2), y1)
+    stack(canvas, pad, "Metal2", "TopMetal1")
+    top_pad = (pad[0], snap((y0 + y1) / 2 - 1.0), pad[2], snap((y0 + y1) / 2 + 1.0))
+    canvas.box("TopMetal1", *top_pad)
+    canvas.pin("TopMetal1", "vdd_drv", *top_pad)
+    band.block(pad)
     y = snap(y - box.height() - ROW_GAP_Y)
 
     # row B: the reference's nmos and the leg inverters' nmos side by side
-    left, left_tracks, _ = device_row(layout, "reference_n", REFERENCE_NMOS, "vss", "ptap")
-    right, right_tracks, _ = device_row(layout, "legs_n", LEG_NMOS, "vss", "ptap")
+    left, left_tracks, _, _ = device_row(layout, "reference_n", REFERENCE_NMOS, "vss", "ptap")
+    right, right_tracks, _, _ = device_row(layout, "legs_n", LEG_NMOS, "vss", "ptap")
     lbox, rbox = left.dbbox(), right.dbbox()
     width = lbox.width() + GROUP_SPACE + rbox.width()
     x = -width / 2
@@ -523,7 +582,7 @@ def bottom_rows(layout, canvas, band):
     y = snap(y - max(lbox.height(), rbox.height()) - ROW_GAP_Y)
 
     # row C: the leg inverters' pmos and the passives of the bias
-    group, tracks, _ = device_row(layout, "legs_p", LEG_PMOS, "vdd_drv", "ntap")
+    group, tracks, _, _ = device_row(layout, "legs_p", LEG_PMOS, "vdd_drv", "ntap")
     box = group.dbbox()
     trans = place(canvas, group, snap(x - box.left), snap(y - box.top))
     placed["legs_p"] = (group, tracks, trans)
@@ -536,10 +595,14 @@ def bottom_rows(layout, canvas, band):
         for net, track in tracks.items():
             if net in band.lines:
                 band.column(net, moved(track, trans))
+            elif net != "vss":
+                x0, y0, x1, y1 = moved(track, trans)
+                label(canvas, "Metal3", net, (x0 + x1) / 2, (y0 + y1) / 2)
     return placed
 
 
 ROW_GAP_Y = 3.0
+SUPPLY_PAD = 6.0
 GROUP_SPACE = 4.0
 RESISTOR_SOURCE = Resistor(width=2.0, length=3.6, current=0.3, names=("rs", "vss"))
 RESISTOR_CASCODE = Resistor(width=2.0, length=5.0, current=0.1, names=("refc", "vcas"))
@@ -635,7 +698,7 @@ def gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans)
     """The gate's power-down pull and its bias resistor, beside the coupling capacitor."""
     net = "gatep" if side == "p" else "gaten"
     device = Transistor(kind="nmos", width=10.0, fingers=2, current=0.5, names=(net, "pd", "vss"))
-    group, tracks, ring = device_row(layout, f"pull_{side}", [device], "vss", "ptap")
+    group, tracks, ring, _ = device_row(layout, f"pull_{side}", [device], "vss", "ptap")
     box = group.dbbox()
     plate = moved(pin_box_of(layout, coupling, net, "Metal5"), coupling_trans)
     array_box = coupling.dbbox().transformed(coupling_trans)
@@ -734,7 +797,7 @@ def resistors_to_vss(layout, canvas, arrays, damper, damper_trans, drivers):
         rbox = cell.dbbox()
         y = snap(load[3] + 6.0)
         if sign < 0:
-            trans = place(canvas, cell, snap(load[2] + rbox.top), y, turn=True)
+            trans = place(canvas, cell, snap(load[2] + rbox.bottom), y, turn=True)
         else:
             trans = place(canvas, cell, snap(load[0] + rbox.bottom + rbox.height()), y, turn=True)
         heads = pins(layout, cell, trans)

@@ -55,6 +55,12 @@ def figures(columns, **options):
     return stress.figures(record.parse(text_of(columns)), ports, found, instance="x1", **options)
 
 
+def test_tap_lines_are_no_devices():
+    text = CELL.replace("XMP g1", "XT1 vss vss ptap1 w=221.3u l=0.78u\nXT2 vdd vdd ntap1 w=2u l=0.78u\nXMP g1")
+    _, found = stress.devices(text, "leg")
+    assert [name for name, _, _ in found] == ["XMC", "XMM", "XMP"]
+
+
 def test_devices_read_from_the_subcircuit():
     ports, found = stress.devices(CELL, "leg")
     assert ports == ["drv", "vdd", "vss"]
@@ -134,7 +140,7 @@ def test_a_missing_node_is_refused():
 @pytest.mark.parametrize("text, message", [
     (CELL.replace(".subckt leg", ".subckt other"), "no subcircuit leg"),
     (CELL.replace(".ends leg\n", ""), "subcircuit leg has no .ends"),
-    (CELL.replace("sg13_hv_pmos", "nokit_pmos"), "XMP is an instance of nokit_pmos, neither a MOS nor a passive"),
+    (CELL.replace("sg13_hv_pmos", "nokit_pmos"), "XMP is an instance of nokit_pmos, not a MOS, passive or tap"),
     (CELL.replace("XMM src g1 vss vss", "XMM src g1 vss"), "XMM gives 3 nodes, a MOS has 4"),
     (".subckt leg a vss\nXRB a vss vss rppd w=2u l=5u\n.ends leg\n", "subcircuit leg holds no MOS"),
     ("+ w=1u\n" + CELL, "begins with a continuation line"),

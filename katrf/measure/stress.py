@@ -29,6 +29,8 @@ from katrf.measure.record import RecordError
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVE_MODELS = ("cap_cmim", "rppd", "rsil", "rhigh")
+# a substrate or well tie joins its two nets through the tap's own diffusion, and has no MOS rating
+TAP_MODELS = ("ptap1", "ntap1")
 TERMINALS = ("drain", "gate", "source", "bulk")
 PAIRS = (
     ("gs", "gate", "source"),
@@ -85,8 +87,8 @@ def devices(text, cell, source="netlist"):
             if len(nodes) != 5:
                 raise StressError(f"{source}: {words[0]} gives {len(nodes) - 1} nodes, a MOS has 4")
             found.append((words[0], model, dict(zip(TERMINALS, nodes[:4]))))
-        elif model not in PASSIVE_MODELS:
-            raise StressError(f"{source}: {words[0]} is an instance of {model}, neither a MOS nor a passive")
+        elif model not in PASSIVE_MODELS + TAP_MODELS:
+            raise StressError(f"{source}: {words[0]} is an instance of {model}, not a MOS, passive or tap")
     else:
         if ports is None:
             raise StressError(f"{source}: no subcircuit {cell}")

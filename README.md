@@ -12,7 +12,7 @@ primitives and signed off after extraction, is the proof of the library.
 
 On a fresh machine, from the repository root:
 
-    make        # builds every layout, netlist and compiled model into build/
+    make        # builds every layout and the core's extracted netlist into build/
     make test   # the test command, which CI calls
 
 `make` needs Python 3.11 or newer with the packages of pyproject.toml
@@ -25,12 +25,17 @@ configurations. `make characterise` runs the full input sweep of the core, from
 
 ## Running one bench
 
-A bench of the core runs alone, on the schematic and at one corner, with
+A bench of the core runs alone, on the extracted netlist and at one corner, with
 
     . .venv/bin/activate
-    signoff sim signoff/cmcd_pa.toml tran --corner tt --schematic
+    make
+    signoff sim signoff/cmcd_pa.toml tran --corner tt
 
-which prints every figure of the bench and the rows that it holds. The post
+which prints every figure of the bench and the rows that it holds; `--schematic`
+runs the schematic instead. `make` draws the core and extracts it: signoff's
+Magic extraction writes build/extracted/cmcd_pa.spice, and `python -m
+katrf.netlist` joins its parallel fingers into build/extracted/cmcd_pa.merged.spice,
+the netlist that signoff simulates. The post
 scripts are modules of katrf (for example `python3 -m katrf.measure.tran`), so
 the environment that holds the project must come first on the PATH. `.ci/run`
 sets it, and `make signoff` and `make characterise` put `.venv/bin` first when
@@ -62,11 +67,14 @@ too, because the kit's PCell library imports it.
 | Path | Contents |
 |---|---|
 | katrf/ | kit access, strap sizing, the primitives and the hand analysis (katrf/hand.py) |
+| katrf/route.py | wires, via stacks and pin look-up for layout scripts |
+| katrf/netlist.py | joins the parallel fingers of Magic's netlist of the core |
 | katrf/checks/ | the guard-ring check |
 | katrf/measure/ | post scripts of the benches and the study's measurements |
 | tests/cases/ | test cells: layout parameters or scripts, ring groups and hand-written schematics |
 | tests/faults/ | deliberate test bugs that signoff's fault entries plant |
 | cells/ | the hand-written schematic of the core, cmcd_pa |
+| layout/ | the core's layout script, drawn from the primitives, and its ring groups |
 | benches/ | ngspice decks of the core, run by signoff |
 | models/ | the Q = 10 inductor model of the benches, never placed in a signed-off cell |
 | signoff/ | sign-off configurations, the copied locked limits and the pending list |
