@@ -1402,7 +1402,8 @@ CMCD core
 ---------
 
 cells/cmcd_pa.spice is the core's schematic, written by hand from kit devices
-only. Every figure in this section is from ngspice with the kit's models, on the
+only, and layout/cmcd_pa.py draws it (section Layout of the core), where its rows
+are given after extraction. Every figure in this section is from ngspice with the kit's models, on the
 schematic, at VDD_PA = 1.0 V and code 7 unless a row says otherwise. The signoff
 figures are those of ``signoff sim signoff/cmcd_pa.toml BENCH --schematic``
 runs on 2026-12-23, the rows below from the runs with the driver of section
@@ -1435,13 +1436,13 @@ Circuit
      - sg13_hv_pmos 243 um (L = 1 um) from the reference into each of M1 and M3
      - 0.84 mA each at tt
    * - M1, M3 (diodes) and each part of M2, M4
-     - sg13_hv_nmos 60 um in 12 fingers of 5 um, L = 0.45 um
+     - sg13_hv_nmos 60 um in 6 fingers of 10 um, L = 0.45 um
      - M2 is a fixed part and seven legs, W2/W1 = 8 at code 7
    * - cascodes, one for every part of M2 and M4
      - sg13_hv_nmos 30 um in 6 fingers
      - gate at vcas, a leg's gate switched between vcas and vss by its en
    * - tail M6 with M5
-     - 1440 um against 80 um, M5 fed by a pmos of 250 um from the reference
+     - 1440 um against 80 um in fingers of 20 um, each drawn as two halves, M5 fed by a pmos of 250 um from the reference
      - 13.5 mA of tail current from 0.87 mA at tt
    * - cascode bias vcas
      - two diode units (6 um) in a stack fed by rppd 2 by 5 um, 1.35 pF to vss
@@ -1450,7 +1451,7 @@ Circuit
      - M7 (10 um, a scaled copy of the switch) fed by a pmos of 46 um from the reference, 1.35 pF to vss
      - 0.94 V at tt (1.02 V at ss, 0.85 V at ff), 9.7 mA in each switch
    * - C5, C6 and R5, R6
-     - cap_cmim 80 by 80 um, rppd 2 by 10.3 um
+     - cap_cmim four units of 40 by 40 um each, rppd 2 by 10.3 um
      - 9.6 pF, 1.4 kohm
    * - switches M8, M9
      - sg13_hv_nmos 120 fingers of 5 um, L = 0.45 um, each
@@ -1469,6 +1470,10 @@ Circuit
      - 20 kohm
 
 The switches are written as one kit instance with m = 120 of one 5 um finger.
+The other finger counts are those that the layout draws, where every finger
+width must lie on the kit's 10 nm grid (74 um in 10 fingers, 216 um in 24, 243 um
+in 27), and the schematic carries the pair's substrate tie and the mirror rows'
+end dummies that the kit's KLayout deck extracts.
 An AC run of 120 separate one-finger instances and of one instance with
 m = 120 (tests/cases/core_study/switch_gate.sp) gave the same gate input (0.499 ohm and 1.203 pF at 2.4 GHz, VGS = VDS
 = 1.0 V), while one instance of 120 fingers gave 35.8 ohm, because the model's
@@ -1484,10 +1489,12 @@ gates are low, and its weak pull-up draws 1.0 to 1.8 uA while pd is low
 The leg switches are a pmos from vcas and an nmos to vss, both driven from an
 inverter of en, so that a disabled leg's cascode gate sits at vss. The step-up
 network, tank, chokes, driver inductors, load and source are as in the
-architecture, with the chokes at 1.8 nH and L1 and L2 at 2.2 nH in every bench.
-L1 and L2 were 3.6 nH before the common-mode damper of the driver outputs was
-added (section Common-mode stability), and 2.4 nH until C5 and C6 grew to 9.6 pF
-(section Driver within 3.6 V). VDD_DRV is 2.0 V, and its range 1.8 to 2.2 V.
+architecture, with the chokes at 1.7 nH and L1 and L2 at 2.0 nH in every bench,
+retuned for the layout's capacitance (section Layout of the core). The schematic's
+figures in this section and the next are with 1.8 nH chokes and L1 and L2 of
+2.2 nH, which tuned the schematic. L1 and L2 were 3.6 nH before the common-mode
+damper of the driver outputs was added (section Common-mode stability), and
+2.4 nH until C5 and C6 grew to 9.6 pF (section Driver within 3.6 V). VDD_DRV is 2.0 V, and its range 1.8 to 2.2 V.
 
 The rated drive is an EMF of 0.18 V amplitude a side behind 25 ohm a side,
 -4.9 dBm of available power.
@@ -2382,6 +2389,9 @@ extracted netlist has 240 switch fingers with their wiring, and its time decides
 the cuts in the layout step: a precharged gate bias that a test shows within 0.05 dB of the
 settled run, which would cut every settle to a few periods, comes first.
 
+The spec stage now runs on the extracted core, and its time is given in section
+Layout of the core (1382 s on 2 cores for commit 87150d7).
+
 In the CI run on a clean clone of commit 7f40c79 (the driver of section Driver
 within 3.6 V with the device-voltage rows), held to 2 cores with taskset and with
 an empty HOME, the spec stage took 994 s and the whole of .ci/run 22 min 14 s
@@ -2391,6 +2401,328 @@ VDD_DRV = 2.2 V took 22 to 26 s and the three stress runs 35 to 37 s on one core
 transient of the tran bench took 20 to 24 s. The rest of the 117 s over the
 run of commit e40ccd4 is the larger schematic in the other benches (a corner of
 cm took 83 to 85 s against 70 to 73 s).
+
+Layout of the core
+~~~~~~~~~~~~~~~~~~
+
+layout/cmcd_pa.py draws the core from the primitives' public classes and
+katrf/route.py, and ``make`` writes build/gds/cmcd_pa.gds in about 1.5 s. The
+block is symmetric about its vertical centre line. The switch pair sits across
+the middle, its drain buses on top. The tank halves and the series capacitors
+hang from the drain buses upside down, so that their top plates abut the buses and
+the switch, tank, switch loop is as short as the array allows. The coupling
+capacitors C5 and C6 sit under the pair with their gate plates up, and each gate
+plate reaches its switch's outer gate link by a TopMetal1 strap. The driver
+mirrors sit below, the n side the mirror image of the p side, each with its half
+of M5 and M6 under it. The damper sits between them and the coupling capacitors,
+and the input capacitors C1 and C2 flank them. The bias, power-down and leg-switch
+devices lie in four rows at the bottom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (cell)
+     - Contents
+     - Primitive
+     - Ring
+   * - output (cmcd_pa_output)
+     - M8 and M9, 120 fingers of 5 um each, and their substrate tie
+     - SwitchPair
+     - ptap on vss
+   * - driver_p, driver_n
+     - M1 with M2 (fixed part and seven legs, 3 units of two 10 um fingers each) and
+       its cascodes (5 um fingers), and half of M5/M6 (20 um fingers)
+     - RatioedMirror (twice)
+     - ptap on vss
+   * - reference_p
+     - the pmos of the beta multiplier, its mirror outputs, the start-up and
+       power-down pull-ups
+     - Transistor
+     - ntap on vdd_drv
+   * - reference_n
+     - the nmos of the beta multiplier, start-up, power-down pulls, cascode bias
+       stack, M7
+     - Transistor
+     - ptap on vss
+   * - legs_p, legs_n
+     - the seven leg switches and their inverters
+     - Transistor
+     - ntap on vdd_drv, ptap on vss
+   * - pull_p, pull_n
+     - each switch gate's power-down pull, beside its coupling capacitor
+     - Transistor
+     - ptap on vss
+   * - (outer)
+     - every group and the capacitors and resistors, which need a ptap ring but
+       no distance to it
+     - CapArray, Resistor
+     - ptap on vss, 2 um wide
+
+layout/cmcd_pa.rings.toml declares the nine groups, 63 MOS devices and 26 cap_cmim
+and rppd devices, and ``make check-guards`` passes the core with it. The tank is
+one CapArray whose halves share their bottom net ctm, joined across the gap, with
+RCT above it to the outer ring. The damper is the same with dmid and RDM. The
+bleed resistors lie along the top edge, 78 um long and straight, each from its
+load bus to the outer ring, because a bent rppd is read long by the kit's
+KLayout deck (section Resistor).
+
+Every row of small devices has a routing channel above it, one Metal3 track a
+net, which each pin reaches by a Metal2 stub. The nets that join groups run in a
+band of Metal3 lines between the driver row and the rows below, reached by Metal4
+columns. The columns cross the rows freely, because no group below the driver row
+has Metal4, and a column is never placed within 0.5 um of another in the same
+height. The cascode gate of each mirror section rises on Metal2 between the
+cascode drain strips to its own Metal3 track above the output bus, and the two
+mirrors' tracks meet across the centre line, where columns drop to the band. The
+mirror reference currents (about 0.85 mA into g1p and g1n, 0.87 mA into g5) run on
+0.8 um lines and columns, every other line is 0.4 um and every column 0.3 um.
+vdd_drv is pinned on TopMetal1 over the rail of the reference's pmos row, which
+carries the 3.3 mA of the bias mirrors, and vss on the switch pair's source bus
+and on the two TopMetal1 straps that return each tail half's 7.8 mA to the
+bottom edge. Both vss pins must be joined to ground outside the block, because
+inside it they meet only through the Metal1 rings.
+
+Every port of the block is labelled on metal in the top cell, and so is every
+internal net that a bench probes (the band nets, the channel tracks, the mirror
+section drains as fixp and legp0 to legp6, and tail), so that a bench can probe
+them under a layout fault. The schematic carries the pair's substrate tie (XT1)
+and the mirror rows' end dummies (XD1, XD2) for the kit's KLayout deck, and its
+finger counts are those drawn. XM5 and XM6 are each two halves, and C5 and C6 are
+each four units of 40 um, because the kit's largest single MIM is 5625 um2.
+
+signoff's drc, lvs and pex pass on the core, and so do ``make klvs`` and ``make
+check-guards``.
+
+Extracted netlist
+^^^^^^^^^^^^^^^^^
+
+Magic writes every finger as an instance of its own, 712 MOS instances for the
+core, and a transient of the tran bench on that capacitance netlist took 170 s on
+one core (tt, VDD_PA = 1.0 V, commit 2685f5e). ``python -m katrf.netlist`` joins
+instances that are parallel in every terminal and equal in every size into one
+with m, which leaves 127, and the same transient then took 28 s. Every figure of
+the tran bench's post script came out equal to the printed digits in both runs
+(12 figures, among them pout 11.6098 dBm and drain_eff 45.1899 %). ``make``
+builds the joined netlist from signoff's extraction, and signoff simulates it as
+the cell's own extracted netlist. The rows run on Magic's capacitance only. A
+transient of the netlist with resistance, 12,541 resistors, took more than 30 min
+on one core, so the wiring resistance is taken apart below and stays out of CI.
+
+The layout adds 3.9 pF of wiring capacitance in all. The nets that matter most
+are the switch gates (478 fF each, against about 1 pF of gate), the drains
+(263 fF each) and the driver outputs (102 fF each), read from the joined netlist
+of commit 87150d7. With the bench's inductors of the schematic (L1 and L2 of
+2.2 nH, chokes of 1.8 nH) the extracted core lost 1.3 dB of output at ss and
+missed pout (9.69 dBm) and power_gain (14.59 dB). The driver resonance had moved
+below the carrier, so L1 and L2 are now 2.0 nH and the chokes 1.7 nH in every
+bench. They are off-block parts, and the block's rows are stated with them.
+
+The sweep at ss on the extracted core (``study.py tune --netlist build/extracted/cmcd_pa.merged.spice``,
+commit 87150d7) gives pout in dBm, drain efficiency in % and power gain in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L1, L2 (nH)
+     - chokes 1.6 nH
+     - chokes 1.7 nH
+     - chokes 1.8 nH
+   * - 1.8
+     - 10.16, 35.5, 15.06
+     - 10.15, 36.1, 15.05
+     - 10.09, 36.1, 14.99
+   * - 1.9
+     - 10.77, 38.5, 15.66
+     - 10.73, 39.0, 15.62
+     - 10.64, 38.9, 15.54
+   * - 2.0
+     - 10.97, 39.6, 15.87
+     - 10.90, 39.9, 15.79
+     - 10.78, 39.7, 15.68
+   * - 2.1
+     - 10.64, 38.0, 15.54
+     - 10.55, 38.1, 15.45
+     - 10.43, 37.9, 15.33
+   * - 2.2
+     - 9.86, 34.2, 14.76
+     - 9.78, 34.4, 14.68
+     - 9.69, 34.2, 14.59
+
+2.0 nH with 1.7 nH chokes gives the most drain efficiency for 0.07 dB less output
+than 1.6 nH chokes, and was chosen.
+
+
+Rows after extraction
+^^^^^^^^^^^^^^^^^^^^^
+
+Every row of the specification's table and every own row of signoff/cmcd_pa.toml
+is met after extraction at tt, ss and ff. The figures below are from the CI run of
+a clean clone of commit 87150d7 on 2 cores, and the schematic's from ``signoff sim
+signoff/cmcd_pa.toml tran --schematic`` runs of 2026-12-24 with the layout's finger
+counts and the schematic's inductors (2.2 and 1.8 nH). Each cell gives the
+schematic, then the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - pout (dBm)
+     - at least 10
+     - 12.27, 12.20
+     - 10.99, 10.90
+     - 13.13, 13.05
+   * - drain_eff (%)
+     - at least 30
+     - 48.4, 47.8
+     - 40.4, 39.9
+     - 54.5, 53.7
+   * - power_gain (dB)
+     - at least 15
+     - 17.17, 17.10
+     - 15.89, 15.79
+     - 18.03, 17.95
+   * - peak_vds at 1.1 V (V)
+     - at most 3.6
+     - 2.05, 2.04
+     - 1.77, 1.75
+     - 2.36, 2.36
+   * - peak_vdg at 1.1 V (V)
+     - at most 3.6
+     - 2.02, 2.00
+     - 1.51, 1.48
+     - 2.54, 2.51
+
+The other rows after extraction, worst over the corners: pout_agreement 0.150 dB at
+ff, K 19.4 at ff, B1f 0.033 at ss, mc_yield 40 of 40, ctrl_monotonic 0.229 dB at ff,
+ctrl_pd_supply 1.40 uA at ss, pd_leakage 1.0e-3 uA at ss, cm_decay 4.3e-5 at ff,
+cm_resistance 2.72 ohm at ss, cm_purity -57.2 dBc at ff, sweep_monotonic 0.90 dB
+at ff, startup_cm_purity -54.9 dBc at tt, device_voltage 3.24 V at ff and
+device_voltage_codes 3.24 V at ff. The stretch rows read pae 25.3, 19.9 and
+29.5 %, zvs 0.73, 0.87 and 0.57, drive_margin 2.80, 1.96 and 4.25 dB at tt, ss and
+ff, second_harmonic -72.5 dBc at ss, and area 1.10e5 um2, so pae, zvs,
+drive_margin and area stay listed misses.
+
+The extracted drain efficiency is within 0.7 points of the schematic's at every
+corner. The two aims beyond the table at ss are not reached: 39.9 % of drain
+efficiency against 45 %, and 10.90 dBm against 12 dBm, because the driver and the
+switches are those of the schematic, which reached 40.4 % and 10.99 dBm there.
+
+Switch and wiring
+^^^^^^^^^^^^^^^^^
+
+tests/cases/core_layout holds decks that read one switch's on-resistance (M8,
+gatep at 2.1 V, 50 mV across, tt) in three netlists, as benches/switch_pair.sp
+does for the test cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Deck
+     - Ron (ohm)
+   * - schematic
+     - ron_schematic.sp
+     - 3.329
+   * - extracted, capacitance only
+     - ron_c.sp
+     - 3.329
+   * - extracted with resistance, vss at the pair's source bus
+     - ron_rc_vsspair.sp
+     - 3.989
+
+The wiring adds 0.66 ohm, 20 % over the channels alone or 16.5 % of the whole,
+against 0.76 of 4.09 ohm in the core-size test cell. The aim was 10 % or less,
+which the pair's strips and vias do not reach. Split by the power each part takes,
+0.29 ohm is on the drain side and 0.37 ohm on the source side. With vss at the
+block's other pins instead (ron_rc.sp) the same switch reads 14.0 ohm, because
+10 ohm of Metal1 ring lies between the pair and the tail straps, which is why
+both vss pins must be grounded. The rc decks include
+build/extracted/cmcd_pa.rc.spice and cmcd_pa.rc_vsspair.spice, written by ``signoff
+extract ... -D extracted=`` from a copy of signoff/cmcd_pa.toml with parasitics =
+"rc", the second on the GDS that tests/cases/core_layout/relabel.py leaves with the
+source bus's vss label only. The runs were made on the layout of 2026-12-24 before
+commit 87150d7, whose switch pair, gate straps and buses are the ones drawn now.
+The rc decks name that extraction's nodes, so they must be rewritten after the
+layout changes.
+
+tests/cases/core_layout/hand.py estimates the buses by hand. A drain bus is
+100.8 um of TopMetal1, Metal5 and Metal4 in parallel, 2.91 um wide, at 12.8
+mohm per square: 442 mohm end to end, and 37 mohm as seen from its middle with
+the current drawn evenly along it (R/12). Its inductance is 77 pH end to end and
+about 5 pH from the middle. So the bus is 37 of the 290 mohm that the extraction
+puts on the drain side, and the rest is in the strips, risers and vias. The tank
+loop, outp through both tank halves to outn, is about 22.5 pH with 86 to 279
+mohm in its straps. That is 0.66 % of the chokes' 3.4 nH and moves the drains'
+tuning by 0.02 %, so neither the loop inductance nor its resistance matters at
+2.4 GHz.
+
+Loss split
+^^^^^^^^^^
+
+``study.py loss`` at tt, on the schematic with its own inductors and on the
+extracted core (``--netlist build/extracted/cmcd_pa.merged.spice``, commit 87150d7)
+with those of the benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power (mW)
+     - schematic, 2.2 and 1.8 nH
+     - extracted, 2.0 and 1.7 nH
+   * - VDD_PA supply
+     - 34.88
+     - 34.72
+   * - load, FFT fundamental
+     - 16.87
+     - 16.60
+   * - chokes, i^2 R of the Q = 10 model
+     - 4.75
+     - 4.79
+   * - switches and wiring, the rest
+     - 13.20
+     - 13.27
+   * - tank damping and bleed resistors
+     - 0.05
+     - 0.06
+   * - VDD_DRV supply
+     - 29.63
+     - 29.66
+   * - of which L1 and L2, i^2 R
+     - 2.62
+     - 3.03
+
+After the retune the layout moves no loss by more than 0.4 mW. The capacitance
+that it adds is tuned out, and its wiring resistance is not in these netlists
+(section Switch and wiring).
+
+Area
+^^^^
+
+The block is 258.1 by 425.5 um, 1.10e5 um2 (0.110 mm2), against the plan's first
+estimate of 0.03 to 0.05 mm2 and the stretch row's 0.1 mm2. The estimate counted
+the switches, 15 to 35 pF of MIM and the mirrors. The MIM alone is 27,700 um2 of
+plates (about 41 pF at 1.5 fF/um2), and the pair with its buses and ring 240 by
+30 um. The bias, power-down and leg-switch devices, which the estimate left out,
+take the lowest 141 um of the height (103 um of rows and 32 um of the band of
+joining lines above them), and the driver row with its cascode tracks and the
+damper another 109 um. The stretch row is a listed miss.
+
+CI time
+^^^^^^^
+
+One transient of the tran bench (142 periods) on the joined extracted netlist took
+28 s on one core, which is 11 s for the plan's 56 periods, under its ceiling of
+30 s, so no settle, time step or sweep point was cut. In the CI run of a clean
+clone of commit 87150d7, held to 2 cores with taskset and with an empty HOME, the
+spec stage of ``signoff run signoff/cmcd_pa.toml`` took 1382 s, drc 48 s, lvs 8 s
+and pex 7 s, ``signoff run signoff/primitives.toml`` about 3 min, pytest 115 s,
+and the whole of .ci/run 28 min 41 s, against the 60 min allowed. The spec stage
+grew from 994 s on the schematic because every run now starts from Magic's
+extraction and the extracted mirrors and bias rows hold more nodes.
 
 LVS decks and tap devices
 -------------------------

@@ -3,7 +3,7 @@ Design review
 
 The plan went through a design review before any design work. Its reviewers had no part in writing it and were given only the requirements and the plan. They looked for faults that can be shown, working concrete cases through the design at the worst corner with real loads and parasitics (headroom, range, stability, start-up) and recomputing its budgets. No finding changed the plan until it had been confirmed, either by recomputing it or by an ngspice run with the kit's models on an idealised schematic (ideal sine gate drive, the Q = 10 inductor model, no extraction). Every fix changes the design or the flow, and no requirement was eased.
 
-Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Steps 1 to 4 are built (the primitives, their test cells, the hand analysis and the measurement code), and step 5 has the core's schematic and its benches. The rows of the core are met on the schematic, and they stay open until they hold after extraction in step 6.
+Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Steps 1 to 5 are built (the primitives, their test cells, the hand analysis, the measurement code, and the core's schematic with its benches), and the first half of step 6 has the core's layout, with every row of the core met after extraction (design notes, section Layout of the core).
 
 Findings
 --------
@@ -23,13 +23,13 @@ Findings
      - high
      - M2 and M4 are cascoded, which removes the feedback path through Cgd2. Neutralisation was rejected because the switched legs change Cgd2 with the code.
      - sp bench rows k_factor and b1f, with the hand K of the cascoded driver beside the .sp result in the design study
-     - Built on the schematic: hand K of 11 against 26.4 from the sp bench at 2.4 GHz at tt, least K 9.78 and least B1f 0.142 from 1 to 20 GHz over the three corners (design notes, section CMCD core). The rows after extraction wait for step 6, listed as katrf:review-1
+     - Built on the schematic: hand K of 11 against 26.4 from the sp bench at 2.4 GHz at tt, least K 9.78 and least B1f 0.142 from 1 to 20 GHz over the three corners (design notes, section CMCD core). Met after extraction: least K 19.4 and least B1f 0.033 over the three corners (design notes, section Layout of the core)
    * - 2
      - A gate biased near VTH (0.70 V) and driven with 1.4 V through C5 swings to -0.47 V, so an off switch whose drain reaches pi x 1.1 V sees 3.93 V from drain to gate. Keeping the gate at or above 0 V instead limits the on-state VGS to about 1.4 V and roughly doubles Ron. The check run at the plan's study point peaked at 2.76 V only because of the Q = 10 losses, and no row judged the drain-gate voltage.
      - high
      - The switch gate waveform (about 1.0 V of bias and 1.1 V of amplitude) is the design target. The binding row peak_vdg stands beside peak_vds in the specification table.
      - tran at VDD_PA = 1.1 V, rows peak_vds and peak_vdg
-     - Met on the schematic: peak_vdg 3.16 V and peak_vds 2.62 V at ff and VDD_PA = 1.1 V. The rows after extraction wait for step 6, listed as katrf:review-2
+     - Met on the schematic: peak_vdg 3.16 V and peak_vds 2.62 V at ff and VDD_PA = 1.1 V with the first driver. Met after extraction: peak_vdg 2.51 V and peak_vds 2.36 V at ff and VDD_PA = 1.1 V (design notes, section Layout of the core)
    * - 3
      - With the Miller charge of its 0.27 pF Cgd against a 1.57 V drain swing, the switch input is about 1.41 pF, or 1.22 pF at drvp with C5 in series, so the planned 4.2 nH tunes to 2.22 GHz. Retuned to 3.6 nH the node is about 425 ohm, and 1.4 V then needs 3.3 mA of signal from an output biased at 3 mA, so M2 cuts off at every peak. At VDD_DRV = 2.0 V the drain of M2 falls to 0.32 V.
      - high
@@ -41,19 +41,19 @@ Findings
      - high
      - The spec stage is budgeted by bench in transient-equivalents. CI runs five sweep points after one settle, the ctrl codes share one settle, and the full sweep runs only in ``make characterise``. That is about 54 transient-equivalents, with a ceiling of 30 s for one extracted transient on one core.
      - run count closed on the core schematic, extracted transient time measured on the first layout and recorded in the design document
-     - Counted on the schematic (design notes, section CMCD core): 228 transients of the plan's 56 periods without the faults, over the 54 of the fix, because every settle is three bias time constants and the CI sweep now reads six levels, each settled on its own (fourth review case 25), with the cm, startup and stress benches added. The spec stage took 752 to 841 s on 2 cores in three clean-clone CI runs before the stress bench and the tran runs at VDD_DRV = 2.2 V, and 994 s with them. Listed as katrf:review-4 until the extracted time and the cuts of step 6
+     - Counted on the schematic (design notes, section CMCD core): 228 transients of the plan's 56 periods without the faults, over the 54 of the fix, because every settle is three bias time constants and the CI sweep now reads six levels, each settled on its own (fourth review case 25), with the cm, startup and stress benches added. The spec stage took 752 to 841 s on 2 cores in three clean-clone CI runs before the stress bench and the tran runs at VDD_DRV = 2.2 V, and 994 s with them. Measured on the first layout (design notes, section Layout of the core): one extracted transient of the tran bench took 28 s on one core, 11 s for 56 periods, under the 30 s ceiling, so nothing was cut, and the spec stage on the extracted core took 1382 s and the whole of .ci/run 28 min 41 s on 2 cores
    * - 5
      - In the core every device lies inside its group ring, which lies inside the outer ring. A check that only asks whether each device is enclosed still passes with the outer ring removed, or with one group ring removed, so the guard-ring fault entry fails.
      - high
      - The check also requires a closed ptap ring in the top cell around every device and every inner ring, and requires the innermost ring of each device to lie within a stated distance of it. The fault is planted both ways. Case 3 of the second review shows that the distance rule alone is not enough.
      - check tests with nested rings, and two fault entries (outer ring, one group ring)
-     - Not built yet (step 2, the core's entries in step 6), listed in signoff/pending as katrf:review-5
+     - The check and its nested-ring tests are built (step 2), and the core passes it with its nine declared groups and its outer ring (design notes, section Layout of the core). The core's fault entries come with the second half of step 6, listed in signoff/pending as katrf:review-5
    * - 6
      - The tran bench prints vdg_peak, which needs the switch gate nets behind C5 and C6. Under a layout fault signoff can probe only nets labelled in the top cell, so the faulted run has no gate vector and is void, and a crash counts as no catch. All three faults that re-simulate rows would fail.
      - high
      - Every net that a bench probes is labelled on metal in the top cell (gatep and gaten are ports).
      - every fault entry run once on the first layout, showing that it fails its item rather than crashing
-     - Not built yet (step 6), listed in signoff/pending as katrf:review-6
+     - Every net that a bench probes is labelled in the top cell of the core's layout (design notes, section Layout of the core). The fault entries that show it on the core come with the second half of step 6, listed in signoff/pending as katrf:review-6
    * - 7
      - At the mirror input, about 3.0 mS in parallel with the 0.24 pF gate capacitance of M1 and M2 (3.6 mS at 2.4 GHz) gives a current ratio of 4.3 instead of 8, which is 47 % low, and the Miller charge of Cgd2 takes it down to 1.4. A test of Eq. 2 of "Current-Mode Amp Powers 2.4 GHz" against AC analysis at 2.4 GHz within 25 % fails.
      - medium
@@ -71,7 +71,7 @@ Findings
      - medium
      - The direct load is dropped. The step-up network has a loaded Q near 0.8 and a difference of about 0.11 dB.
      - tran bench, row pout_agreement
-     - The plan's network on the test stage of tests/test_tran_bench.py gave 0.227 dB, with the third harmonic at -13.1 dBc. The core, with its tank halves across the drains, reads 0.088 to 0.161 dB on the schematic. The row after extraction is the spec row of step 6
+     - The plan's network on the test stage of tests/test_tran_bench.py gave 0.227 dB, with the third harmonic at -13.1 dBc. The core, with its tank halves across the drains, reads 0.088 to 0.161 dB on the schematic, and 0.070 to 0.150 dB after extraction
    * - 10
      - A 5 kohm bias resistor with 6.3 pF is 31.5 ns (76 cycles). The nonlinear gate capacitance moves the average gate voltage by about 60 mV once drive starts, and 73 % of that shift remains after 24 cycles. The in-run check compares two halves only 16 cycles apart and sees about a fifth of the drift, so a record can pass with Pout still about 0.2 dB low.
      - medium
@@ -99,13 +99,13 @@ A second reading of the plan found three further cases. The figures in the faili
      - high
      - Common-mode damping that the differential signal does not see, sized at the idle bias. The switches of the core schematic are drawn finger by finger, because one instance with many fingers carries the model's 35 ohm gate resistance once and damps the loop as the layout never does.
      - undriven transient with a common-mode kick, and the common-mode impedance at the drains, both at every corner
-     - Closed on the schematic. The first damper (the tank's centre tap through 102 ohm) did not stop the loop, and a centre-tapped RC at drvp and drvn (0.60 pF a side, 55 ohm) with L1 and L2 retuned to 2.4 nH does, at a cost of 0.84 dB and 5.6 points at tt (design notes, section Common-mode stability). The cm bench's rows cm_decay and cm_resistance are met at tt, ss and ff, at codes 7 and 0 and VDD_DRV of 2.5 and 2.75 V, and again at 2.0 and 2.2 V with the driver of the design notes' section Driver within 3.6 V, and wait for the extracted netlist of step 6. See the runs below.
+     - Closed on the schematic. The first damper (the tank's centre tap through 102 ohm) did not stop the loop, and a centre-tapped RC at drvp and drvn (0.60 pF a side, 55 ohm) with L1 and L2 retuned to 2.4 nH does, at a cost of 0.84 dB and 5.6 points at tt (design notes, section Common-mode stability). The cm bench's rows cm_decay and cm_resistance are met at tt, ss and ff, at codes 7 and 0 and VDD_DRV of 2.5 and 2.75 V, and again at 2.0 and 2.2 V with the driver of the design notes' section Driver within 3.6 V, and after extraction. See the runs below.
    * - 2
      - At code 6, rated drive and VDD_DRV = 2.5 V, the disabled leg on each side has its cascode gate at vss while its drain stays on drvp or drvn. The amplitude drops only from 1.3 V to about 1.14 V, so that drain and its drain-gate voltage peak at 3.64 V, and at about 3.9 V with VDD_DRV = 2.75 V. The peak_vds and peak_vdg rows judge only M8 and M9.
      - high
      - The drvp peak is held under 3.6 V instead, with VDD_DRV at 2.0 V (1.8 to 2.2 V) and the bias currents of M1 and M3, M5 and M7 from a reference that does not follow VDD_DRV, so a disabled cascode's gate stays at vss (design notes, section Driver within 3.6 V).
      - stress bench, row device_voltage_codes: codes 7 to 0 at VDD_PA = 1.1 V and VDD_DRV = 2.2 V, 3.18 V gate to drain of a disabled cascode at code 6 at ff in a settled run, 3.23 V the worst of the bench
-     - Met on the schematic at tt, ss and ff; the row waits for the extracted netlist of step 6
+     - Met on the schematic at tt, ss and ff, and after extraction (design notes, section Layout of the core)
    * - 3
      - The distance rule finds a missing group ring only when some device then lies farther than one stated distance from the next ring out, and that distance must exceed the depth of the deepest device in the largest intact group (15 um, for example). A small group at the lower edge of the block (M5/M6 and R3), with its deepest device 5 um inside its ring and the outer ring 5 um beyond, passes all three rules with its own ring removed.
      - high
@@ -133,13 +133,13 @@ Second simulations of the core schematic found cases 18 to 21, and one reviewer 
      - high
      - A centre-tapped RC at drvp and drvn that the differential signal sees only as 0.60 pF a side, with L1 and L2 retuned to 2.4 nH. Kicks of 1 mA and 10 uA, and the common-mode line held at every drive level and at start-up.
      - cm bench rows cm_decay and cm_resistance; sweep rows cm_purity and sweep_monotonic; startup bench row startup_cm_purity
-     - Met on the schematic at tt, ss and ff (design notes, section Common-mode stability); the rows wait for the extracted netlist of step 6
+     - Met on the schematic at tt, ss and ff (design notes, section Common-mode stability), and after extraction (cm_decay 4.3e-5 and cm_resistance 2.72 ohm at worst; design notes, section Layout of the core)
    * - 19
      - drvp peaks at 3.74 V at tt and 4.06 V at ff with VDD_PA = 1.1 V, so every cascode has more than 3.6 V from drain to bulk, and a disabled leg's cascode sees 3.96 V from drain to gate at VDD_DRV = 2.75 V.
      - high
      - A device_voltage row over every MOS, and VDD_DRV, the drvp swing and the disabled cascodes set together by the driver design. VDD_DRV is 2.0 V, the bias comes from a beta-multiplier reference, and C5 and C6 are 9.6 pF.
      - tran bench row device_voltage and stress bench row device_voltage_codes (katrf.measure.stress, tests/test_stress.py); tests/cases/driver_study/study.py group tran
-     - Met on the schematic at tt, ss and ff (3.23 V at ff, a cascode's drain to bulk); the rows wait for the extracted netlist of step 6
+     - Met on the schematic at tt, ss and ff (3.23 V at ff, a cascode's drain to bulk), and after extraction (3.24 V at ff)
    * - 20
      - The drain peaks at about 2.1 times VDD_PA and zvs reads 0.57 to 0.87, because the gate bias above threshold lets both switches conduct over the crossover.
      - medium
@@ -157,7 +157,7 @@ Second simulations of the core schematic found cases 18 to 21, and one reviewer 
      - high
      - The gate trough stays above -0.14 V at 1.1 V, and the study weighs on-resistance rather than more swing.
      - tran at VDD_PA = 1.1 V, row peak_vdg; tests/cases/driver_study/study.py group tran at ff, VDD_PA = 1.1 V and VDD_DRV = 2.2 V
-     - Met on the schematic (2.58 V at ff, 2.66 V at the ff stress point). The gate trough reaches -0.27 V at ff, which holds only because the drain peaks at 2.2 times VDD_PA, not pi times; the row waits for the extracted netlist of step 6
+     - Met on the schematic (2.58 V at ff, 2.66 V at the ff stress point). The gate trough reaches -0.27 V at ff, which holds only because the drain peaks at 2.2 times VDD_PA, not pi times. After extraction peak_vdg is 2.51 V at ff
    * - 23
      - A disabled leg's mirror device holds the leg node near the tail, so its cascode's drain-source voltage follows the drvp peak whatever its gate bias, and no VDD_DRV fits both ends of its range.
      - high
@@ -169,7 +169,7 @@ Second simulations of the core schematic found cases 18 to 21, and one reviewer 
      - high
      - device_voltage at every code with VDD_PA = 1.1 V and VDD_DRV at the top of its range, at tt, ss and ff.
      - stress bench (codes 7 to 0, each held 16 periods, VDD_PA = 1.1 V, VDD_DRV = 2.2 V), row device_voltage_codes, at tt, ss and ff
-     - Met on the schematic (3.05, 2.90 and 3.23 V); the row waits for the extracted netlist of step 6
+     - Met on the schematic (3.05, 2.90 and 3.23 V), and after extraction (3.08, 2.98 and 3.24 V)
    * - 25
      - The mean gate voltage moves with the drive level with the 15 ns bias time constant, so a 12-cycle window read after a step leaves about 0.1 dB of error, as large as the ctrl_monotonic limit.
      - medium

@@ -2,6 +2,8 @@
 
 python3 tests/cases/core_study/study.py GROUP [GROUP ...] runs each named run of the
 groups in its own folder under build/core_study and prints the tran figures.
+--netlist PATH runs the groups that change no part of the cell on another netlist of
+it, such as the extracted one that make writes.
 """
 
 import os
@@ -52,10 +54,12 @@ GROUPS = {
                for name, changes in (("2k", {}), ("1k", {r"^(XR[56] \S+ bias vss rppd w=2u) l=15.2u": r"\1 l=7.5u"}))
                for corner in ("tt", "ss")},
     "loss": {"loss_tt": ({}, {"loss": True}, "tt")},
+    "tune": {f"tune_l1_{l_drv}n_choke_{l_choke}n_ss": ({}, {"l_drv": l_drv, "l_choke": l_choke}, "ss")
+             for l_drv in (1.8, 1.9, 2.0, 2.1, 2.2) for l_choke in (1.6, 1.7, 1.8)},
 }
 
-LOSS = """let rchoke = 2 * pi * 2.4e9 * 1.8e-9 / 10
-let rdriver = 2 * pi * 2.4e9 * 3.6e-9 / 10
+LOSS = """let rchoke = 2 * pi * 2.4e9 * {l_choke}e-9 / 10
+let rdriver = 2 * pi * 2.4e9 * {l_drv}e-9 / 10
 let chokes = mean(i(l.xchokep.lseries)^2 + i(l.xchoken.lseries)^2) * rchoke
 let inductors = mean(i(l.xl1.lseries)^2 + i(l.xl2.lseries)^2) * rdriver
 let damping = mean(v(xdut.ctm)^2) / 101.8
@@ -68,8 +72,13 @@ print chokes inductors damping bleed gate_high gate_low driver_high driver_low
 """
 
 
+NETLIST = ROOT / "cells" / "cmcd_pa.spice"
+
+
 def cell(changes):
-    text = (ROOT / "cells" / "cmcd_pa.spice").read_text()
+    text = NETLIST.read_text()
+    if changes and NETLIST != ROOT / "cells" / "cmcd_pa.spice":
+        raise SystemExit(f"study.py: {NETLIST} is not the schematic, so no part of it is changed")
     for pattern, replacement in changes.items():
         text, count = re.subn(pattern, replacement, text, flags=re.M)
         if not count:
@@ -77,7 +86,7 @@ def cell(changes):
     return text
 
 
-def bench(corner, l_drv=2.2, l_choke=1.8, emf=0.18, loss=False):
+def bench(corner, l_drv=2.0, l_choke=1.7, emf=0.18, loss=False):
     mos, res, cap, temperature = CORNERS[corner]
     text = (ROOT / "benches" / "tran.sp").read_text()
     replacements = {r"^\.param emf = \S+$": f".param emf = {emf}",
@@ -91,7 +100,8 @@ def bench(corner, l_drv=2.2, l_choke=1.8, emf=0.18, loss=False):
     title, rest = text.split("\n", 1)
     text = f"{title}\n{header}{rest}"
     if loss:
-        text = text.replace(f"wrdata record.txt {RECORD}", f"wrdata record.txt {RECORD}\n{LOSS}")
+        text = text.replace(f"wrdata record.txt {RECORD}",
+                            f"wrdata record.txt {RECORD}\n{LOSS.format(l_choke=l_choke, l_drv=l_drv)}")
     return text
 
 
@@ -132,7 +142,15 @@ def main(groups):
 
 
 if __name__ == "__main__":
-    unknown = [group for group in sys.argv[1:] if group not in GROUPS]
-    if unknown or not sys.argv[1:]:
-        raise SystemExit(f"usage: study.py GROUP ...; groups: {', '.join(GROUPS)}")
-    main(sys.argv[1:])
+    arguments = sys.argv[1:]
+    if "--netlist" in arguments:
+        at = arguments.index("--netlist")
+        if at + 1 >= len(arguments):
+            raise SystemExit("usage: study.py GROUP ... [--netlist PATH]")
+        NETLIST = Path(arguments[at + 1]).resolve()
+        OUT = OUT.with_name("core_study_" + NETLIST.stem.replace(".", "_"))
+        del arguments[at:at + 2]
+    unknown = [group for group in arguments if group not in GROUPS]
+    if unknown or not arguments:
+        raise SystemExit(f"usage: study.py GROUP ... [--netlist PATH]; groups: {', '.join(GROUPS)}")
+    main(arguments)
