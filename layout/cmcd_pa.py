@@ -8,13 +8,12 @@ from katrf.draw import Canvas, snap
 from katrf.guard_ring import GuardRing
 from katrf.mirror import METAL_SPACE, RatioedMirror
 from katrf.resistor import Resistor
-from katrf.route import RouteError, moved, pin, pins, place, stack, wire
+from katrf.route import RouteError, moved, pin, pins, place, stack
 from katrf.switch_pair import Currents, SwitchPair, cuts
 from katrf.transistor import Transistor
 
 TOP = "cmcd_pa"
 RING_GAP = 2.0
-TM1_SPACE = 1.64
 RISER = 0.3
 
 # switches: 120 fingers of 5 um each, for 40 mA RMS a switch and 16 mA RMS into each gate
@@ -27,10 +26,10 @@ TANK = CapArray(w=20.0, l=20.0, rows=1, columns=1, current=12.0, names=("outp", 
 SERIES_GAP = 2 * TANK.plan["width"] + TANK.gap + 2 * 4.0
 SERIES = CapArray(w=42.0, l=42.0, rows=1, columns=1, current=20.0, gap=snap(SERIES_GAP),
                   names=("outp", "loadp", "outn", "loadn"))
-TAP_RESISTOR = Resistor(width=4.0, length=1.3, current=1.0, names=("ctm", "vss"))
-BLEED = Resistor(width=1.0, length=78.0, current=0.1, names=("load", "vss"))
+# each bleed resistor's load end is the head nearer its bus once it lies along the top edge
+BLEEDS = {"loadp": Resistor(width=1.0, length=78.0, current=0.1, names=("loadp", "vss")),
+          "loadn": Resistor(width=1.0, length=78.0, current=0.1, names=("vss", "loadn"))}
 
-# gate coupling, 2 by 2 units of 40 um a side
 DAMPER = CapArray(w=20.0, l=20.0, rows=1, columns=1, current=4.0, names=("drvp", "dmid", "drvn", "dmid"))
 DRIVER_DROP = 32.0
 INPUT_SPACE = 3.0
@@ -38,6 +37,7 @@ INPUT_PLATE_WIDTH = 2.0
 CENTRE_GAP = 14.0
 RISER_WIDTH = 6.0
 
+# gate coupling, 2 by 2 units of 40 um a side
 COUPLING = CapArray(w=40.0, l=40.0, rows=2, columns=2, current=16.0, gap=6.0,
                     names=("drvp", "gatep", "drvn", "gaten"))
 
@@ -340,12 +340,12 @@ STUB = 0.3
 RAIL = 1.5
 
 
-def device_row(layout, name, devices, rail, ring_kind, exits=()):
+def device_row(layout, name, devices, rail, ring_kind):
     """A row of Transistors on a common source rail, in its own ring, with a routing channel above.
 
-    devices is a list of Transistors. Every net but the rail gets a Metal3 track in the
-    channel, reached from each pin by a Metal2 stub. Nets in exits run out past the ring
-    on both sides. Returns the group cell and {net: track box} in the group's coordinates.
+    devices is a list of Transistors. Every net gets a Metal3 track in the channel, reached
+    from each pin by a Metal2 stub, and the rail from its left end. Returns the group cell,
+    {net: track box}, the ring and the rail's box, in the group's coordinates.
     """
     group = layout.create_cell(f"{TOP}_{name}")
     canvas = Canvas(layout, group)
@@ -400,9 +400,8 @@ def device_row(layout, name, devices, rail, ring_kind, exits=()):
     for net in sorted(stubs, key=lambda net: min(x for x, _, _ in stubs[net])):
         width = wire_width(net)
         xs = [x for x, _, _ in stubs[net]]
-        start, stop = (left_end, right_end) if net in exits else (min(xs) - STUB, max(xs) + STUB)
-        start = max(left_end, min(start, max(xs) - TRACK_REACH))
-        stop = min(right_end, max(stop, min(xs) + TRACK_REACH))
+        start = max(left_end, min(min(xs) - STUB, max(xs) - TRACK_REACH))
+        stop = min(right_end, max(max(xs) + STUB, min(xs) + TRACK_REACH))
         track = (snap(start), y, snap(stop), snap(y + width))
         canvas.box("Metal3", *track)
         tracks[net] = track
@@ -609,7 +608,7 @@ RESISTOR_CASCODE = Resistor(width=2.0, length=5.0, current=0.1, names=("refc", "
 BIAS_CAPACITORS = CapArray(w=30.0, l=30.0, rows=1, columns=1, current=1.0, names=("vcas", "vss", "bias", "vss"))
 
 
-def landing(canvas, pin_box, up=3.0):
+def landing(canvas, pin_box):
     """A Metal2 pin carried up to a Metal3 pad above it, for a band column."""
     x0, y0, x1, y1 = pin_box
     stack(canvas, pin_box, "Metal2", "Metal3")
@@ -664,7 +663,6 @@ def upper_columns(layout, canvas, band, drivers, inputs, inputs_trans):
 OUTER_RING_WIDTH = 2.0
 TAIL_STRAP = 6.0
 TAIL_COLUMN = 80.0
-BIAS_RESISTOR = Resistor(width=2.0, length=10.3, current=1.0, names=("gate", "bias"))
 TANK_RESISTOR = Resistor(width=4.0, length=1.3, current=1.0, names=("ctm", "vss"))
 DAMPER_RESISTOR = Resistor(width=6.0, length=1.0, current=1.0, names=("vss", "dmid"))
 
@@ -700,7 +698,6 @@ def gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans)
     device = Transistor(kind="nmos", width=10.0, fingers=2, current=0.5, names=(net, "pd", "vss"))
     group, tracks, ring, _ = device_row(layout, f"pull_{side}", [device], "vss", "ptap")
     box = group.dbbox()
-    plate = moved(pin_box_of(layout, coupling, net, "Metal5"), coupling_trans)
     array_box = coupling.dbbox().transformed(coupling_trans)
     if side == "p":
         x = snap(array_box.left - 3.0 - box.right)
@@ -720,24 +717,17 @@ def gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans)
     jumper(canvas, snap(gate_track[0] + 0.5), gate_track, hub)
 
     # the bias resistor under the pull, gate end up
-    resistor = Resistor(width=2.0, length=10.3, current=1.0, names=(f"{net}_r", "bias"))
+    resistor = Resistor(width=2.0, length=10.3, current=1.0, names=("bias", net))
     cell = resistor.draw(layout, f"{TOP}_bias_resistor_{side}")
     rbox = cell.dbbox()
     group_box = group.dbbox().transformed(trans)
     rx = snap((group_box.left + group_box.right) / 2 - (rbox.left + rbox.right) / 2)
-    rtrans = place(canvas, cell, rx, snap(group_box.bottom - 3.0 - rbox.top), turn=False)
-    heads = pins(layout, cell, rtrans)
-    top_pin = max((box for _, box in heads[f"{net}_r"] + heads["bias"]), key=lambda box: box[3])
-    low_pin = min((box for _, box in heads[f"{net}_r"] + heads["bias"]), key=lambda box: box[1])
-    upper = landing(canvas, top_pin)
-    lower = landing(canvas, low_pin)
+    rtrans = place(canvas, cell, rx, snap(group_box.bottom - 3.0 - rbox.top))
+    upper = landing(canvas, pin(layout, cell, net, "Metal2", rtrans))
+    lower = landing(canvas, pin(layout, cell, "bias", "Metal2", rtrans))
     jumper(canvas, snap(upper[2] - 0.5), upper, hub)
     band.column("bias", lower)
     return group
-
-
-def pin_box_of(layout, cell, net, layer):
-    return pin(layout, cell, net, layer)
 
 
 def vss_links(layout, canvas, band, ring, drivers, rows, straps):
@@ -791,23 +781,19 @@ def resistors_to_vss(layout, canvas, arrays, damper, damper_trans, drivers):
 
     # bleed resistors lie along the top, each from its load bus end to the ring
     series, series_cell, series_trans = arrays["series"]
-    for net, sign in (("loadp", -1), ("loadn", 1)):
+    for net, resistor in BLEEDS.items():
         load = pin(layout, series_cell, net, "Metal5", series_trans)
-        cell = BLEED.draw(layout, f"{TOP}_bleed_{net}")
+        cell = resistor.draw(layout, f"{TOP}_bleed_{net}")
         rbox = cell.dbbox()
         y = snap(load[3] + 6.0)
-        if sign < 0:
-            trans = place(canvas, cell, snap(load[2] + rbox.bottom), y, turn=True)
-        else:
-            trans = place(canvas, cell, snap(load[0] + rbox.bottom + rbox.height()), y, turn=True)
-        heads = pins(layout, cell, trans)
-        near = min((box for _, box in heads["load"] + heads["vss"]), key=lambda box: abs((box[0] + box[2]) / 2
-                                                                                     - (load[0] + load[2]) / 2))
-        far = max((box for _, box in heads["load"] + heads["vss"]), key=lambda box: abs((box[0] + box[2]) / 2
-                                                                                    - (load[0] + load[2]) / 2))
+
+        # a quarter turn lays the body from x - top to x - bottom
+        x = snap(load[2] + rbox.bottom) if net == "loadp" else snap(load[0] + rbox.top)
+        trans = place(canvas, cell, x, y, turn=True)
+        near = pin(layout, cell, net, "Metal2", trans)
         stack(canvas, near, "Metal2", "Metal5")
         canvas.box("Metal5", near[0], load[1], near[2], near[3])
-        to_ring.append(far)
+        to_ring.append(pin(layout, cell, "vss", "Metal2", trans))
 
     # damper centre: resistor under the damper, vss end to the p driver's ring
     width = 2 * DAMPER.plan["width"] + DAMPER.gap

@@ -18,8 +18,8 @@ On a fresh machine, from the repository root:
 `make` needs Python 3.11 or newer with the packages of pyproject.toml
 (`pip install -e .` in a virtual environment; `.ci/run` makes one in `.venv`),
 and the kit under `$PDK_ROOT/ihp-sg13g2`. `make test` also runs the kit's KLayout
-LVS deck on every test cell (`make klvs`) and the guard-ring check on every
-layout (`make check-guards`), and `make signoff` runs both sign-off
+LVS deck on every test cell and on the core (`make klvs`) and the guard-ring
+check on every layout (`make check-guards`), and `make signoff` runs both sign-off
 configurations. `make characterise` runs the full input sweep of the core, from
 20 dB below to 6 dB above the rated drive at tt, ss and ff, outside CI.
 
