@@ -36,6 +36,7 @@ INPUT_SPACE = 3.0
 INPUT_PLATE_WIDTH = 2.0
 CENTRE_GAP = 14.0
 RISER_WIDTH = 6.0
+RISER_FOOT = 2.0
 
 # gate coupling, 2 by 2 units of 40 um a side
 COUPLING = CapArray(w=40.0, l=40.0, rows=2, columns=2, current=16.0, gap=6.0,
@@ -166,7 +167,10 @@ def driver_outputs(layout, canvas, drivers, coupling, coupling_trans):
         group, info, trans = drivers[side]
         x0, y0, x1, y1 = moved(info["out_bus"], trans)
         riser_x = snap((x0 + x1) / 2 - RISER_WIDTH / 2)
-        stack(canvas, (riser_x, y0, snap(riser_x + RISER_WIDTH), y1), "Metal4", "TopMetal1")
+        # a narrow bus takes Via4 alone, and the TopVia1 sits on Metal5 grown upward to fit its array
+        stack(canvas, (riser_x, y0, snap(riser_x + RISER_WIDTH), y1), "Metal4", "Metal5")
+        stack(canvas, (riser_x, y0, snap(riser_x + RISER_WIDTH), max(y1, snap(y0 + RISER_FOOT))), "Metal5",
+              "TopMetal1")
         plate = pin(layout, coupling, net, "TopMetal1", coupling_trans)
         canvas.box("TopMetal1", riser_x, y0, snap(riser_x + RISER_WIDTH), plate[3])
 
