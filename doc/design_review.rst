@@ -3,7 +3,7 @@ Design review
 
 The plan went through a design review before any design work. Its reviewers had no part in writing it and were given only the requirements and the plan. They looked for faults that can be shown, working concrete cases through the design at the worst corner with real loads and parasitics (headroom, range, stability, start-up) and recomputing its budgets. No finding changed the plan until it had been confirmed, either by recomputing it or by an ngspice run with the kit's models on an idealised schematic (ideal sine gate drive, the Q = 10 inductor model, no extraction). Every fix changes the design or the flow, and no requirement was eased.
 
-Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Steps 1 to 5 are built (the primitives, their test cells, the hand analysis, the measurement code, and the core's schematic with its benches), and the first half of step 6 has the core's layout, with every row of the core met after extraction (design notes, section Layout of the core).
+Each row names the test or run that covers it and the step of the plan's order of work that builds it. Until that test exists the row is listed in signoff/pending under its key, and the key is removed when the test lands and passes. Steps 1 to 5 are built (the primitives, their test cells, the hand analysis, the measurement code, and the core's schematic with its benches), and step 6 has the core's layout, with every row of the core met after extraction (design notes, section Layout of the core), and its planted faults.
 
 Findings
 --------
@@ -47,13 +47,13 @@ Findings
      - high
      - The check also requires a closed ptap ring in the top cell around every device and every inner ring, and requires the innermost ring of each device to lie within a stated distance of it. The fault is planted both ways. Case 3 of the second review shows that the distance rule alone is not enough.
      - check tests with nested rings, and two fault entries (outer ring, one group ring)
-     - The check and its nested-ring tests are built (step 2), and the core passes it with its nine declared groups and its outer ring (design notes, section Layout of the core). The core's fault entries come with the second half of step 6, listed in signoff/pending as katrf:review-5
+     - Built and caught: the check and its nested-ring tests (step 2), and on the core the entries ring_outer and ring_output to ring_pull_n of signoff/cmcd_pa.toml, one for the outer ring and one for each of the nine group rings (section Faults of the core)
    * - 6
      - The tran bench prints vdg_peak, which needs the switch gate nets behind C5 and C6. Under a layout fault signoff can probe only nets labelled in the top cell, so the faulted run has no gate vector and is void, and a crash counts as no catch. All three faults that re-simulate rows would fail.
      - high
      - Every net that a bench probes is labelled on metal in the top cell (gatep and gaten are ports).
      - every fault entry run once on the first layout, showing that it fails its item rather than crashing
-     - Every net that a bench probes is labelled in the top cell of the core's layout (design notes, section Layout of the core). The fault entries that show it on the core come with the second half of step 6, listed in signoff/pending as katrf:review-6
+     - Built and shown: every net that a bench probes is labelled in the top cell of the core's layout (design notes, section Layout of the core), and the entries switch_quarter, mirror_halved_gain and mirror_halved_pout run the tran bench on the faulted layout's extracted netlist and fail their rows rather than crash (section Faults of the core)
    * - 7
      - At the mirror input, about 3.0 mS in parallel with the 0.24 pF gate capacitance of M1 and M2 (3.6 mS at 2.4 GHz) gives a current ratio of 4.3 instead of 8, which is 47 % low, and the Miller charge of Cgd2 takes it down to 1.4. A test of Eq. 2 of "Current-Mode Amp Powers 2.4 GHz" against AC analysis at 2.4 GHz within 25 % fails.
      - medium
@@ -111,7 +111,7 @@ A second reading of the plan found three further cases. The figures in the faili
      - high
      - Each group declares the ring it expects, by a marker shape or by a list kept apart from the ring drawing, and the check requires a closed ring for every declared group. The fault entries remove every group ring in turn.
      - check test with a small group beside the outer ring and its ring removed, and one fault entry for each group ring
-     - Not built yet (step 2), listed in signoff/pending as katrf:review2-3
+     - Built and caught: the declared-group rule and its test (step 2), and the core's nine entries ring_output, ring_driver_p, ring_driver_n, ring_reference_p, ring_reference_n, ring_legs_p, ring_legs_n, ring_pull_p and ring_pull_n, one for each group ring in turn (section Faults of the core)
 
 Fourth review
 -------------
@@ -213,5 +213,46 @@ The stage therefore oscillates near 2.5 GHz when idle at every corner, and the l
 One damping network that the differential signal sees only as a load was run: 1.2 pF from each of drvp and drvn to a shared node, 20 ohm from that node to vss, and L1 and L2 retuned to 1.8 nH. It makes the common-mode impedance positive over 0.5 to 10 GHz at all three corners and the kick decays (cm_kick_damped, cm_impedance_damped), but at tt with the same drive the output falls to 11.91 dBm at 46.7 % (drive_damped_tt), 1.45 dB lower. The design study of step 5 must find a cheaper network. An ideal common-mode conductance of 20 mS at each gate cost 0.26 dB in the same study, which bounds what a damper at the gates can reach.
 
 The core now carries the damper of case 18 of the fourth review, which was chosen from the candidates of tests/cases/cm_study (design notes, section Common-mode stability).
+
+Faults of the core
+------------------
+
+Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, planted by a patch in tests/faults (written by tests/faults/write_core_patches.py from the sources) that signoff applies to a copy of the project, whose build it then makes again. Every entry was caught in the CI run of a clean clone of commit 8d04f51 (fault stage 106 s on 8 cores). The spec figures with the fault are those that the fault stage printed, and the same as a ``signoff sim signoff/cmcd_pa.toml tran`` run on a patched copy; those without it are from the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Entry
+     - Planted in
+     - Caught by
+     - Figure without, with the fault (tt, ss, ff)
+   * - one switch cut to a quarter of its width
+     - switch_quarter
+     - M8 keeps 30 of its 120 fingers in the layout script (the left half of the pair gets a copy with a 30-finger device) and m = 30 in the schematic
+     - spec:drain_eff
+     - 47.8, 39.9, 53.7 % against 30.9, 26.5, 34.5 %; pout falls to 8.24, 7.13 and 9.08 dBm
+   * - mirror output fingers halved
+     - mirror_halved_gain, mirror_halved_pout
+     - each driver mirror's output of 12 units instead of 24 (a fixed part of 5 and seven legs of 1) in the layout script and the schematic, so W2/W1 = 4 at code 7
+     - spec:power_gain and spec:pout
+     - power_gain 17.10, 15.79, 17.95 dB against 15.47, 13.87, 16.75 dB; pout 12.20, 10.90, 13.05 dBm against 10.57, 8.97, 11.86 dBm
+   * - drain-source short
+     - ds_short
+     - a TopMetal1 bar from the pair's source bus across M8 to its drain bus
+     - lvs: the ports outp and vss are shorted
+     - drc stays clean
+   * - spacing cut
+     - spacing_cut
+     - the damper's capacitors 1 um under the coupling capacitors instead of 3 um
+     - drc: TM1.b, two places
+     - lvs stays clean
+   * - guard ring removed
+     - ring_outer, and ring_output to ring_pull_n
+     - the outer ring, or one group's ring, drawn into a cell that is then deleted
+     - ``make check-guards``, as a command fault with its says
+     - the check names the missing outer ring or the group
+
+The design's margin hides two of the spec faults at some corners, and the rows catch them at ss only. The quarter switch leaves drain efficiency at 30.9 % at tt and 34.5 % at ff, over the 30 % limit, and the halved mirror leaves power_gain at 15.47 dB at tt and 16.75 dB at ff and pout at 10.57 and 11.86 dBm there. A row holds only when every corner meets it, so each entry is caught.
 
 Later work that changes the architecture gets the same review, and its findings are added here.
