@@ -8,14 +8,21 @@ GDS := $(CASES:%=build/gds/%.gds)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds test klvs check-guards signoff characterise clean
+.PHONY: all gds examples test klvs check-guards signoff characterise clean
 
-all: gds build/extracted/cmcd_pa.merged.spice
+all: gds examples build/extracted/cmcd_pa.merged.spice
 
 gds: $(GDS) build/gds/cmcd_pa.gds
 
 # the core is drawn by its own script from the primitives
 build/gds/cmcd_pa.gds: layout/cmcd_pa.py $(wildcard katrf/*.py)
+	$(PYTHON) -m katrf.build $< --out build/gds
+
+# the example of the guide (doc/using.rst), a cell of one's own drawn from the primitives; it stays
+# out of gds, because tests/test_kit.py runs make gds on a copy without examples/
+examples: build/gds/pair_mirror.gds
+
+build/gds/pair_mirror.gds: examples/pair_mirror/layout.py $(wildcard katrf/*.py)
 	$(PYTHON) -m katrf.build $< --out build/gds
 
 # the paths hold the stem twice, and make fills in only the first %
@@ -30,31 +37,37 @@ build/extracted/cmcd_pa.merged.spice: build/gds/cmcd_pa.gds cells/cmcd_pa.spice 
 	$(SIGNOFF) extract signoff/cmcd_pa.toml cmcd_pa -D extracted=
 	$(PYTHON) -m katrf.netlist build/extracted/cmcd_pa.spice --out $@
 
-test: gds klvs check-guards
+test: gds examples klvs check-guards
 	$(PYTHON) -m pytest -q tests
 
 # resistor_one_bend is left out because the kit's deck reads a bent rppd longer than its PCell's l
 # (listed miss katrf:resistor-bent-klvs)
 KLVS_CASES := $(filter-out resistor_one_bend,$(CASES))
 
-klvs: $(KLVS_CASES:%=build/klvs/%/done) build/klvs/cmcd_pa/done
+klvs: $(KLVS_CASES:%=build/klvs/%/done) build/klvs/cmcd_pa/done build/klvs/pair_mirror/done
 
-check-guards: gds
+check-guards: gds examples
 	@status=0; for cell in $(CASES); do \
 	  $(PYTHON) -m katrf.checks.guard_rings build/gds/$$cell.gds --groups tests/cases/$$cell/rings.toml || status=1; \
 	done; \
 	$(PYTHON) -m katrf.checks.guard_rings build/gds/cmcd_pa.gds --groups layout/cmcd_pa.rings.toml || status=1; \
+	$(PYTHON) -m katrf.checks.guard_rings build/gds/pair_mirror.gds --groups examples/pair_mirror/rings.toml || status=1; \
 	exit $$status
 
 build/klvs/cmcd_pa/done: build/gds/cmcd_pa.gds cells/cmcd_pa.spice katrf/klvs.py
 	$(PYTHON) -m katrf.klvs cmcd_pa build/gds/cmcd_pa.gds cells/cmcd_pa.spice build/klvs/cmcd_pa
 	touch $@
 
+build/klvs/pair_mirror/done: build/gds/pair_mirror.gds examples/pair_mirror/pair_mirror.spice katrf/klvs.py
+	$(PYTHON) -m katrf.klvs pair_mirror build/gds/pair_mirror.gds examples/pair_mirror/pair_mirror.spice \
+	  build/klvs/pair_mirror
+	touch $@
+
 build/klvs/%/done: build/gds/%.gds tests/cases/$$*/$$*.spice katrf/klvs.py
 	$(PYTHON) -m katrf.klvs $* build/gds/$*.gds tests/cases/$*/$*.spice build/klvs/$*
 	touch $@
 
-signoff: gds
+signoff: gds examples
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/cmcd_pa.toml
 

@@ -362,12 +362,32 @@ Guard-ring check
 top cell. A MOS device is a diffusion island crossed by GatPoly, and it is a PMOS
 when its gates lie in NWell. A cap_cmim is a MIM shape and an rppd a PolyRes
 shape. Tap diffusion is the rest of Activ, ptap with pSD and
-outside NWell, ntap in NWell without pSD. A ring is closed when its contacts,
-each grown by half the contact gap and clipped to the tap diffusion under Metal1,
-form a loop. The loop's hole is the ring's inside. The check prints each finding
-with its place in um and exits with 1, and it exits with 2 on a layout or group
-file that it cannot read, a layout with no top cell or several, or a group file
-with an unknown key.
+outside NWell, ntap in NWell without pSD. A ring is closed when two loops run
+around the same hole of its tap diffusion under Metal1: its contacts, each grown
+by half the contact gap and clipped to that tap, and a band of that tap no
+narrower than the least ring width, 0.30 um (``katrf.guard_ring.min_width()``,
+Cnt.a and twice Cnt.c). The contact loop's hole is the ring's inside. The check
+prints each finding with its place in um and exits with 1, and it exits with 2 on
+a layout or group file that it cannot read, a layout with no top cell or several,
+or a group file with an unknown key or a wrong outer.
+
+The band is what is left of the tap under Metal1 once it is sized down by
+149.5 nm, half a database unit under half the least width (the sizing runs at
+twice the scale): a side of 0.30 um keeps a sliver, and one of 0.295 um, the next
+on the grid, is gone. Four bars of tap that touch only at their corners merge
+into one polygon with a hole, and so does the chain of their contacts, so the
+contact loop alone passed them as a closed ring; the sizing parts them at the
+corners, as it cuts a side narrowed under 0.30 um. The tap is not sized back up,
+as in an opening, because the bars would then touch at their corners again and
+merge.
+
+The group file gives ``devices`` and ``passives``, the numbers of MOS and of
+passive devices, and a ``[[group]]`` table for each group cell with ``name``,
+``cell`` and ``tap``, the kind of the ring around the group. A group drawn in a
+double ring also gives ``outer``, the kind of the second ring around the first,
+which is the other kind (``tap = "ptap"`` with ``outer = "ntap"``). An outer that
+is not ptap or ntap or is the kind of its tap, and any other key, are refused. A
+file without outer reads as before.
 
 .. list-table::
    :header-rows: 1
@@ -377,13 +397,15 @@ with an unknown key.
    * - device count
      - the layout holds exactly the numbers of MOS and of passive devices that the group file states
    * - open ring
-     - a tap shape whose outline holds a device but that has no hole, or whose contacts leave a gap wider than 0.5 um
+     - a tap shape whose outline holds a device but that has no hole, whose contacts leave a gap wider than 0.5 um, or that is narrower than 0.30 um somewhere along it or whose sides meet only at a corner
    * - device ring
      - every NMOS, cap_cmim and rppd lies inside a closed ptap ring and every PMOS inside a closed ntap ring
    * - distance
      - the innermost such ring of a MOS device lies at most 10 um from its diffusion
    * - group ring
-     - every placement of a declared group cell has a closed ring of its declared kind around its devices and no other device
+     - every placement of a declared group cell has a closed ring of its declared tap kind around its devices and no other device
+   * - double ring
+     - a group that gives outer also has a closed ring of that kind around its tap ring and its devices alone, and no placement's cell draws more closed rings around its devices alone than its group declares
    * - outer ring
      - one closed ptap ring encloses every device and every other closed ring
 
@@ -401,7 +423,9 @@ layout script. The group rule then finds a small group whose devices lie within
 and a group of passives, which has no distance rule, once its ring is gone.
 
 ``make check-guards`` runs the check on every test cell with its
-tests/cases/CELL/rings.toml. In the run of 2026-12-23 every cell passed. The
+tests/cases/CELL/rings.toml. In the run of 2026-12-23 every cell passed, and in
+that of 2026-12-24, with the width band and the outer ring of guard_ring's nmos
+group declared, every test cell and the core passed again. The
 devices of switch_pair, switch_pair_oneside and switch_pair_pmos lie 2.4 um inside
 their innermost ring of the right kind, those of switch_pair_core 8.4 um and those
 of guard_ring 1.88 um. The pytest cases (tests/test_guard_rings.py, layouts drawn
@@ -411,7 +435,14 @@ with the outer or one group ring removed, the small group of the second review, 
 PMOS in an ntap ring and in a ptap ring only, two devices at unequal distances in
 both orders and both placements, the distance limit, passives with and without a
 ring, a resistor group with its ring removed, and missing, empty, garbled and
-cell-less layouts and broken group files.
+cell-less layouts and broken group files. For the width band they cover four bars
+touching at their corners, corner joints and a narrowed side of 0.30 um (pass)
+and 0.295 um (fail), and a ring drawn at 0.30 um. For double rings they cover a
+group declared with its outer ring and drawn in full, without its ntap ring, with
+its ntap ring cut into four bars apart or touching at their corners, and with its
+ptap ring cut; the full double ring declared as a single ring; a single ring
+declared in the older form; the guard_ring cell with its group file; and a wrong,
+misspelt or listed outer.
 
 Guard-ring test cell
 ~~~~~~~~~~~~~~~~~~~~
@@ -421,10 +452,11 @@ an outer ptap ring on vss. The nmos group is a pair of sg13_hv_nmos (4 fingers o
 2 um) in a double ring, ptap on vss inside and ntap on vdd outside. The pmos group
 is a pair of sg13_hv_pmos of the same size in an ntap ring on vdd. Each group's
 inner ring is joined in Metal1 to the pair's own tap, and a Metal1 strap joins the
-two vdd rings. The group file declares both groups. The cell is clean in
-signoff's DRC, LVS and extraction and in the kit's KLayout LVS deck. signoff has
-no substrate model, so the ring's isolation is not measured and the cell has no
-characterisation row.
+two vdd rings. The group file declares both groups, the nmos group with both
+halves of its double ring (``tap = "ptap"``, ``outer = "ntap"``). The cell is
+clean in signoff's DRC, LVS and extraction and in the kit's KLayout LVS deck.
+signoff has no substrate model, so the ring's isolation is not measured and the
+cell has no characterisation row.
 
 Two fault entries in signoff/primitives.toml plant the ring faults of the plan in
 copies of this layout script. tests/faults/guard_ring_outer.patch leaves out the
@@ -434,6 +466,15 @@ devices stay inside the outer ring, and the group-ring finding is printed. The
 distance rule alone does not see the second fault, because the outer ring then
 lies within 10 um of the nmos devices. Both were caught in the
 ``signoff run signoff/primitives.toml`` of 2026-12-23.
+
+Two more entries plant the misses of the guard-ring issue.
+tests/faults/guard_ring_outer_corners.patch cuts the corner squares out of the
+outer ring, so that its four sides touch only at their corners, and the open-ring
+finding of the width band is printed. tests/faults/guard_ring_double_ntap.patch
+draws the nmos group's ring without its ntap half, and without the vdd strap to
+it, and the finding of the missing ntap ring is printed. The check as it was
+before the width band and the outer key passed both. All four entries were caught
+in the ``signoff run signoff/primitives.toml --only faults`` of 2026-12-24.
 
 Capacitor array
 ---------------
@@ -2720,7 +2761,12 @@ One transient of the tran bench (142 periods) on the joined extracted netlist to
 clone of commit 87150d7, held to 2 cores with taskset and with an empty HOME, the
 spec stage of ``signoff run signoff/cmcd_pa.toml`` took 1382 s, drc 48 s, lvs 8 s
 and pex 7 s, ``signoff run signoff/primitives.toml`` about 3 min, pytest 115 s,
-and the whole of .ci/run 28 min 41 s, against the 60 min allowed. The spec stage
+and the whole of .ci/run 28 min 41 s, against the 60 min allowed. With the
+fifteen fault entries of the core (design review, section Faults of the core), in the
+same form on a clean clone of commit 359fe9d, the fault stage of the core took
+200 s, its spec stage again 1382 s, and the whole of .ci/run 31 min 47 s. The three
+entries on spec rows each extract the faulted layout and run one bench at three
+corners, and the twelve layout entries take a GDS build and one deck each. The spec stage
 grew from 994 s on the schematic because every run now starts from Magic's
 extraction and the extracted mirrors and bias rows hold more nodes.
 

@@ -1,11 +1,13 @@
 """Build a test cell's GDS from its layout parameters or its layout script."""
 
 import argparse
+import dataclasses
 import importlib
 import importlib.util
 import sys
 import time
 import tomllib
+import types
 from pathlib import Path
 
 from . import kit
@@ -19,26 +21,64 @@ PRIMITIVES = {"SwitchPair": "katrf.switch_pair:SwitchPair",
               "Transistor": "katrf.transistor:Transistor"}
 
 
+class BuildError(ValueError):
+    pass
+
+
 def primitive_class(name):
     module, _, attribute = PRIMITIVES[name].partition(":")
     return getattr(importlib.import_module(module), attribute)
+
+
+def checked(kind, table, prefix=""):
+    """A table of parameters, refused if it holds a key that the dataclass does not take or lacks one
+    without a default. prefix names the table in a message, as 'currents.'.
+    """
+    taken = [item.name for item in dataclasses.fields(kind)]
+    for key, value in table.items():
+        if key not in taken:
+            raise BuildError(f"{prefix}{key} {value!r} is not a parameter of {kind.__name__}, "
+                             f"which takes {', '.join(taken)}")
+    for item in dataclasses.fields(kind):
+        if item.name not in table and item.default is dataclasses.MISSING \
+                and item.default_factory is dataclasses.MISSING:
+            raise BuildError(f"{prefix}{item.name} is missing")
+    return table
 
 
 def from_parameters(path, layout):
     try:
         parameters = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SystemExit(f"{path}: {error}") from None
+        raise BuildError(str(error)) from None
     cell = parameters.pop("cell", None)
     primitive = parameters.pop("primitive", None)
     rings = parameters.pop("ring", [])
-    if not cell or primitive not in PRIMITIVES:
-        raise SystemExit(f"{path}: needs 'cell' and a 'primitive' of {sorted(PRIMITIVES)}")
-    if "currents" in parameters:
-        parameters["currents"] = Currents(**parameters["currents"])
-    if "names" in parameters:
+    if primitive is None:
+        raise BuildError(f"primitive is missing: give one of {', '.join(PRIMITIVES)}")
+    if not isinstance(primitive, str) or primitive not in PRIMITIVES:
+        raise BuildError(f"primitive {primitive!r} is not one of {', '.join(PRIMITIVES)}")
+    if cell is None:
+        raise BuildError("cell is missing: give the name of the top cell")
+    if not isinstance(cell, str) or not cell:
+        raise BuildError(f"cell {cell!r} is not the name of a cell")
+    kind = primitive_class(primitive)
+    checked(kind, parameters)
+    if primitive == "SwitchPair":
+        # the class's own currents are an example, not a size for the user's cell
+        if "currents" not in parameters:
+            raise BuildError("[currents] is missing: a SwitchPair is sized from the RMS currents of its drain, "
+                             "source and gate in mA")
+        if not isinstance(parameters["currents"], dict):
+            raise BuildError(f"currents {parameters['currents']!r} is not a table [currents] of drain, source "
+                             "and gate in mA")
+        parameters["currents"] = Currents(**checked(Currents, parameters["currents"], "currents."))
+    if isinstance(parameters.get("names"), list):
         parameters["names"] = tuple(parameters["names"])
-    device = primitive_class(primitive)(**parameters)
+    if not isinstance(rings, list) or not all(isinstance(ring, dict) for ring in rings):
+        raise BuildError(f"ring {rings!r} is not a list of tables [[ring]]")
+    rings = [checked(GuardRing, ring, "ring.") for ring in rings]
+    device = kind(**parameters)
     top = device.draw(layout, cell)
 
     # each ring encloses all that is drawn before it
@@ -51,6 +91,8 @@ def from_script(path, layout):
     spec = importlib.util.spec_from_file_location(f"layout_{path.parent.name}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
+    if not callable(getattr(module, "draw", None)):
+        raise BuildError("the script has no draw(layout)")
     top = module.draw(layout)
     return top, module
 
@@ -68,17 +110,40 @@ def build(layout_path, out_dir):
     return out, device
 
 
+def report(device):
+    """Figures of a built cell: the primitive's report(), or a layout script's.
+
+    A script that gives no report() of its own reports each primitive that it binds
+    to a name at module level, under that name. Primitives that it makes inside
+    draw(), or holds in lists and dicts, are left out.
+    """
+    own = getattr(device, "report", None)
+    if callable(own):
+        return own()
+    if not isinstance(device, types.ModuleType):
+        return {}
+    return {name: value.report() for name, value in vars(device).items()
+            if not isinstance(value, (type, types.ModuleType)) and callable(getattr(value, "report", None))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m katrf.build")
     parser.add_argument("layouts", nargs="+", help="layout.toml or layout.py of a test cell")
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args(argv)
+    status = 0
     for layout_path in args.layouts:
         start = time.monotonic()
-        out, device = build(layout_path, args.out)
-        report = getattr(device, "report", lambda: {})()
-        print(f"{out}: {time.monotonic() - start:.2f} s {report}")
-    return 0
+        try:
+            out, device = build(layout_path, args.out)
+            figures = report(device)
+        except (ValueError, kit.KitError) as error:
+            # a refused parameter or kit is one line, without a traceback
+            print(f"{layout_path}: {' '.join(str(error).split())}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"{out}: {time.monotonic() - start:.2f} s {figures}")
+    return status
 
 
 if __name__ == "__main__":

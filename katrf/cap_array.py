@@ -13,13 +13,17 @@ PIN_LENGTH = 2.0
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
+class CapArrayError(ValueError):
+    pass
+
+
 def grid_up(value, grid=PLATE_GRID):
     return round(math.ceil(value / grid - 1e-6) * grid, 6)
 
 
 def count(name, value):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ValueError(f"{name} {value!r} must be a whole number of at least 1")
+        raise CapArrayError(f"{name} {value!r} must be a whole number of at least 1")
     return value
 
 
@@ -49,32 +53,35 @@ class CapArray:
     names: tuple = ("pa", "na", "pb", "nb")
 
     def __post_init__(self):
-        self.w = grid_length("unit width", self.w)
-        self.l = grid_length("unit length", self.l)
-        self.gap = grid_length("gap between the halves", self.gap)
+        try:
+            self.w = grid_length("unit width", self.w)
+            self.l = grid_length("unit length", self.l)
+            self.gap = grid_length("gap between the halves", self.gap)
+        except ValueError as error:
+            raise CapArrayError(str(error)) from None
         self.rows = count("row count", self.rows)
         self.columns = count("column count", self.columns)
         self._check_unit()
         if not isinstance(self.names, tuple) or len(self.names) != 4 \
                 or not all(isinstance(name, str) and name for name in self.names) \
                 or len(set(self.names)) != (3 if self.names[1] == self.names[3] else 4):
-            raise ValueError(f"names {self.names!r} must be four net names, all different except that the two "
-                             "bottom plates may share one")
+            raise CapArrayError(f"names {self.names!r} must be four net names, all different except that the "
+                                "two bottom plates may share one")
         least_gap = max(kit.rule("TM1_b"), kit.rule("Mn_f"))
         if self.gap < least_gap - 1e-9:
-            raise ValueError(f"gap between the halves {self.gap} um is under {least_gap} um")
+            raise CapArrayError(f"gap between the halves {self.gap} um is under {least_gap} um")
         self.plan = self._size()
 
     def _check_unit(self):
         least = kit.rule("Mim_a")
         for name, value in (("width", self.w), ("length", self.l)):
             if value < least - 1e-9:
-                raise ValueError(f"unit {name} {value} um is under the kit's {least} um (Mim_a)")
+                raise CapArrayError(f"unit {name} {value} um is under the kit's {least} um (Mim_a)")
         area = self.w * self.l
         if area < kit.rule("Mim_f") - 1e-9:
-            raise ValueError(f"unit area {area:g} um2 is under the kit's {kit.rule('Mim_f')} um2 (Mim_f)")
+            raise CapArrayError(f"unit area {area:g} um2 is under the kit's {kit.rule('Mim_f')} um2 (Mim_f)")
         if area > kit.rule("Mim_g") + 1e-9:
-            raise ValueError(f"unit area {area:g} um2 is over the kit's {kit.rule('Mim_g')} um2 (Mim_g)")
+            raise CapArrayError(f"unit area {area:g} um2 is over the kit's {kit.rule('Mim_g')} um2 (Mim_g)")
 
     # sizing
     def _size(self):
@@ -125,7 +132,9 @@ class CapArray:
         return self.rows * self.columns * unit
 
     # drawing
-    def draw(self, layout, name="cap_array"):
+    def draw(self, layout, name=None):
+        if name is None:
+            name = kit.unused_cell_name(layout, "cap_array")
         top = layout.create_cell(name)
         half = layout.create_cell(f"{name}_half")
         unit = kit.pcell(layout, "cmim", w=f"{self.w:.3f}u", l=f"{self.l:.3f}u")

@@ -61,7 +61,12 @@ def grid_length(name, value):
 
 
 def lift_labels(layout, top):
-    """Copy every pin shape and label of the cells below into the top cell, where LVS reads ports."""
+    """Copy every pin shape and label of the cells below into the top cell, where LVS reads ports.
+
+    A placed primitive keeps its port labels in its own cell: call this last in a
+    layout script's draw(), once every primitive is placed, when the top cell's
+    ports are those of its primitives.
+    """
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if info.datatype not in (kit.PIN_DATATYPE, kit.TEXT_DATATYPE):

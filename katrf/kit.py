@@ -51,7 +51,15 @@ class KitError(RuntimeError):
     pass
 
 
+def check_pdk():
+    """Refuse a PDK in the environment that names a kit other than this one."""
+    pdk = os.environ.get("PDK")
+    if pdk and pdk != KIT_NAME:
+        raise KitError(f"PDK {pdk!r} is not {KIT_NAME}, the one kit that katrf draws for")
+
+
 def kit_root(name=KIT_NAME):
+    check_pdk()
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set")
@@ -93,6 +101,7 @@ def rule(key):
 
 def load_pcells(name=KIT_NAME):
     """Register the SG13_dev library in this process and return it."""
+    check_pdk()
     library = db.Library.library_by_name(LIBRARY)
     if library is not None:
         return library
@@ -127,6 +136,18 @@ def new_layout():
     layout.technology_name = TECHNOLOGY
     layout.dbu = 0.001
     return layout
+
+
+def unused_cell_name(layout, name):
+    """name, or else name_2, name_3 and on, the first that no cell of the layout has.
+
+    klayout would give a second cell of one name a suffix that holds a '$'.
+    """
+    found, number = name, 1
+    while layout.cell(found) is not None:
+        number += 1
+        found = f"{name}_{number}"
+    return found
 
 
 def to_nm(value_um):

@@ -17,6 +17,7 @@ ROW_GAP = 1.0
 MIN_BUS = 0.5
 MIN_STRIP = 0.29
 MAX_BUS = 8.0
+CENTROID_TOLERANCE = 0.01
 
 
 class MirrorError(ValueError):
@@ -238,7 +239,9 @@ class RatioedMirror:
         return [(["ref"] * self.reference, True), (outputs, True)]
 
     # drawing
-    def draw(self, layout, name="mirror"):
+    def draw(self, layout, name=None):
+        if name is None:
+            name = kit.unused_cell_name(layout, "mirror")
         top = layout.create_cell(name)
         canvas = Canvas(layout, top)
         self.centres = {}
@@ -516,11 +519,14 @@ class RatioedMirror:
         return offsets
 
     def report(self):
+        """Figures of the mirror; once drawn, common_centroid follows the drawn centroid offsets."""
         rows = ["".join("R" if name == "ref" else ("F" if name == "fixed" else name[3:]) for name in sequence)
                 for sequence, _ in self.rows()]
         figures = {"rows": rows, "common_centroid": all(symmetric for _, symmetric in self.rows()),
                    "strip_um": self.plan["strip"], "source_bus_um": self.plan["source"],
                    "output_bus_um": self.plan["output"]}
         if getattr(self, "centres", None):
-            figures["centroid_offset_um"] = self.centroid_offsets()
+            offsets = self.centroid_offsets()
+            figures["common_centroid"] = all(offset < CENTROID_TOLERANCE for offset in offsets.values())
+            figures["centroid_offset_um"] = offsets
         return figures

@@ -17,6 +17,10 @@ SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "k": 1e3}
 SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([munk]?)", re.IGNORECASE)
 
 
+class ResistorError(ValueError):
+    pass
+
+
 def spice_number(key, text):
     found = SPICE_NUMBER.fullmatch(str(text).strip())
     if not found:
@@ -55,13 +59,16 @@ def model_width_offset():
 
 def _length(name, value, least_key, most_key):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"rppd {name} {value!r} is not a finite number of um")
+        raise ResistorError(f"rppd {name} {value!r} is not a finite number of um")
     least, most = kit_value(least_key) * 1e6, kit_value(most_key) * 1e6
     if value < least - 1e-9:
-        raise ValueError(f"rppd {name} {value} um is under the kit's {least:g} um minimum ({least_key})")
+        raise ResistorError(f"rppd {name} {value} um is under the kit's {least:g} um minimum ({least_key})")
     if value > most + 1e-9:
-        raise ValueError(f"rppd {name} {value} um is over the kit's {most:g} um maximum ({most_key})")
-    return draw.grid_length(f"rppd {name}", value)
+        raise ResistorError(f"rppd {name} {value} um is over the kit's {most:g} um maximum ({most_key})")
+    try:
+        return draw.grid_length(f"rppd {name}", value)
+    except ValueError as error:
+        raise ResistorError(str(error)) from None
 
 
 def nominal_resistance(width, length, bends, space):
@@ -114,14 +121,14 @@ class Resistor:
         self.width = _length("width", self.width, "rppd_minW", "rppd_maxW")
         self.length = _length("length", self.length, "rppd_minL", "rppd_maxL")
         if isinstance(self.bends, bool) or not isinstance(self.bends, numbers.Integral):
-            raise ValueError(f"rppd bend count {self.bends!r} is not a whole number")
+            raise ResistorError(f"rppd bend count {self.bends!r} is not a whole number")
         least, most = int(kit_value("rppd_minB")), int(kit_value("rppd_maxB"))
         if not least <= self.bends <= most:
-            raise ValueError(f"rppd bend count {self.bends} is outside the kit's {least} to {most}")
+            raise ResistorError(f"rppd bend count {self.bends} is outside the kit's {least} to {most}")
         if (not isinstance(self.names, tuple) or len(self.names) != 2
                 or not all(isinstance(name, str) and name for name in self.names)
                 or self.names[0] == self.names[1]):
-            raise ValueError(f"terminal names {self.names!r} must be two different names")
+            raise ResistorError(f"terminal names {self.names!r} must be two different names")
         self.space = kit_value("rppd_defPS") * 1e6
         self.rating = rating(self.width)
         straps._current(self.names[0], self.current)
@@ -154,8 +161,8 @@ class Resistor:
         net = self.names[0]
         if isinstance(self.max_strap_width, bool) or not isinstance(self.max_strap_width, numbers.Real) \
                 or not height - 1e-9 <= self.max_strap_width < math.inf:
-            raise ValueError(f"maximum strap width {self.max_strap_width!r} um is not a width of at least "
-                             f"the {height:g} um head")
+            raise ResistorError(f"maximum strap width {self.max_strap_width!r} um is not a width of at "
+                                f"least the {height:g} um head")
 
         # heads side by side (odd bends) keep the wide-metal space between their Metal2
         spans = [[box.left / 1000, box.right / 1000] for box, _ in heads]
@@ -178,7 +185,9 @@ class Resistor:
         return {"strap": width, "spans": spans, "vias_needed": needed}
 
     # drawing
-    def draw(self, layout, name="resistor"):
+    def draw(self, layout, name=None):
+        if name is None:
+            name = kit.unused_cell_name(layout, "resistor")
         top = layout.create_cell(name)
         canvas = Canvas(layout, top)
         device = self.pcell(layout)

@@ -1,9 +1,11 @@
 """Multi-finger RF switch pair on the kit's nmosHV and pmosHV PCells."""
 
-from dataclasses import dataclass, field
+import math
+import numbers
+from dataclasses import dataclass, field, fields
 
 from . import kit, straps
-from .draw import Canvas, boxes, cut_array, cut_positions, snap
+from .draw import Canvas, boxes, cut_array, cut_positions, grid_length, snap
 
 DEVICES = {"nmos": ("nmosHV", "sg13_hv_nmos", 0.45), "pmos": ("pmosHV", "sg13_hv_pmos", 0.4)}
 MIN_GATE_ROW = 0.6
@@ -13,6 +15,16 @@ GATE_LAYERS = ("Metal1", "Metal2")
 VIA_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
                ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
                ("Metal5", "TopMetal1"): "TopVia1"}
+
+
+class SwitchPairError(ValueError):
+    pass
+
+
+def _width(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+        raise SwitchPairError(f"{name} {value!r} is not a positive width in um")
+    return value
 
 
 def count(name, span, side=False, array=False):
@@ -36,6 +48,14 @@ class Currents:
     source: float
     gate: float
 
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, bool) or not isinstance(value, numbers.Real):
+                raise SwitchPairError(f"currents.{item.name} {value!r} is not a number of mA")
+            if not math.isfinite(value) or value < 0:
+                raise SwitchPairError(f"currents.{item.name} {value!r} is not an RMS current of 0 mA or more")
+
 
 @dataclass
 class SwitchPair:
@@ -53,15 +73,38 @@ class SwitchPair:
 
     def __post_init__(self):
         if self.kind not in DEVICES:
-            raise ValueError(f"device kind {self.kind!r} is neither nmos nor pmos")
+            raise SwitchPairError(f"kind {self.kind!r} is neither nmos nor pmos")
         self.pcell_name, self.model, default_length = DEVICES[self.kind]
         if self.length is None:
             self.length = default_length
-        kit.check_finger_width(self.finger_width)
-        if not isinstance(self.fingers, int) or self.fingers < 2 or self.fingers % 2:
-            raise ValueError(f"finger count {self.fingers!r} must be an even number of at least 2")
+        try:
+            grid_length("length", self.length)
+            grid_length("gap", self.gap)
+            kit.check_finger_width(self.finger_width)
+        except ValueError as error:
+            raise SwitchPairError(str(error)) from None
+        if self.length < default_length - 1e-9:
+            raise SwitchPairError(f"length {self.length} um is under the kit's {default_length} um "
+                                  f"for {self.pcell_name}")
+        if self.gap < 0:
+            raise SwitchPairError(f"gap {self.gap} um is negative")
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 2 \
+                or self.fingers % 2:
+            raise SwitchPairError(f"fingers {self.fingers!r}: the finger count must be a whole even number "
+                                  "of at least 2")
         if self.gate_contacts not in ("both", "one"):
-            raise ValueError(f"gate contacts {self.gate_contacts!r} must be 'both' or 'one'")
+            raise SwitchPairError(f"gate_contacts {self.gate_contacts!r} must be 'both' or 'one'")
+        if not isinstance(self.currents, Currents):
+            raise SwitchPairError(f"currents {self.currents!r} must be the Currents of drain, source and gate")
+        _width("bus_width", self.bus_width)
+        _width("max_gate_bus_width", self.max_gate_bus_width)
+        if self.max_strip_width is not None:
+            _width("max_strip_width", self.max_strip_width)
+        if not isinstance(self.names, (tuple, list)) or len(self.names) != 5 \
+                or not all(isinstance(name, str) and name for name in self.names) or len(set(self.names)) != 5:
+            raise SwitchPairError(f"names {self.names!r} must be five distinct nets: the two drains, the two "
+                                  "gates and the source")
+        self.names = tuple(self.names)
         self.plan = self._size()
 
     # sizing
@@ -119,7 +162,9 @@ class SwitchPair:
         return (strips[1] - strips[0]) / 1000
 
     # drawing
-    def draw(self, layout, name="switch_pair"):
+    def draw(self, layout, name=None):
+        if name is None:
+            name = kit.unused_cell_name(layout, "switch_pair")
         top = layout.create_cell(name)
         canvas = Canvas(layout, top)
         half = layout.create_cell(f"{name}_half")

@@ -104,7 +104,9 @@ class Transistor:
         return (strips[1].left - strips[0].left) / 1000, len(contacts)
 
     # drawing
-    def draw(self, layout, name="transistor"):
+    def draw(self, layout, name=None):
+        if name is None:
+            name = kit.unused_cell_name(layout, "transistor")
         cell = layout.create_cell(name)
         canvas = Canvas(layout, cell)
         plan = self.plan

@@ -10,7 +10,7 @@ import pytest
 
 from katrf import kit
 from katrf.build import build
-from katrf.cap_array import CapArray
+from katrf.cap_array import CapArray, CapArrayError
 from katrf.straps import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,6 +71,13 @@ def test_bad_parameters(options, words):
     for word in words:
         assert word in str(error.value)
     assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("options", [{"rows": 0}, {"w": 10.001}, {"gap": 1.0}, {"w": 1.0},
+                                     {"names": ("pa", "na", "pb")}])
+def test_refused_as_a_cap_array_error(options):
+    with pytest.raises(CapArrayError):
+        CapArray(**options)
 
 
 @pytest.mark.parametrize("options", [

@@ -4,6 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from katrf import kit
+from katrf.build import from_script
 from katrf.checks import guard_rings
 from katrf.checks.guard_rings import InputError, main, run
 
@@ -129,6 +131,101 @@ def test_passive_group_without_its_ring_fails(tmp_path):
     assert found == ["group bias at (22.500, 3.000) has no closed ptap ring around its devices alone"]
 
 
+WIDTH_FINDING = "it is narrower than 0.30 um somewhere along it, or its sides meet only at a corner"
+
+
+def test_ring_of_four_bars_touching_at_their_corners_fails(tmp_path):
+    # merged, the four bars make one polygon with a hole, and so did their contacts' chain
+    found = check(tmp_path, draw.corners(0.0))
+    assert found[0] == f"open ptap ring at (-1.500, -1.500) to (3.500, 2.500): {WIDTH_FINDING}"
+    assert "nmos at (1.000, 0.500) has no closed ptap ring" in found
+
+
+def test_corner_joint_at_and_past_the_least_width(tmp_path):
+    assert check(tmp_path, draw.corners(0.30)) == []
+    found = check(tmp_path, draw.corners(0.295))
+    assert any(line.startswith("open ptap ring") and WIDTH_FINDING in line for line in found)
+
+
+def test_ring_with_one_side_narrowed_under_the_least_width_fails(tmp_path):
+    found = check(tmp_path, draw.narrowed(0.2))
+    assert found[0] == f"open ptap ring at (-1.500, -1.500) to (3.500, 2.500): {WIDTH_FINDING}"
+    assert "nmos at (1.000, 0.500) has no closed ptap ring" in found
+
+
+def test_narrowed_side_at_and_past_the_least_width(tmp_path):
+    assert check(tmp_path, draw.narrowed(0.30)) == []
+    found = check(tmp_path, draw.narrowed(0.295))
+    assert any(line.startswith("open ptap ring") and WIDTH_FINDING in line for line in found)
+
+
+def test_ring_drawn_at_the_least_width_passes(tmp_path):
+    layout, top, canvas = draw.new()
+    draw.ring(layout, top, draw.device(canvas, 0, 0), width=0.3)
+    assert check(tmp_path, layout) == []
+
+
+def test_double_ring_declared_in_full_passes(tmp_path):
+    assert check(tmp_path, draw.double(), "groups_double.toml") == []
+
+
+def test_double_ring_without_its_ntap_half_fails(tmp_path):
+    found = check(tmp_path, draw.double("none"), "groups_double.toml")
+    assert found == ["group nmos at (1.000, 0.500) has no closed ntap ring around its ptap ring and its devices alone"]
+
+
+@pytest.mark.parametrize("outer", ["bars", "corners"])
+def test_double_ring_with_its_ntap_half_cut_into_four_bars_fails(tmp_path, outer):
+    found = check(tmp_path, draw.double(outer), "groups_double.toml")
+    assert found[-1] == ("group nmos at (1.000, 0.500) has no closed ntap ring around its ptap ring and its "
+                         "devices alone")
+    if outer == "corners":
+        assert found[0] == f"open ntap ring at (-2.600, -2.600) to (4.600, 3.600): {WIDTH_FINDING}"
+    else:
+        assert len(found) == 1
+
+
+def test_double_ring_with_its_ptap_half_open_fails(tmp_path):
+    # the outer ptap ring holds the group's device alone, so only the ntap ring tells it from the group's own
+    found = check(tmp_path, draw.double(inner="cut"), "groups_double.toml")
+    assert found == ["open ptap ring at (-1.100, -1.100) to (3.100, 2.100): it is open",
+                     "group nmos at (1.000, 0.500) has no closed ptap ring inside its ntap ring"]
+
+
+def test_double_ring_declared_as_a_single_ring_fails(tmp_path):
+    found = check(tmp_path, draw.double(), "groups_double_single.toml")
+    assert found == ["group nmos at (1.000, 0.500): its cell draws 2 closed rings around its devices alone, "
+                     "and the ring groups declare 1"]
+
+
+def test_group_declared_without_outer_ring_still_passes(tmp_path):
+    assert check(tmp_path, draw.double("none"), "groups_double_single.toml") == []
+    assert check(tmp_path, draw.nested(), "groups_nested.toml") == []
+
+
+def test_guard_ring_cell_declares_both_halves_of_its_double_ring(tmp_path):
+    cell = CASES.parent / "guard_ring"
+    layout = kit.new_layout()
+    from_script(cell / "layout.py", layout)
+    path = tmp_path / "guard_ring.gds"
+    layout.write(str(path))
+    _, groups = guard_rings.read_groups(cell / "rings.toml")
+    assert [(group.name, group.tap, group.outer) for group in groups] == [("nmos", "ptap", "ntap"),
+                                                                          ("pmos", "ntap", None)]
+    assert run(path, cell / "rings.toml")[1] == []
+
+
+@pytest.mark.parametrize("groups, words", [
+    ("groups_outer_bad.toml", "has outer 'nwell', not ptap or ntap"),
+    ("groups_outer_same.toml", "has outer 'ptap' like its tap"),
+    ("groups_outer_list.toml", "has outer \\['ntap'\\], not ptap or ntap"),
+    ("groups_outer_misspelt.toml", "must give name, cell and tap, and may give outer"),
+])
+def test_outer_ring_declaration_is_refused_when_wrong(groups, words):
+    with pytest.raises(InputError, match=words):
+        guard_rings.read_groups(CASES / groups)
+
+
 def test_ring_distance_of_two_polygons():
     inner = db.Polygon(db.Box(0, 0, 1000, 1000))
     outer = db.Polygon(db.Box(-2000, -1500, 4000, 3000))
@@ -167,7 +264,9 @@ def test_layout_with_two_top_cells_needs_a_name(tmp_path):
 
 @pytest.mark.parametrize("groups", ["groups_bad_tap.toml", "groups_unknown_key.toml", "groups_no_count.toml",
                                     "groups_no_passives.toml",
-                                    "groups_garbled.toml", "groups_absent.toml"])
+                                    "groups_garbled.toml", "groups_absent.toml", "groups_outer_bad.toml",
+                                    "groups_outer_same.toml", "groups_outer_list.toml",
+                                    "groups_outer_misspelt.toml"])
 def test_unreadable_groups_fail(tmp_path, groups):
     path = tmp_path / "case.gds"
     draw.closed().write(str(path))

@@ -87,6 +87,32 @@ def test_pdk_root_unset(monkeypatch):
         kit.load_rules()
 
 
+def test_other_kit_refused(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="PDK 'nokit' is not ihp-sg13g2"):
+        kit.new_layout()
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.kit_root()
+
+
+@pytest.mark.parametrize("pdk", [None, "", kit.KIT_NAME])
+def test_pdk_unset_or_this_kit(monkeypatch, pdk):
+    if pdk is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", pdk)
+    assert kit.new_layout().technology_name == kit.TECHNOLOGY
+    assert kit.kit_root().name == kit.KIT_NAME
+
+
+def test_unused_cell_name():
+    layout = kit.new_layout()
+    assert kit.unused_cell_name(layout, "pair") == "pair"
+    layout.create_cell("pair")
+    layout.create_cell("pair_2")
+    assert kit.unused_cell_name(layout, "pair") == "pair_3"
+
+
 # klayout's own python
 
 def test_pcells_in_klayout(tmp_path):

@@ -270,6 +270,22 @@ def test_centroids(drawn):
     assert separate["leg6"] > separate["leg0"] > separate["fixed"]
 
 
+def test_report_follows_the_drawn_centroids(drawn):
+    parameters = tomllib.loads((CASES / "mirror_nmos_separate" / "layout.toml").read_text())
+    for key in ("cell", "primitive", "ring"):
+        parameters.pop(key)
+    mirror = RatioedMirror(**dict(parameters, names=tuple(parameters["names"])))
+
+    # before draw from the arrangement, after it from the offsets
+    assert mirror.report()["common_centroid"]
+    mirror.draw(kit.new_layout())
+    figures = mirror.report()
+    assert min(figures["centroid_offset_um"].values()) > 11
+    assert not figures["common_centroid"]
+    assert not drawn["mirror_nmos_separate"][2].report()["common_centroid"]
+    assert drawn["mirror_nmos"][2].report()["common_centroid"]
+
+
 # the hand bound of the spread rows
 
 def test_finger_sigma_by_hand():

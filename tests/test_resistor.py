@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from katrf import build, kit, klvs, resistor, straps
-from katrf.resistor import Resistor
+from katrf.resistor import Resistor, ResistorError
 from katrf.straps import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -104,6 +104,13 @@ def test_bad_parameters(options, words):
 ])
 def test_parameters_at_the_limit(options):
     Resistor(**dict({"width": 2.0, "length": 10.0, "current": 0.3}, **options))
+
+
+@pytest.mark.parametrize("options", [{"width": 2.001}, {"width": "2"}, {"length": 0.1}, {"bends": 1.0},
+                                     {"names": ("a", "a")}, {"max_strap_width": 0.1}])
+def test_refused_as_a_resistor_error(options):
+    with pytest.raises(ResistorError):
+        Resistor(**options)
 
 
 def test_most_bends():

@@ -7,7 +7,7 @@ import pytest
 from katrf import kit
 from katrf.build import build
 from katrf.straps import SizingError
-from katrf.switch_pair import Currents, SwitchPair
+from katrf.switch_pair import Currents, SwitchPair, SwitchPairError
 
 CASES = Path(__file__).resolve().parent / "cases"
 PORTS = {"outp", "outn", "gatep", "gaten", "vss"}
@@ -62,6 +62,41 @@ def test_bad_finger_count(fingers):
 def test_bad_options(options):
     with pytest.raises(ValueError):
         SwitchPair(**options)
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"fingers": 16.0}, "fingers 16.0: the finger count must be a whole even number"),
+    ({"fingers": True}, "fingers True"),
+    ({"kind": "cmos"}, "kind 'cmos'"),
+    ({"gate_contacts": "none"}, "gate_contacts 'none'"),
+    ({"length": 0.4}, "length 0.4 um is under the kit's 0.45 um"),
+    ({"gap": 4.002}, "gap 4.002 um is off the 5 nm grid"),
+    ({"bus_width": "4"}, "bus_width '4'"),
+    ({"currents": (10.0, 10.0, 1.0)}, "currents (10.0, 10.0, 1.0)"),
+    ({"names": ("outp", "outp", "gatep", "gaten", "vss")}, "five distinct nets"),
+])
+def test_refused_as_a_switch_pair_error(options, words):
+    with pytest.raises(SwitchPairError, match=words.replace("(", r"\(").replace(")", r"\)")):
+        SwitchPair(**options)
+
+
+@pytest.mark.parametrize("currents, words", [
+    (("5mA", 10.0, 1.0), "currents.drain '5mA' is not a number"),
+    ((10.0, -5, 1.0), "currents.source -5 is not an RMS current"),
+    ((10.0, 10.0, float("nan")), "currents.gate nan"),
+    ((True, 10.0, 1.0), "currents.drain True"),
+])
+def test_bad_currents(currents, words):
+    with pytest.raises(SwitchPairError, match=words):
+        Currents(*currents)
+
+
+def test_default_names_unique():
+    layout = kit.new_layout()
+    first, second = (SwitchPair(fingers=4, finger_width=2.0, currents=Currents(2.0, 2.0, current)).draw(layout)
+                     for current in (0.5, 0.25))
+    assert (first.name, second.name) == ("switch_pair", "switch_pair_2")
+    assert all("$" not in cell.name for cell in layout.each_cell() if not cell.is_pcell_variant())
 
 
 @pytest.mark.parametrize("currents, net", [

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from katrf import kit
+from katrf.guard_ring import min_width
 
 MAX_DISTANCE_UM = 10.0
 CONTACT_GAP_UM = 0.5
@@ -17,6 +18,7 @@ TAPS = ("ptap", "ntap")
 RIGHT_TAP = {"nmos": "ptap", "pmos": "ntap", "cap_cmim": "ptap", "rppd": "ptap"}
 PASSIVE_LAYERS = {"cap_cmim": "MIM", "rppd": "PolyRes"}
 GROUP_KEYS = {"name", "cell", "tap"}
+OPTIONAL_GROUP_KEYS = {"outer"}
 FILE_KEYS = {"devices", "passives", "group"}
 
 
@@ -59,6 +61,7 @@ class Group:
     name: str
     cell: str
     tap: str
+    outer: str | None = None
 
 
 def distance_um(inner, outer):
@@ -70,6 +73,23 @@ def distance_um(inner, outer):
             for edge in edges:
                 best = min(best, edge.euclidian_distance(point))
     return best / 1000
+
+
+def holes(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+
+
+def wide_holes(polygon, least):
+    """Holes of a polygon around which a band at least least um wide runs all the way."""
+    # not an opening: grown back, sides that met only at a corner would meet again.
+    # at twice the scale, so that a band of exactly least keeps a sliver and one 1 nm under is gone
+    double = db.ICplxTrans(2)
+    eroded = db.Region(polygon).transformed(double).sized(1 - kit.to_nm(least))
+    around = db.Region()
+    for part in eroded.each():
+        for hole in holes(part):
+            around.insert(hole)
+    return [hole for hole in holes(polygon) if not db.Region(hole.transformed(double)).inside(around).is_empty()]
 
 
 def read_groups(path):
@@ -89,11 +109,17 @@ def read_groups(path):
         counts.append(count)
     groups = []
     for index, entry in enumerate(data.get("group", []), 1):
-        if not isinstance(entry, dict) or set(entry) != GROUP_KEYS:
-            raise InputError(f"{path}: group {index} must give exactly {', '.join(sorted(GROUP_KEYS))}")
+        if not isinstance(entry, dict) or not GROUP_KEYS <= set(entry) <= GROUP_KEYS | OPTIONAL_GROUP_KEYS:
+            raise InputError(f"{path}: group {index} must give name, cell and tap, and may give outer")
         if entry["tap"] not in TAPS:
             raise InputError(f"{path}: group {entry['name']!r} has tap {entry['tap']!r}, not ptap or ntap")
-        groups.append(Group(str(entry["name"]), str(entry["cell"]), entry["tap"]))
+        outer = entry.get("outer")
+        if outer is not None and outer not in TAPS:
+            raise InputError(f"{path}: group {entry['name']!r} has outer {outer!r}, not ptap or ntap")
+        if outer == entry["tap"]:
+            raise InputError(f"{path}: group {entry['name']!r} has outer {outer!r} like its tap; "
+                             "the two rings of a double ring are one of each kind")
+        groups.append(Group(str(entry["name"]), str(entry["cell"]), entry["tap"], outer))
     return tuple(counts), groups
 
 
@@ -147,19 +173,27 @@ class Check:
             for polygon in self._region(top, name).each():
                 self.devices.append(Device(kind, polygon))
 
-        # rings are closed chains of contacts on tap diffusion under Metal1
+        # rings are closed chains of contacts on tap diffusion under Metal1, of the least width all round
         taps = activ.not_interacting(self.gates)
         grow = kit.to_nm(contact_gap / 2)
+        self.least = min_width()
         self.rings = []
         self.open = []
         for kind, tap in (("ptap", (taps & psd) - nwell), ("ntap", (taps & nwell) - psd)):
             conductor = tap & metal1
             chain = contacts.inside(conductor).sized(grow) & conductor
-            for polygon in chain.each():
-                hull = db.Polygon(list(polygon.each_point_hull()))
-                for index in range(polygon.holes()):
-                    self.rings.append(Ring(kind, hull, db.Polygon(list(polygon.each_point_hole(index)))))
-            self._open_rings(kind, conductor, chain)
+            for polygon in conductor.each():
+                # a loop of contacts and a band of the least width run around the same hole of the tap
+                wide = db.Region(wide_holes(polygon, self.least))
+                found = []
+                for chained in chain.interacting(db.Region(polygon)).each():
+                    hull = db.Polygon(list(chained.each_point_hull()))
+                    found += [Ring(kind, hull, hole) for hole in holes(chained)
+                              if not wide.inside(db.Region(hole)).is_empty()]
+                self.rings += found
+                reason = self._open_reason(polygon, found, wide)
+                if reason:
+                    self.open.append((kind, polygon, reason))
         for ring in self.rings:
             ring.devices = [device for device in self.devices if ring.encloses(device.polygon)]
 
@@ -169,35 +203,36 @@ class Check:
             return db.Region()
         return db.Region(cell.begin_shapes_rec(index)).merged()
 
-    def _open_rings(self, kind, conductor, chain):
-        """Tap shapes that surround a device but form no closed ring."""
-        for polygon in conductor.each():
-            closed = not chain.interacting(db.Region(polygon)).is_empty() and any(
-                chained.holes() for chained in chain.interacting(db.Region(polygon)).each())
-            if polygon.holes() and not closed:
-                self.open.append((kind, polygon, "its contacts leave a gap"))
-                continue
-            if polygon.holes():
-                continue
-            hull = db.Region(polygon.bbox())
-            if any(not db.Region(device.polygon).inside(hull).is_empty() for device in self.devices):
-                self.open.append((kind, polygon, "it is open"))
+    def _open_reason(self, polygon, rings, wide):
+        """Why a tap shape that surrounds a device forms no closed ring, or None."""
+        if polygon.holes():
+            if rings:
+                return None
+            if not wide.is_empty():
+                return "its contacts leave a gap"
+            return f"it is narrower than {self.least:.2f} um somewhere along it, or its sides meet only at a corner"
+        hull = db.Region(polygon.bbox())
+        if any(not db.Region(device.polygon).inside(hull).is_empty() for device in self.devices):
+            return "it is open"
+        return None
 
     def innermost(self, device, kind=None):
         around = [ring for ring in self.rings if device in ring.devices and (kind is None or ring.kind == kind)]
         return min(around, key=Ring.area, default=None)
 
     def group_devices(self, group):
+        """Devices and drawn diffusion of every placement of a group's cell."""
         cell = self.layout.cell(group.cell)
         if cell is None:
             return None
         found = []
         for instance in self._instances(cell):
-            marks = self._cell_region(cell, "GatPoly", instance) & self._cell_region(cell, "Activ", instance)
+            diffusion = self._cell_region(cell, "Activ", instance)
+            marks = self._cell_region(cell, "GatPoly", instance) & diffusion
             for name in PASSIVE_LAYERS.values():
                 marks += self._cell_region(cell, name, instance)
-            found.append([device for device in self.devices
-                          if not (marks & db.Region(device.polygon)).is_empty()])
+            found.append(([device for device in self.devices
+                           if not (marks & db.Region(device.polygon)).is_empty()], diffusion))
         return found
 
     def _cell_region(self, cell, name, trans):
@@ -252,16 +287,31 @@ class Check:
             if placements is None or not placements:
                 found.append(f"group {group.name}: the layout has no placement of cell {group.cell}")
                 continue
-            for members in placements:
+            for members, diffusion in placements:
                 if not members:
                     found.append(f"group {group.name}: a placement of cell {group.cell} holds no device")
                     continue
-                own = [ring for ring in self.rings if ring.kind == group.tap
-                       and all(device in ring.devices for device in members)
-                       and all(device in members for device in ring.devices)]
+                alone = [ring for ring in self.rings if all(device in ring.devices for device in members)
+                         and all(device in members for device in ring.devices)]
+                own = [ring for ring in alone if ring.kind == group.tap]
                 if not own:
                     found.append(f"group {group.name} at {members[0].where} has no closed {group.tap} ring "
                                  "around its devices alone")
+                outer = [ring for ring in alone if ring.kind == group.outer]
+                if group.outer and not outer:
+                    found.append(f"group {group.name} at {members[0].where} has no closed {group.outer} ring "
+                                 f"around its {group.tap} ring and its devices alone")
+                elif own and outer and not any(ring.encloses(inner.hull) for ring in outer for inner in own):
+                    found.append(f"group {group.name} at {members[0].where} has no closed {group.tap} ring "
+                                 f"inside its {group.outer} ring")
+
+                # a double ring drawn in the group's cell is declared in full
+                drawn = [ring for ring in alone
+                         if not (diffusion & (db.Region(ring.hull) - db.Region(ring.hole))).is_empty()]
+                declared = 2 if group.outer else 1
+                if len(drawn) > declared:
+                    found.append(f"group {group.name} at {members[0].where}: its cell draws {len(drawn)} closed "
+                                 f"rings around its devices alone, and the ring groups declare {declared}")
 
         # one ptap ring around everything
         if self.devices or self.rings:

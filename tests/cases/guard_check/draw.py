@@ -31,15 +31,15 @@ def ring(layout, cell, region, kind="ptap", clearance=1.0, **options):
                      **options).draw(layout, cell, region)
 
 
-def erase(layout, cell, box, layers=("Activ", "Metal1", "Cont", "pSD")):
-    """Cut a box out of every shape of the given layers, through the hierarchy."""
+def erase(layout, cell, box, layers=("Activ", "Metal1", "Cont", "pSD"), whole=()):
+    """Cut a box out of every shape of the given layers, and take out the shapes of whole that it touches."""
     cell.flatten(True)
     cut = db.Region(db.Box(*(kit.to_nm(value) for value in box)))
-    for name in layers:
+    for name in layers + tuple(whole):
         index = kit.layer(layout, name)
         shapes = db.Region(cell.shapes(index))
         cell.shapes(index).clear()
-        cell.shapes(index).insert(shapes - cut)
+        cell.shapes(index).insert(shapes.not_interacting(cut) if name in whole else shapes - cut)
 
 
 def closed():
@@ -158,4 +158,63 @@ def mixed(drop=False):
     canvas.place(switch, 0, 0)
     canvas.place(bias, 22.0, 0)
     ring(layout, top, (-1.1, -1.1, 24.1, 7.1), clearance=1.0)
+    return layout
+
+
+def corners(joint=0.0):
+    """A 0.5 um ring whose sides share joint um of edge at each corner; at 0 they touch only at the corners.
+
+    The corner squares lose their contacts, and each keeps a strip of joint um along the left or right side.
+    """
+    layout, top, canvas = new()
+    guard = GuardRing(kind="ptap", names=("vss",))
+    guard.draw(layout, top, device(canvas, 0, 0))
+    x0, y0, x1, y1 = guard.inner_edges[0]
+    left, bottom, right, up = guard.outline
+    for corner in ((left, bottom, x0, y0), (x1, bottom, right, y0), (left, y1, x0, up), (x1, y1, right, up)):
+        erase(layout, top, corner, layers=(), whole=("Cont",))
+    for cut in ((left, bottom, x0, y0 - joint), (x1, bottom, right, y0 - joint),
+                (left, y1 + joint, x0, up), (x1, y1 + joint, right, up)):
+        erase(layout, top, cut, layers=("Activ", "Metal1"))
+    return layout
+
+
+def narrowed(width):
+    """A 0.5 um ring whose right side narrows to width over 1 um, cut from both edges to keep its contacts."""
+    layout, top, canvas = new()
+    guard = GuardRing(kind="ptap", names=("vss",))
+    guard.draw(layout, top, device(canvas, 0, 0))
+    inner, outer = guard.inner_edges[0][2], guard.outline[2]
+    cut = kit.to_nm(guard.width - width)
+    inside = cut // 2 // 5 * 5
+    erase(layout, top, (inner, 0.0, inner + inside / 1000, 1.0), layers=("Activ", "Metal1"))
+    erase(layout, top, (outer - (cut - inside) / 1000, 0.0, outer, 1.0), layers=("Activ", "Metal1"))
+    return layout
+
+
+def double(outer="ring", inner="ring"):
+    """The nmos group of the guard_ring cell: one device in a ptap ring and an ntap ring around it, in a subcell
+    inside an outer ptap ring.
+
+    outer is "ring", "none" for the ptap ring alone, "bars" for the ntap ring cut into four bars apart at its
+    corners, or "corners" for four bars that touch at their corners; inner "cut" cuts the ptap ring's lower side.
+    """
+    layout, top, canvas = new()
+    cell = layout.create_cell("group_nmos")
+    names = ("vss",) if outer == "none" else ("vss", "vdd")
+    guard = GuardRing(kind="ptap", double=outer != "none", names=names, clearance=0.6)
+    guard.draw(layout, cell, device(Canvas(layout, cell), 0, 0))
+    if outer in ("bars", "corners"):
+        x0, y0, x1, y1 = guard.inner_edges[1]
+        left, bottom, right, up = guard.outline
+        apart = 0.2 if outer == "bars" else 0.0
+        for corner in ((left, bottom, x0 + apart, y0 + apart), (x1 - apart, bottom, right, y0 + apart),
+                       (left, y1 - apart, x0 + apart, up), (x1 - apart, y1 - apart, right, up)):
+            erase(layout, cell, corner, layers=("Activ", "Metal1"), whole=("Cont",))
+    if inner == "cut":
+        x0, y0, x1, y1 = guard.inner_edges[0]
+        erase(layout, cell, (0.9, y0 - guard.width, 1.2, y0), layers=("Activ", "Metal1", "pSD"), whole=("Cont",))
+    canvas.place(cell)
+    left, bottom, right, up = guard.outline
+    ring(layout, top, (left, bottom, right, up))
     return layout

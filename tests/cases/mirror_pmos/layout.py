@@ -4,10 +4,12 @@ from katrf.draw import Canvas, snap
 from katrf.guard_ring import GuardRing
 from katrf.mirror import RatioedMirror
 
+MIRROR = RatioedMirror(kind="pmos", finger_width=5.0, reference=2, output=2, dummies=1, current=0.5,
+                       names=("ref", "out", "vdd", "cas"))
+
 
 def draw(layout):
-    mirror = RatioedMirror(kind="pmos", finger_width=5.0, reference=2, output=2, dummies=1, current=0.5,
-                           names=("ref", "out", "vdd", "cas"))
+    mirror = MIRROR
     top = mirror.draw(layout, "mirror_pmos")
     canvas = Canvas(layout, top)
 

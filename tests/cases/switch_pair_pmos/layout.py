@@ -4,10 +4,12 @@ from katrf.draw import Canvas, snap
 from katrf.guard_ring import GuardRing
 from katrf.switch_pair import Currents, SwitchPair
 
+PAIR = SwitchPair(kind="pmos", fingers=24, finger_width=5.0, gate_contacts="both",
+                  names=("outp", "outn", "gatep", "gaten", "vdd"), currents=Currents(5.0, 5.0, 2.5))
+
 
 def draw(layout):
-    pair = SwitchPair(kind="pmos", fingers=24, finger_width=5.0, gate_contacts="both",
-                      names=("outp", "outn", "gatep", "gaten", "vdd"), currents=Currents(5.0, 5.0, 2.5))
+    pair = PAIR
     top = pair.draw(layout, "switch_pair_pmos")
     canvas = Canvas(layout, top)
 

@@ -5,14 +5,15 @@ from katrf.guard_ring import GuardRing
 from katrf.transistor import Transistor
 
 GAP = 2.0
+NMOS = Transistor(kind="nmos", width=4.0, fingers=2, names=("d1", "g1", "s1"))
+DIODE = Transistor(kind="nmos", width=10.0, fingers=2, names=("d2", "d2", "s2"))
+PMOS = Transistor(kind="pmos", width=4.0, fingers=1, length=1.0, names=("d3", "g3", "vdd"))
 
 
 def draw(layout):
     top = layout.create_cell("transistor")
     canvas = Canvas(layout, top)
-    nmos = Transistor(kind="nmos", width=4.0, fingers=2, names=("d1", "g1", "s1"))
-    diode = Transistor(kind="nmos", width=10.0, fingers=2, names=("d2", "d2", "s2"))
-    pmos = Transistor(kind="pmos", width=4.0, fingers=1, length=1.0, names=("d3", "g3", "vdd"))
+    nmos, diode, pmos = NMOS, DIODE, PMOS
 
     # the pmos and its well ring, joined at the middle of the source bus
     group = layout.create_cell("transistor_pmos")

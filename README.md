@@ -17,7 +17,8 @@ On a fresh machine, from the repository root:
 
 `make` needs Python 3.11 or newer with the packages of pyproject.toml
 (`pip install -e .` in a virtual environment; `.ci/run` makes one in `.venv`),
-and the kit under `$PDK_ROOT/ihp-sg13g2`. `make test` also runs the kit's KLayout
+and the kit under `$PDK_ROOT/ihp-sg13g2`. katrf refuses to draw when PDK names
+another kit, so PDK must be unset or ihp-sg13g2 (the Makefile sets it). `make test` also runs the kit's KLayout
 LVS deck on every test cell and on the core (`make klvs`) and the guard-ring
 check on every layout (`make check-guards`), and `make signoff` runs both sign-off
 configurations. `make characterise` runs the full input sweep of the core, from
@@ -78,7 +79,8 @@ too, because the kit's PCell library imports it.
 | benches/ | ngspice decks of the core, run by signoff |
 | models/ | the Q = 10 inductor model of the benches, never placed in a signed-off cell |
 | signoff/ | sign-off configurations, the copied locked limits and the pending list |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the guide to drawing a cell of one's own (doc/using.rst) |
+| examples/ | the guide's example, a cell drawn by a script of its own from the primitives |
 
 The locked limits in signoff/*.limits.toml are copies of the locked files and are
 never edited here.
