@@ -2515,11 +2515,14 @@ has Metal4, and a column is never placed within 0.5 um of another in the same
 height. The cascode gate of each mirror section rises on Metal2 between the
 cascode drain strips to its own Metal3 track above the output bus, and the two
 mirrors' tracks meet across the centre line, where columns drop to the band. The
-mirror reference currents (about 0.85 mA into g1p and g1n, 0.87 mA into g5) run on
+mirror reference currents (0.84 mA into each of g1p and g1n, 0.87 mA into g5 at tt,
+section Circuit) run on
 0.8 um lines and columns, every other line is 0.4 um and every column 0.3 um.
 vdd_drv is pinned on TopMetal1 over the rail of the reference's pmos row, which
-carries the 3.3 mA of the bias mirrors, and vss on the switch pair's source bus
-and on the two TopMetal1 straps that return each tail half's 7.8 mA to the
+carries the bias currents (about 3.2 mA at tt, the sum of the mirror and reference
+currents of section Circuit), and vss on the switch pair's source bus and on the
+two TopMetal1 straps that return each tail half's 6.8 mA (half of the 13.5 mA of
+section Circuit at tt) to the
 bottom edge. Both vss pins must be joined to ground outside the block, because
 inside it they meet only through the Metal1 rings.
 
@@ -2543,7 +2546,7 @@ one core (tt, VDD_PA = 1.0 V, commit 2685f5e). ``python -m katrf.netlist`` joins
 instances that are parallel in every terminal and equal in every size into one
 with m, which leaves 127, and the same transient then took 28 s. Every figure of
 the tran bench's post script came out equal to the printed digits in both runs
-(12 figures, among them pout 11.6098 dBm and drain_eff 45.1899 %). ``make``
+(all 13 figures, among them pout 11.6098 dBm and drain_eff 45.1899 %). ``make``
 builds the joined netlist from signoff's extraction, and signoff simulates it as
 the cell's own extracted netlist. The rows run on Magic's capacitance only. A
 transient of the netlist with resistance, 12,541 resistors, took more than 30 min

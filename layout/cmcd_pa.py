@@ -49,7 +49,7 @@ def driver_mirror(side):
                          legs=7, leg_units=3, dummies=1, cascode=True, current=1.0, names=names)
 
 
-# each half of M5/M6 sits under its driver mirror, for 7.8 mA of tail current
+# each half of M5/M6 sits under its driver mirror, sized for 0.44 mA into M5's half
 TAIL = RatioedMirror(kind="nmos", finger_width=20.0, reference=1, output=18, dummies=1, current=0.44,
                      names=("g5", "tail", "vss", "unused"))
 
