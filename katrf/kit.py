@@ -34,6 +34,8 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "SalBlock": (28, 0),

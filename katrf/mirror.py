@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import kit, straps
 from .draw import Canvas, boxes, grid_length, snap
-from .switch_pair import DEVICES, MIN_GATE_ROW, count, cuts
+from .devices import DEVICES, MIN_GATE_ROW, count, cuts
 
 ARRANGEMENTS = ("interdigitated", "separate")
 METAL_SPACE = 0.21

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from . import kit, straps
 from .draw import Canvas, boxes, grid_length, snap
-from .switch_pair import DEVICES, MIN_GATE_ROW, count, cuts
+from .devices import DEVICES, MIN_GATE_ROW, count, cuts
 
 METAL_SPACE = 0.21
 BUS_GAP = 0.5

@@ -4,12 +4,13 @@ import klayout.db as db
 
 from katrf import kit
 from katrf.cap_array import CapArray
+from katrf.devices import cuts
 from katrf.draw import Canvas, snap
 from katrf.guard_ring import GuardRing
 from katrf.mirror import METAL_SPACE, RatioedMirror
 from katrf.resistor import Resistor
 from katrf.route import RouteError, moved, pin, pins, place, stack
-from katrf.switch_pair import Currents, SwitchPair, cuts
+from katrf.switch_pair import Currents, SwitchPair
 from katrf.transistor import Transistor
 
 TOP = "cmcd_pa"
