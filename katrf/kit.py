@@ -202,4 +202,7 @@ def cut_rules(name, array=False):
         return rule("Vn_a"), rule("Vn_b1" if array else "Vn_b"), rule("Vn_c"), rule("Vn_c1")
     if name == "TopVia1":
         return rule("TV1_a"), rule("TV1_b"), rule("TV1_d"), rule("TV1_d")
+    if name == "TopVia2":
+        enclosure = max(rule("TV2_c"), rule("TV2_d"))
+        return rule("TV2_a"), rule("TV2_b"), enclosure, enclosure
     raise KitError(f"no cut rules for layer '{name}'")

@@ -194,3 +194,20 @@ def test_command_exit_codes(tmp_path, capsys):
     status, printed = run(tmp_path, draw.split(), capsys, "--top", "nowhere")
     assert status == 2
     assert printed.err.strip().endswith("case.gds: no cell nowhere")
+
+
+def test_two_names_on_one_piece_fail(tmp_path):
+    layout, top, canvas = draw.new()
+    canvas.box("Metal1", 0, 0, 4.0, 0.5)
+    draw.label(canvas, "Metal1", "out", 0.25, 0.25)
+    draw.label(canvas, "Metal1", "vss", 3.75, 0.25)
+    found = check(tmp_path, layout)
+    assert found == ["nets out, vss lie on one piece of metal at (0.000, 0.000) to (4.000, 0.500)"]
+
+
+def test_one_name_twice_on_one_piece_passes(tmp_path):
+    layout, top, canvas = draw.new()
+    canvas.box("Metal1", 0, 0, 4.0, 0.5)
+    draw.label(canvas, "Metal1", "out", 0.25, 0.25)
+    draw.label(canvas, "Metal1", "out", 3.75, 0.25)
+    assert check(tmp_path, layout) == []

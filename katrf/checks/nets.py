@@ -191,6 +191,15 @@ class NetCheck:
                                                                                         piece.box.bottom)), 1):
                     where = ", ".join(label.where for label in piece.labels)
                     found.append(f"  piece {number} at {piece.where}, labelled at {where}")
+        shared = {}
+        for name, group in pieces.items():
+            for piece in group:
+                shared.setdefault(piece.net.cluster_id, []).append((name, piece))
+        for cluster in sorted(shared, key=lambda key: (shared[key][0][1].box.left, shared[key][0][1].box.bottom)):
+            if len(shared[cluster]) > 1:
+                named = sorted(shared[cluster], key=lambda item: item[0])
+                found.append(f"nets {', '.join(name for name, _ in named)} lie on one piece of metal at "
+                             f"{named[0][1].where}")
         names = {piece.net.cluster_id: name for name, group in pieces.items() for piece in group}
         for what, nets in self.tied():
             if len(nets) > 1:
