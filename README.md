@@ -59,7 +59,7 @@ power, drive margin and common-mode purity at every level.
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending with its reason, which CI prints.
 
-Every package that pyproject.toml names (klayout, numpy, scikit-rf, matplotlib,
+Every package that pyproject.toml names (klayout, numpy, scipy, scikit-rf, matplotlib,
 pytest) is served by the package index, so none is replaced. psutil is listed
 too, because the kit's PCell library imports it.
 
