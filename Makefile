@@ -8,7 +8,7 @@ GDS := $(CASES:%=build/gds/%.gds)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds examples test klvs check-guards signoff characterise clean
+.PHONY: all gds examples test klvs check-guards check-nets check-ground signoff characterise clean
 
 all: gds examples build/extracted/cmcd_pa.merged.spice
 
@@ -37,7 +37,7 @@ build/extracted/cmcd_pa.merged.spice: build/gds/cmcd_pa.gds cells/cmcd_pa.spice 
 	$(SIGNOFF) extract signoff/cmcd_pa.toml cmcd_pa -D extracted=
 	$(PYTHON) -m katrf.netlist build/extracted/cmcd_pa.spice --out $@
 
-test: gds examples klvs check-guards
+test: gds examples klvs check-guards check-nets check-ground
 	$(PYTHON) -m pytest -q tests
 
 # resistor_one_bend is left out because the kit's deck reads a bent rppd longer than its PCell's l
@@ -53,6 +53,26 @@ check-guards: gds examples
 	$(PYTHON) -m katrf.checks.guard_rings build/gds/cmcd_pa.gds --groups layout/cmcd_pa.rings.toml || status=1; \
 	$(PYTHON) -m katrf.checks.guard_rings build/gds/pair_mirror.gds --groups examples/pair_mirror/rings.toml || status=1; \
 	exit $$status
+
+# metal, vias and poly alone: every labelled net and the metal on each substrate or well's taps in one piece
+check-nets: gds examples
+	@status=0; for gds in $(GDS) build/gds/pair_mirror.gds; do \
+	  $(PYTHON) -m katrf.checks.nets $$gds || status=1; \
+	done; \
+	exit $$status
+
+# the core's vss from Magic's resistance extraction: every two pins, and the switch pair's source bus to its
+# nearest pin within 0.1 ohm
+RC := build/rc
+SOURCE_BUS := -2,-14.14,2,-8.33
+check-ground: build/gds/cmcd_pa.gds
+	rm -rf $(RC) && mkdir -p $(RC)
+	sed -e 's/^parasitics = "c"/parasitics = "rc"/' signoff/cmcd_pa.toml > $(RC)/cmcd_pa_rc.toml
+	$(SIGNOFF) extract $(RC)/cmcd_pa_rc.toml cmcd_pa -D extracted= --out $(RC)/log --to $(RC)/out
+	$(PYTHON) -m katrf.measure.ground --netlist $(RC)/out/cmcd_pa.spice \
+	  --resext $(RC)/log/cells/cmcd_pa/rc/flat.res.ext --gds build/gds/cmcd_pa.gds --net vss \
+	  --point source_bus=$(SOURCE_BUS) --max-point 0.1 > $(RC)/ground.txt; \
+	  status=$$?; cat $(RC)/ground.txt; exit $$status
 
 build/klvs/cmcd_pa/done: build/gds/cmcd_pa.gds cells/cmcd_pa.spice katrf/klvs.py
 	$(PYTHON) -m katrf.klvs cmcd_pa build/gds/cmcd_pa.gds cells/cmcd_pa.spice build/klvs/cmcd_pa

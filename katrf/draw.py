@@ -90,7 +90,12 @@ def cut_positions(start, stop, size, space, enclosure):
     count = int(math.floor((room + space) / (size + space) + 1e-9))
     span = count * size + (count - 1) * space
     first = start + (stop - start - span) / 2 + size / 2
-    return [snap(first + index * (size + space)) for index in range(count)]
+
+    # every centre steps from one snapped first centre in whole nm, because rounding each centre on its own
+    # splits a half-grid tie both ways and leaves some spaces a grid step under the pitch
+    first_nm = math.floor(first * 1000 / kit.GRID_NM + 0.5 - 1e-6) * kit.GRID_NM
+    pitch_nm = round((size + space) * 1000)
+    return [round((first_nm + index * pitch_nm) / 1000, 6) for index in range(count)]
 
 
 def cut_array(canvas, layer, x0, y0, x1, y1, size, space, enclosure_x, enclosure_y):

@@ -1,5 +1,8 @@
 """Layout of the CMCD core, cmcd_pa, from the primitives of katrf."""
 
+import math
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from katrf import kit
@@ -125,20 +128,22 @@ def draw(layout):
             label(canvas, "Metal3", net, (x0 + x1) / 2, (y0 + y1) / 2)
     x0, y0, x1, y1 = moved(drivers["p"][1]["tail_bus"], drivers["p"][2])
     label(canvas, "Metal3", "tail", (x0 + x1) / 2, (y0 + y1) / 2)
-    inputs, inputs_trans, drops = input_capacitors(layout, canvas, drivers)
+    input_array, inputs, inputs_trans, drops = input_capacitors(layout, canvas, drivers)
 
     # bias and power-control rows below, joined through a band of Metal3 lines
     floor = min(inputs.dbbox().transformed(inputs_trans).bottom,
                 *(info[0].dbbox().transformed(info[2]).bottom for info in drivers.values()))
     band = Band(canvas, BAND_NETS, snap(floor - 3.0))
-    rows = bottom_rows(layout, canvas, band)
-    upper_columns(layout, canvas, band, drivers, inputs, inputs_trans)
     for net, drop in drops.items():
         band.column(net, drop)
+    rows = bottom_rows(layout, canvas, band)
+    upper_columns(layout, canvas, band, drivers, inputs, inputs_trans)
+    chosen = {}
     for side in ("p", "n"):
-        gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans)
+        gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans, chosen)
 
     heads = resistors_to_vss(layout, canvas, arrays, damper, damper_trans, drivers)
+    logic = logic_fanout(canvas, band)
 
     # the outer ring, and what ties to it
     ring = GuardRing(kind="ptap", names=("vss",), width=OUTER_RING_WIDTH)
@@ -154,7 +159,19 @@ def draw(layout):
         stack(canvas, (bottom[0], ring.outline[1], bottom[2], inner[1]), "Metal1", "Metal5")
     vss_links(layout, canvas, band, ring, drivers, rows, straps)
     band.finish()
-    labels(layout, canvas, output, pair_trans, arrays, coupling, coupling_trans, drivers, inputs, inputs_trans)
+
+    # the block's edge: every port on TopMetal2, vss on a frame around the ring
+    unpin(canvas, "Metal1", "vss")
+    ports = rf_ports(canvas, pair_trans, arrays, coupling_trans, input_array, inputs_trans) + \
+        supply_port(rows["supply_pad"]) + logic
+    edge = Edge(canvas, ring)
+    edge.spine(pair_trans)
+    for strap in straps:
+        edge.pin(("bottom", strap[0], strap[2]))
+    for port in ports:
+        edge.port(port)
+    edge.frame(ports)
+    labels(layout, canvas, coupling, coupling_trans)
     return top
 
 
@@ -220,7 +237,7 @@ def input_capacitors(layout, canvas, drivers):
         canvas.box("Metal3", drop[0], ref[1], drop[2], drop[3])
         canvas.box("Metal3", min(drop[0], near), ref[1], max(drop[2], near), ref[3])
         drops[net] = (drop[0], ref[1], drop[2], ref[3])
-    return cell, trans, drops
+    return array, cell, trans, drops
 
 
 def driver_group(layout, side):
@@ -426,20 +443,24 @@ def pmos(width, fingers, names, length=0.45, current=0.1):
     return Transistor(kind="pmos", width=width, fingers=fingers, length=length, current=current, names=names)
 
 
+# the outputs to g1p and g1n flank the reference diode, the row placed with the diode on the centre line
 REFERENCE_PMOS = [
-    pmos(0.5, 1, ("start", "pd", "vdd_drv"), length=10.0, current=0.05),
-    pmos(2.0, 1, ("pdb", "pd", "vdd_drv")),
-    pmos(20.0, 2, ("vp", "pdb", "vdd_drv")),
-    pmos(74.0, 10, ("vp", "vp", "vdd_drv"), length=1.0, current=0.3),
-    pmos(74.0, 10, ("vn", "vp", "vdd_drv"), length=1.0, current=0.3),
-    pmos(243.0, 27, ("g1p", "vp", "vdd_drv"), length=1.0, current=1.0),
-    pmos(243.0, 27, ("g1n", "vp", "vdd_drv"), length=1.0, current=1.0),
     pmos(250.0, 25, ("g5", "vp", "vdd_drv"), length=1.0, current=1.0),
-    pmos(46.0, 5, ("bias", "vp", "vdd_drv"), length=1.0, current=0.2),
+    pmos(2.0, 1, ("pdb", "pd", "vdd_drv")),
     pmos(4.0, 1, ("refc", "pd", "vdd_drv")),
+    pmos(243.0, 27, ("g1p", "vp", "vdd_drv"), length=1.0, current=1.0),
+    pmos(74.0, 10, ("vp", "vp", "vdd_drv"), length=1.0, current=0.3),
+    pmos(243.0, 27, ("g1n", "vp", "vdd_drv"), length=1.0, current=1.0),
+    pmos(74.0, 10, ("vn", "vp", "vdd_drv"), length=1.0, current=0.3),
+    pmos(0.5, 1, ("start", "pd", "vdd_drv"), length=10.0, current=0.05),
+    pmos(46.0, 5, ("bias", "vp", "vdd_drv"), length=1.0, current=0.2),
+    pmos(20.0, 2, ("vp", "pdb", "vdd_drv")),
 ]
+REFERENCE_DIODE = 4
 
+# the power-down pulls of g1p and g1n sit at the outer ends of row B, one in each half, mirrored
 REFERENCE_NMOS = [
+    nmos(4.0, 1, ("g1p", "pd", "vss")),
     nmos(54.0, 5, ("vn", "vn", "vss"), length=1.0, current=0.3),
     nmos(216.0, 24, ("vp", "vn", "rs"), length=1.0, current=0.3),
     nmos(2.0, 1, ("start", "vn", "vss")),
@@ -447,8 +468,6 @@ REFERENCE_NMOS = [
     nmos(1.0, 1, ("vn", "pd", "vss")),
     nmos(1.0, 1, ("start", "pd", "vss")),
     nmos(1.0, 1, ("pdb", "pd", "vss")),
-    nmos(4.0, 1, ("g1p", "pd", "vss")),
-    nmos(4.0, 1, ("g1n", "pd", "vss")),
     nmos(1.0, 1, ("g5", "pd", "vss")),
     nmos(6.0, 1, ("stack", "stack", "vss")),
     nmos(6.0, 1, ("vcas", "vcas", "stack")),
@@ -463,7 +482,7 @@ LEG_PMOS = [device for index in range(7) for device in (
 
 LEG_NMOS = [device for index in range(7) for device in (
     nmos(1.0, 1, (f"enb{index}", f"en{index}", "vss")),
-    nmos(1.0, 1, (f"cas{index}", f"enb{index}", "vss")))]
+    nmos(1.0, 1, (f"cas{index}", f"enb{index}", "vss")))] + [nmos(4.0, 1, ("g1n", "pd", "vss"))]
 
 
 BAND_PITCH = 0.8
@@ -535,14 +554,12 @@ class Band:
             box = (snap(min(xs) - 0.5), line, snap(max(xs) + 0.5), snap(line + width))
             self.canvas.box("Metal3", *box)
             middle = snap((box[0] + box[2]) / 2)
-            if net in PORTS:
-                self.canvas.pin("Metal3", net, snap(middle - 0.5), line, snap(middle + 0.5), box[3])
-            elif net not in SUPPLIES:
+            if net not in SUPPLIES:
                 label(self.canvas, "Metal3", net, middle, line + width / 2)
 
 
-PORTS = {"pd"} | {f"en{index}" for index in range(7)}
-# the supplies' pins are on their wide metal, never on a band line
+LOGIC = ["pd"] + [f"en{index}" for index in range(7)]
+# the supplies are labelled only at their pins on the edge, never on a band line
 SUPPLIES = {"vdd_drv", "vss"}
 
 
@@ -557,10 +574,12 @@ def bottom_rows(layout, canvas, band):
     placed = {}
     y = snap(band.bottom - 2.0)
 
-    # row A: the reference's pmos, centred
+    # row A: the reference's pmos, its diode on the centre line
     group, tracks, ring, rail = device_row(layout, "reference_p", REFERENCE_PMOS, "vdd_drv", "ntap")
     box = group.dbbox()
-    trans = place(canvas, group, snap(-(box.left + box.right) / 2), snap(y - box.top))
+    widths = [device.geometry["outline"][2] - device.geometry["outline"][0] for device in REFERENCE_PMOS]
+    diode = sum(width + ROW_SPACE for width in widths[:REFERENCE_DIODE]) + widths[REFERENCE_DIODE] / 2
+    trans = place(canvas, group, snap(-diode), snap(y - box.top))
     placed["reference_p"] = (group, tracks, trans)
 
     # vdd_drv reaches the reference's rail, which feeds every mirror of the bias, on TopMetal1
@@ -570,7 +589,7 @@ def bottom_rows(layout, canvas, band):
     stack(canvas, pad, "Metal2", "TopMetal1")
     top_pad = (pad[0], snap((y0 + y1) / 2 - 1.0), pad[2], snap((y0 + y1) / 2 + 1.0))
     canvas.box("TopMetal1", *top_pad)
-    canvas.pin("TopMetal1", "vdd_drv", *top_pad)
+    placed["supply_pad"] = top_pad
     band.block(pad)
     y = snap(y - box.height() - ROW_GAP_Y)
 
@@ -593,7 +612,7 @@ def bottom_rows(layout, canvas, band):
     placed["cap_bottoms"] = bias_passives(layout, canvas, band, snap(x - GROUP_SPACE), y)
 
     for name, entry in placed.items():
-        if name == "cap_bottoms":
+        if name in ("cap_bottoms", "supply_pad"):
             continue
         group, tracks, trans = entry
         for net, track in tracks.items():
@@ -697,21 +716,29 @@ def ring_pad(canvas, ring, x, side="bottom"):
     return box
 
 
-def gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans):
-    """The gate's power-down pull and its bias resistor, beside the coupling capacitor."""
+def gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans, chosen):
+    """The gate's power-down pull and its bias resistor, beside the coupling capacitor, the n side the
+    mirror image of the p side."""
     net = "gatep" if side == "p" else "gaten"
+    mirrored = side == "n"
     device = Transistor(kind="nmos", width=10.0, fingers=2, current=0.5, names=(net, "pd", "vss"))
     group, tracks, ring, _ = device_row(layout, f"pull_{side}", [device], "vss", "ptap")
     box = group.dbbox()
     array_box = coupling.dbbox().transformed(coupling_trans)
-    if side == "p":
-        x = snap(array_box.left - 3.0 - box.right)
+    if mirrored:
+        x = snap(array_box.right + 3.0 + box.right)
     else:
-        x = snap(array_box.right + 3.0 - box.left)
+        x = snap(array_box.left - 3.0 - box.right)
     y = snap(array_box.top - 12.0 - box.top)
-    trans = place(canvas, group, x, y)
-    band.column("pd", moved(tracks["pd"], trans))
-    band.column("vss", moved(tracks["vss"], trans))
+    trans = place(canvas, group, x, y, mirror_x=mirrored)
+
+    def column(name, shape):
+        prefer = -chosen[name] if mirrored else None
+        found = band.column(name, shape, prefer=prefer)
+        chosen[name] = found
+
+    column("pd", moved(tracks["pd"], trans))
+    column("vss", moved(tracks["vss"], trans))
 
     # the gate net reaches the pull's track from the TopMetal1 that feeds the pair's gate
     hub_y = snap(array_box.top - 6.0)
@@ -719,19 +746,20 @@ def gate_group(layout, canvas, band, side, pair_trans, coupling, coupling_trans)
     hub = (gate_track[0], hub_y, gate_track[2], snap(hub_y + 2.0))
     stack(canvas, hub, "Metal4", "TopMetal1")
     canvas.box("TopMetal1", hub[0], hub[1], hub[2], array_box.top)
-    jumper(canvas, snap(gate_track[0] + 0.5), gate_track, hub)
+    jumper(canvas, snap(gate_track[2] - 0.5) if mirrored else snap(gate_track[0] + 0.5), gate_track, hub)
 
     # the bias resistor under the pull, gate end up
     resistor = Resistor(width=2.0, length=10.3, current=1.0, names=("bias", net))
     cell = resistor.draw(layout, f"{TOP}_bias_resistor_{side}")
     rbox = cell.dbbox()
     group_box = group.dbbox().transformed(trans)
-    rx = snap((group_box.left + group_box.right) / 2 - (rbox.left + rbox.right) / 2)
-    rtrans = place(canvas, cell, rx, snap(group_box.bottom - 3.0 - rbox.top))
+    middle = (group_box.left + group_box.right) / 2
+    rx = snap(middle + (rbox.left + rbox.right) / 2) if mirrored else snap(middle - (rbox.left + rbox.right) / 2)
+    rtrans = place(canvas, cell, rx, snap(group_box.bottom - 3.0 - rbox.top), mirror_x=mirrored)
     upper = landing(canvas, pin(layout, cell, net, "Metal2", rtrans))
     lower = landing(canvas, pin(layout, cell, "bias", "Metal2", rtrans))
-    jumper(canvas, snap(upper[2] - 0.5), upper, hub)
-    band.column("bias", lower)
+    jumper(canvas, snap(upper[0] + 0.5) if mirrored else snap(upper[2] - 0.5), upper, hub)
+    column("bias", lower)
     return group
 
 
@@ -800,7 +828,7 @@ def resistors_to_vss(layout, canvas, arrays, damper, damper_trans, drivers):
         canvas.box("Metal5", near[0], load[1], near[2], near[3])
         to_ring.append(pin(layout, cell, "vss", "Metal2", trans))
 
-    # damper centre: resistor under the damper, vss end to the p driver's ring
+    # damper centre: resistor under the damper, vss end to both driver rings
     width = 2 * DAMPER.plan["width"] + DAMPER.gap
     bus = moved((0, DAMPER.geometry["bottom_bus"][0], width, DAMPER.geometry["bottom_bus"][1]), damper_trans)
     cell = DAMPER_RESISTOR.draw(layout, f"{TOP}_damper_resistor")
@@ -811,10 +839,10 @@ def resistors_to_vss(layout, canvas, arrays, damper, damper_trans, drivers):
     low = heads["vss"][0][1]
     stack(canvas, high, "Metal2", "Metal5")
     canvas.box("Metal5", high[0], high[1], high[2], bus[3])
-    _, info, group_trans = drivers["p"]
-    outline = moved(info["ring"], group_trans)
-    canvas.box("Metal1", low[0], outline[3] - 0.5, low[2], low[3])
-    canvas.box("Metal1", outline[2] - 0.5, outline[3] - 0.5, low[2], outline[3])
+    left = moved(drivers["p"][1]["ring"], drivers["p"][2])
+    right = moved(drivers["n"][1]["ring"], drivers["n"][2])
+    canvas.box("Metal1", low[0], left[3] - 0.5, low[2], low[3])
+    canvas.box("Metal1", left[2] - 0.5, left[3] - 0.5, right[0] + 0.5, left[3])
     cuts(canvas, "Via1", low[0], low[1], low[2], low[3], array=True)
     return to_ring
 
@@ -838,22 +866,296 @@ def tail_returns(layout, canvas, ring, drivers, band):
         strap = (snap(column - half), ring.outline[1], snap(column + half), jog_top)
         canvas.box("TopMetal1", *strap)
         stack(canvas, (strap[0], ring.outline[1], strap[2], inner[1]), "Metal1", "TopMetal1")
-        canvas.pin("TopMetal1", "vss", strap[0], ring.outline[1], strap[2], inner[1])
         drawn.append(strap)
     return drawn
 
 
-def labels(layout, canvas, output, pair_trans, arrays, coupling, coupling_trans, drivers, inputs, inputs_trans):
-    """Every port on metal in the top cell."""
-    pair_pins = pins(layout, output.layout().cell(f"{TOP}_switch"), pair_trans)
-    for net in ("outp", "outn", "vss"):
-        canvas.pin("TopMetal1", net, *pair_pins[net][0][1])
-    series, series_cell, series_trans = arrays["series"]
-    for net in ("loadp", "loadn"):
-        canvas.pin("Metal5", net, *pin(layout, series_cell, net, "Metal5", series_trans))
+def labels(layout, canvas, coupling, coupling_trans):
+    """The switch gates, which benches probe, on metal in the top cell; every other port is on the edge."""
     for net in ("gatep", "gaten"):
         canvas.pin("Metal5", net, *pin(layout, coupling, net, "Metal5", coupling_trans))
-    for net in ("drvp", "drvn"):
-        canvas.pin("TopMetal1", net, *pin(layout, coupling, net, "TopMetal1", coupling_trans))
-    for net in ("inp", "inn"):
-        canvas.pin("TopMetal1", net, *pin(layout, inputs, net, "TopMetal1", inputs_trans))
+
+
+# block edge
+FRAME = 6.0
+SPINE = 16.0
+EDGE_SPACE = 2.0
+GROUND_PIN = 6.0
+TIE = 3.0
+TIE_PITCH = 15.0
+TILE = 12.0
+TILE_GAP = 0.1
+TILE_CUTS = 4.0
+LANDING = 10.0
+RF_WIDTH = {"loadp": 10.0, "loadn": 10.0, "outp": 6.0, "outn": 6.0, "drvp": 6.0, "drvn": 6.0, "inp": 6.0,
+            "inn": 6.0}
+SUPPLY_WIDTH = 4.0
+LOGIC_WIDTH = 2.0
+LOGIC_PITCH = 4.5
+LOGIC_FIRST = -117.5
+LOGIC_CORRIDOR = -125.0
+LOGIC_JOG = -320.0
+
+
+@dataclass
+class Port:
+    """A port's TopMetal2 strap from its landing inside the block out to one side of the edge."""
+
+    net: str
+    side: str
+    low: float
+    high: float
+    reach: float
+    landing: tuple = None
+    ground: bool = True
+
+
+def mirrored(box):
+    return (-box[2], box[1], -box[0], box[3])
+
+
+def unpin(canvas, layer, net):
+    """Remove a net's pin boxes and labels on one layer of the top cell."""
+    texts = canvas.cell.shapes(kit.layer(canvas.layout, layer, kit.TEXT_DATATYPE))
+    boxes = canvas.cell.shapes(kit.layer(canvas.layout, layer, kit.PIN_DATATYPE))
+    for shape in list(texts.each()):
+        if shape.is_text() and shape.text_string == net:
+            point = shape.text.trans.disp
+            for box in list(boxes.each()):
+                if box.bbox().contains(point):
+                    boxes.erase(box)
+            texts.erase(shape)
+
+
+def rf_ports(canvas, pair_trans, arrays, coupling_trans, input_array, inputs_trans):
+    """The RF ports' landings, each on its own bus near the block's side, the n side mirrored."""
+    geometry = SWITCH.geometry
+    found = []
+
+    # switch drain, at the outer end of its bus
+    bus = moved((geometry["bus_left"], geometry["drain_bus"][0], geometry["bus_right"], geometry["drain_bus"][1]),
+                pair_trans)
+    landing = (bus[0], bus[1], snap(bus[0] + LANDING), bus[3])
+    found.append(Port("outp", "left", bus[1], snap(bus[1] + RF_WIDTH["outp"]), landing[2], landing))
+
+    # load, from the middle of the series capacitor's bottom bus up to the top side
+    series, _, series_trans = arrays["series"]
+    width = series.plan["width"]
+    bus = moved((0, series.geometry["bottom_bus"][0], width, series.geometry["bottom_bus"][1]), series_trans)
+    middle = snap((bus[0] + bus[2]) / 2)
+    half = RF_WIDTH["loadp"] / 2
+    landing = (snap(middle - half), bus[1], snap(middle + half), snap(bus[3] + 2.5))
+    found.append(Port("loadp", "top", landing[0], landing[2], bus[1], landing))
+
+    # driver output and input, at the outer end of the capacitor's top plate bus
+    for net, array, trans in (("drvp", COUPLING, coupling_trans), ("inp", input_array, inputs_trans)):
+        columns, strap = array.geometry["columns"], array.plan["strap"]
+        bus = moved((columns[0] + strap[0], array.geometry["top_bus"][0], columns[-1] + strap[1],
+                     array.geometry["top_bus"][1]), trans)
+        landing = (bus[0], snap(bus[1] - 2.5), snap(bus[0] + LANDING), bus[3])
+        found.append(Port(net, "left", landing[1], snap(landing[1] + RF_WIDTH[net]), landing[2], landing))
+
+    for port in list(found):
+        net = port.net[:-1] + "n"
+        if port.side == "left":
+            found.append(Port(net, "right", port.low, port.high, -port.reach, mirrored(port.landing)))
+        else:
+            found.append(Port(net, port.side, -port.high, -port.low, port.reach, mirrored(port.landing)))
+    return found
+
+
+def supply_port(pad):
+    """vdd_drv from the reference row's pad down to the bottom side."""
+    middle = snap((pad[0] + pad[2]) / 2)
+    half = SUPPLY_WIDTH / 2
+    return [Port("vdd_drv", "bottom", snap(middle - half), snap(middle + half), pad[3], pad)]
+
+
+def logic_fanout(canvas, band):
+    """pd and en0 to en6 from their band lines down a corridor at the left side to pads along the bottom.
+
+    Returns their ports, whose landings are stacked from Metal4 to TopMetal2."""
+    ports = []
+    for index, net in enumerate(LOGIC):
+        column = snap(LOGIC_CORRIDOR + index * (STUB + COLUMN_SPACE))
+        jog = snap(LOGIC_JOG - index * (TRACK_WIDTH + COLUMN_SPACE + 0.1))
+        pad_x = snap(LOGIC_FIRST + index * LOGIC_PITCH)
+        landing = (snap(pad_x - LOGIC_WIDTH / 2), snap(LOGIC_JOG - 26.0), snap(pad_x + LOGIC_WIDTH / 2),
+                   snap(LOGIC_JOG - 23.5))
+
+        # corridor column to the jog, Metal3 across, Metal4 down to the landing
+        shape = (snap(column - 0.5), jog, snap(column + 0.5), snap(jog + TRACK_WIDTH))
+        x = band.column(net, shape, prefer=column)
+        canvas.box("Metal3", snap(x - STUB / 2), jog, snap(pad_x + STUB / 2), snap(jog + TRACK_WIDTH))
+        down = (snap(pad_x - STUB / 2), landing[1], snap(pad_x + STUB / 2), snap(jog + TRACK_WIDTH))
+        canvas.box("Metal4", *down)
+        cuts(canvas, "Via3", down[0], jog, down[2], snap(jog + TRACK_WIDTH), side=True)
+        band.block(down)
+        stack(canvas, landing, "Metal4", "TopMetal2")
+        ports.append(Port(net, "bottom", landing[0], landing[2], landing[3], ground=False))
+    return ports
+
+
+class Edge:
+    """The frame of vss on TopMetal1 and TopMetal2 over the outer ring and out to the block's edge, the
+    ports' straps across it, and the pins."""
+
+    def __init__(self, canvas, ring):
+        self.canvas = canvas
+        self.ring = ring
+        self.outline = ring.outline
+        self.inner = ring.inner_edges[0]
+        x0, y0, x1, y1 = self.outline
+        self.edge = (snap(x0 - FRAME), snap(y0 - FRAME), snap(x1 + FRAME), snap(y1 + FRAME))
+        self.pins = []
+
+    def spine(self, pair_trans):
+        """TopMetal2 from the middle of the switch pair's source bus up to the top side, and from each end of
+        the bus out to its side, so that the pair's ground is the nearest pin's."""
+        geometry = SWITCH.geometry
+        low, high = geometry["source_bus"]
+        bus = moved((geometry["bus_left"], low, geometry["bus_right"], high), pair_trans)
+        drain = moved((geometry["bus_left"], *geometry["drain_bus"][:1], geometry["bus_right"],
+                       geometry["drain_bus"][1]), pair_trans)
+
+        # the bus doubled on TopMetal2 from end to end, the spine's landing apart from its cuts
+        half = SPINE / 2
+        self.canvas.box("TopMetal2", bus[0], bus[1], -bus[0], bus[3])
+        for box in ((bus[0], bus[1], snap(-half - TILE_GAP), bus[3]), (snap(half + TILE_GAP), bus[1], -bus[0], bus[3])):
+            stack(self.canvas, box, "TopMetal1", "TopMetal2")
+
+        # the spine lands on TopMetal1 grown up between the switches, short of the drain buses
+        stack(self.canvas, (-half, bus[1], half, snap(drain[1] - kit.rule("TM1_b"))), "TopMetal1", "TopMetal2")
+        self.canvas.box("TopMetal2", -half, bus[1], half, self.edge[3])
+        self.pin(("top", -half, half))
+        for side in ("left", "right"):
+            reach = (self.edge[0], bus[1], bus[0], bus[3]) if side == "left" else (-bus[0], bus[1], self.edge[2],
+                                                                                  bus[3])
+            self.canvas.box("TopMetal2", *reach)
+            self.pin((side, bus[1], bus[3]))
+
+    def port(self, port):
+        if port.landing is not None and port.ground:
+            stack(self.canvas, port.landing, "TopMetal1", "TopMetal2")
+        x0, y0, x1, y1 = self.edge
+        strap = {"left": (x0, port.low, port.reach, port.high), "right": (port.reach, port.low, x1, port.high),
+                 "top": (port.low, port.reach, port.high, y1), "bottom": (port.low, y0, port.high, port.reach)}
+        box = strap[port.side]
+        self.canvas.box("TopMetal2", *box)
+        self.canvas.pin("TopMetal2", port.net, *self.at_edge(port.side, port.low, port.high))
+
+    def at_edge(self, side, low, high):
+        """A pin box of the frame's depth on one side, from low to high along it."""
+        x0, y0, x1, y1 = self.edge
+        return {"left": (x0, low, snap(x0 + FRAME), high), "right": (snap(x1 - FRAME), low, x1, high),
+                "top": (low, snap(y1 - FRAME), high, y1), "bottom": (low, y0, high, snap(y0 + FRAME))}[side]
+
+    def pin(self, place):
+        self.pins.append(place)
+
+    def frame(self, ports):
+        canvas = self.canvas
+        ex0, ey0, ex1, ey1 = self.edge
+        ix0, iy0, ix1, iy1 = self.inner
+        sides = {"left": (ex0, ey0, ix0, ey1), "right": (ix1, ey0, ex1, ey1), "bottom": (ix0, ey0, ix1, iy0),
+                 "top": (ix0, iy1, ix1, ey1)}
+        for box in sides.values():
+            canvas.box("TopMetal1", *box)
+
+        # TopMetal2 everywhere but across the ports, tied to TopMetal1 wherever it lies
+        gaps = {side: [] for side in sides}
+        for port in ports:
+            gaps[port.side].append((snap(port.low - EDGE_SPACE), snap(port.high + EDGE_SPACE)))
+        # vss pins beside every port that needs its ground, the spine's first
+        for port in ports:
+            if port.ground:
+                self.pin((port.side, snap(port.low - EDGE_SPACE - GROUND_PIN), snap(port.low - EDGE_SPACE)))
+                self.pin((port.side, snap(port.high + EDGE_SPACE), snap(port.high + EDGE_SPACE + GROUND_PIN)))
+        drawn = []
+        for side, low, high in self.pins:
+            if any(side == other and low < top and high > bottom for other, bottom, top in drawn):
+                continue
+            drawn.append((side, low, high))
+            canvas.pin("TopMetal2", "vss", *self.across(sides[side], side, low, high))
+
+        # TopMetal2 everywhere but across the ports, on TopVia2 arrays in tiles that break at every pin, so
+        # that Magic's resistance network has a node inside each pin
+        for side, box in sides.items():
+            along = (box[1], box[3]) if side in ("left", "right") else (box[0], box[2])
+            breaks = sorted({value for other, low, high in drawn if other == side for value in (low, high)})
+            for start, stop in self.free(along, gaps[side]):
+                piece = self.across(box, side, start, stop)
+                if min(piece[2] - piece[0], piece[3] - piece[1]) < 2 * kit.rule("TM2_a"):
+                    continue
+                canvas.box("TopMetal2", *piece)
+                for low, high in self.tiles(start, stop, breaks):
+                    middle = (low + high) / 2
+                    low, high = max(low, snap(middle - TILE_CUTS / 2)), min(high, snap(middle + TILE_CUTS / 2))
+                    cuts(canvas, "TopVia2", *self.across(box, side, low, high), array=True)
+        self.ties([(side, low, high) for side, low, high in drawn])
+
+    @staticmethod
+    def across(box, side, low, high):
+        """The part of a side's box from low to high along the side, across its whole depth."""
+        return (box[0], low, box[2], high) if side in ("left", "right") else (low, box[1], high, box[3])
+
+    @staticmethod
+    def tiles(start, stop, breaks):
+        """Stretches from start to stop cut at every break and at least every TILE, a small gap apart, so
+        that the cut arrays of two tiles keep their space."""
+        points = [start] + [value for value in breaks if start < value < stop] + [stop]
+        found = []
+        for low, high in zip(points, points[1:]):
+            count = max(1, math.ceil((high - low) / TILE - 1e-9))
+            step = (high - low) / count
+            for index in range(count):
+                found.append((snap(low + index * step + TILE_GAP / 2), snap(low + (index + 1) * step - TILE_GAP / 2)))
+        return [(low, high) for low, high in found if high - low > 2 * TILE_GAP]
+
+    @staticmethod
+    def free(along, gaps):
+        start, stop = along
+        pieces = []
+        for low, high in sorted(gaps):
+            if low > start:
+                pieces.append((start, low))
+            start = max(start, high)
+        if start < stop:
+            pieces.append((start, stop))
+        return pieces
+
+    def ties(self, pins):
+        """Stacks from the ring's Metal1 to the frame's TopMetal1, one under each vss pin and the rest at a
+        pitch, each clear of every via already on the ring."""
+        canvas = self.canvas
+        layout = canvas.layout
+        taken = db.Region()
+        for name in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "Metal2", "Metal3", "Metal4", "Metal5"):
+            taken += db.Region(canvas.cell.begin_shapes_rec(kit.layer(layout, name)))
+        taken = taken.sized(kit.to_nm(1.0))
+        ox0, oy0, ox1, oy1 = self.outline
+        ix0, iy0, ix1, iy1 = self.inner
+        across = {"left": (ox0, ix0), "right": (ix1, ox1), "bottom": (oy0, iy0), "top": (iy1, oy1)}
+
+        def box(side, middle):
+            low, high = snap(middle - TIE / 2), snap(middle + TIE / 2)
+            start, stop = across[side]
+            return (start, low, stop, high) if side in ("left", "right") else (low, start, high, stop)
+
+        # a tie under each pin gives Magic's resistance network a node inside it
+        wanted = []
+        for side, low, high in pins:
+            middle = (low + high) / 2
+            offsets = [step * 0.5 for step in range(int((high - low - TIE) / 0.5) + 1)]
+            wanted.append([box(side, snap(middle + sign * offset)) for offset in offsets for sign in (1, -1)])
+        for side, (start, stop) in (("bottom", (ix0, ix1)), ("top", (ix0, ix1)), ("left", (iy0, iy1)),
+                                    ("right", (iy0, iy1))):
+            count = int((stop - start) // TIE_PITCH)
+            wanted += [[box(side, snap(start + (index + 0.5) * TIE_PITCH))] for index in range(count)]
+        for choices in wanted:
+            for choice in choices:
+                probe = db.Region(db.Box(*(kit.to_nm(value) for value in choice)))
+                if probe.interacting(taken).is_empty():
+                    stack(canvas, choice, "Metal1", "TopMetal1")
+                    taken += probe.sized(kit.to_nm(1.0))
+                    break

@@ -143,3 +143,9 @@ for group in ("reference_p", "reference_n", "legs_p", "legs_n", "pull_p", "pull_
     else:
         ring.draw(layout, group, group)
 ''')]})
+
+patch("core_ground_split",
+      "deliberate test bug: the switch pair's source bus is left off the vss frame, so the output stage's ground\n"
+      "meets the rest of vss only through the substrate, which both LVS decks take as one node.\n"
+      "make check-nets must fail on it.",
+      {LAYOUT: [("    edge.spine(pair_trans)\n", "")]})
