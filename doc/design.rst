@@ -23,6 +23,13 @@ with all its fingers, and the library adds everything around it:
 * port labels on metal: drains on TopMetal1, gates on Metal2, the common source on
   TopMetal1.
 
+A ring drawn around the pair is joined to the tie by ``join_ring``, a Metal1 strap
+1 um wide from the middle of the tie to the ring's nearest inner edge. Without it
+the ring and the tie would meet only through the substrate (or, for a pmos pair,
+through the well), which both LVS decks take as a join, so a missing strap would
+pass them. ``join_ring`` refuses a ring of the other tap kind, a ring on a net
+other than the source, and a ring that does not enclose the tie.
+
 Strap sizing
 ~~~~~~~~~~~~
 
@@ -142,7 +149,8 @@ capacitance driven with 1.1 V at 2.4 GHz, 16 mA RMS.
 
 Each cell has its layout parameters (layout.toml) or its layout script
 (layout.py), its ring groups (rings.toml) and a hand-written schematic in
-tests/cases. The nmos pairs, the array and the resistor lie in a ptap ring on vss.
+tests/cases. The nmos pairs, the array and the resistor lie in a ptap ring on vss,
+and each nmos pair's ring is joined in Metal1 to the pair's own tap by the build.
 The pmos pair lies in an ntap ring on vdd, joined in Metal1 to the pair's own tap,
 inside a ptap ring on vss. All nine are clean in signoff's DRC, LVS and
 extraction and in the guard-ring check, and all but resistor_one_bend in the kit's
@@ -451,20 +459,22 @@ guard_ring (tests/cases/guard_ring/layout.py) holds two groups, each a subcell, 
 an outer ptap ring on vss. The nmos group is a pair of sg13_hv_nmos (4 fingers of
 2 um) in a double ring, ptap on vss inside and ntap on vdd outside. The pmos group
 is a pair of sg13_hv_pmos of the same size in an ntap ring on vdd. Each group's
-inner ring is joined in Metal1 to the pair's own tap, and a Metal1 strap joins the
-two vdd rings. The group file declares both groups, the nmos group with both
-halves of its double ring (``tap = "ptap"``, ``outer = "ntap"``). The cell is
-clean in signoff's DRC, LVS and extraction and in the kit's KLayout LVS deck.
-signoff has no substrate model, so the ring's isolation is not measured and the
-cell has no characterisation row.
+inner ring is joined in Metal1 to the pair's own tap by ``join_ring``, and a Metal1
+strap joins the two vdd rings. A Metal2 bridge 1 um wide, with Via1 on the nmos
+group's ptap ring and on the outer ring, crosses the ntap half and joins the two
+ptap rings, so that every vss tap lies on one piece of metal. The group file
+declares both groups, the nmos group with both halves of its double ring
+(``tap = "ptap"``, ``outer = "ntap"``). The cell is clean in signoff's DRC, LVS
+and extraction and in the kit's KLayout LVS deck. signoff has no substrate model,
+so the ring's isolation is not measured and the cell has no characterisation row.
 
 Two fault entries in signoff/primitives.toml plant the ring faults of the plan in
 copies of this layout script. tests/faults/guard_ring_outer.patch leaves out the
-outer ring, and ``make check-guards`` prints the outer-ring finding.
-tests/faults/guard_ring_group.patch leaves out the nmos group's rings while its
-devices stay inside the outer ring, and the group-ring finding is printed. The
-distance rule alone does not see the second fault, because the outer ring then
-lies within 10 um of the nmos devices. Both were caught in the
+outer ring and its Metal2 bridge, and ``make check-guards`` prints the outer-ring
+finding. tests/faults/guard_ring_group.patch leaves out the nmos group's rings
+while its devices stay inside the outer ring, and the group-ring finding is
+printed. The distance rule alone does not see the second fault, because the outer
+ring then lies within 10 um of the nmos devices. Both were caught in the
 ``signoff run signoff/primitives.toml`` of 2026-12-23.
 
 Two more entries plant the misses of the guard-ring issue.
@@ -474,7 +484,8 @@ finding of the width band is printed. tests/faults/guard_ring_double_ntap.patch
 draws the nmos group's ring without its ntap half, and without the vdd strap to
 it, and the finding of the missing ntap ring is printed. The check as it was
 before the width band and the outer key passed both. All four entries were caught
-in the ``signoff run signoff/primitives.toml --only faults`` of 2026-12-24.
+in the ``signoff run signoff/primitives.toml --only faults`` of 2026-12-24, and
+again in a whole run of the same day with the patches written anew for the bridge.
 
 Capacitor array
 ---------------
@@ -2802,8 +2813,8 @@ gives the ring's drawn area and perimeter (``XT2 vdd well ntap1 a=63.16p
 p=252.64u``), which ``katrf.klvs`` passes on as A and P, because no w and l on
 the 5 nm grid give both. ngspice reads the kit's ntap1 as a fixed 262.8 ohm and
 ignores a and p. Where a ring is joined in metal to a pair's own ptap1, the deck
-sees that tap with both terminals on vss, and the schematic draws it so
-(tests/cases/guard_ring).
+sees that tap with both terminals on vss, and the schematic draws it so, with the
+bodies on vss (guard_ring and the three nmos switch pair cells).
 
 The KLayout deck exits with status 0 on a mismatch. ``make klvs`` passes a cell
 only when the deck exits 0 and its log says that the netlists match, and fails on

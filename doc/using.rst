@@ -58,10 +58,21 @@ A layout.toml draws one primitive as the top cell and the rings around it.
        SwitchPair must give
    * - ``[[ring]]``
      - one GuardRing with its parameters, drawn around all that is drawn before
-       it, so that a second ring encloses the first
+       it, so that a second ring encloses the first. The first ring around a
+       SwitchPair is joined in metal to the pair's tie, and must be of the tie's
+       kind (ptap for nmos, ntap for pmos) and on the source net. A second ring
+       of a kind already drawn is refused.
 
 A primitive drawn this way is the top cell, so its pins are already where LVS
 reads ports. tests/cases/switch_pair/layout.toml is a pair in one ptap ring.
+
+Taps on separate pieces of metal meet only through the substrate or their well,
+and both LVS decks take that as a join, so neither can tell a missing strap. The
+build therefore joins the first ring to a SwitchPair's tie itself, and refuses a
+ring that it cannot join. A second ptap ring around the first, for example, must be
+drawn and joined by a layout script. ``python -m katrf.checks.nets GDS`` follows
+metal, vias and poly alone and reports taps that lie on more than one piece of
+metal.
 
 Primitives
 ----------
@@ -131,6 +142,27 @@ of the first, which share one source bus and one substrate tie.
      - outp, outn, gatep, gaten, vss
      -
      - the two drains, the two gates and the common source
+
+A ring drawn around the pair is joined to its tie with ``join_ring``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Meaning
+   * - ``draw(layout, name)``
+     - draws the pair into a new cell and returns it
+   * - ``join_ring(layout, cell, ring, trans=None)``
+     - draws a 1 um Metal1 strap in ``cell`` from the middle of the tie to the
+       nearest inner edge of the innermost ring of ``ring``, a GuardRing drawn in
+       ``cell`` around the pair, and returns the strap's box in um. ``trans``
+       places the pair's cell in ``cell``, as ``katrf.route.place`` returns it
+   * - ``check_ring(ring)``
+     - refuses a ring that ``join_ring`` cannot join, one of another tap kind than
+       ``tie_kind`` (ptap for nmos, ntap for pmos) or on a net other than the source
+
+``join_ring`` also refuses a pair or a ring that is not drawn yet, and a ring whose
+inner edge does not enclose the tie.
 
 RatioedMirror
 ~~~~~~~~~~~~~
@@ -399,9 +431,9 @@ A script of one's own
 
 examples/pair_mirror/layout.py draws each group as a cell that holds the
 primitive's cell and a GuardRing drawn around it. The mirror's ring is joined in
-Metal1 to the mirror's source bus, and the pair's ring to the pair's tie. The
-pair's group lies 2 um to the right of the mirror's, the lower edges of the two
-rings level. The outer ring is drawn around both groups, and a Metal1 bar joins
+Metal1 to the mirror's source bus, and the pair's ring to the pair's tie by
+``join_ring``. The pair's group lies 2 um to the right of the mirror's, the lower
+edges of the two rings level. The outer ring is drawn around both groups, and a Metal1 bar joins
 each group's ring to it.
 
 The port labels of a placed primitive stay in its subcell, and so do those of a

@@ -77,14 +77,41 @@ def from_parameters(path, layout):
         parameters["names"] = tuple(parameters["names"])
     if not isinstance(rings, list) or not all(isinstance(ring, dict) for ring in rings):
         raise BuildError(f"ring {rings!r} is not a list of tables [[ring]]")
-    rings = [checked(GuardRing, ring, "ring.") for ring in rings]
+    rings = [GuardRing(**checked(GuardRing, ring, "ring.")) for ring in rings]
     device = kind(**parameters)
+    joined = joined_rings(device, rings)
     top = device.draw(layout, cell)
 
     # each ring encloses all that is drawn before it
-    for ring in rings:
-        GuardRing(**ring).draw(layout, top, top)
+    for index, ring in enumerate(rings):
+        ring.draw(layout, top, top)
+        if joined and index == 0:
+            device.join_ring(layout, top, ring)
     return top, device
+
+
+def joined_rings(device, rings):
+    """Refuse rings that cannot be joined in metal, and tell whether the first is joined to the primitive's tie.
+
+    Taps on separate metal meet only through the substrate or their well, where neither LVS deck
+    sees a missing join.
+    """
+    drawn = set()
+    for number, ring in enumerate(rings, 1):
+        if ring.kind in drawn:
+            where = "the substrate" if ring.kind == "ptap" else "the well"
+            raise BuildError(f"ring.kind {ring.kind!r} of ring {number}: a second {ring.kind} ring would meet "
+                             f"the first through {where} alone, and only a layout script can join them in metal")
+        drawn.add(ring.kind)
+        if ring.double:
+            drawn.add("ntap" if ring.kind == "ptap" else "ptap")
+    if not rings or not callable(getattr(device, "join_ring", None)):
+        return False
+    try:
+        device.check_ring(rings[0], prefix="ring.")
+    except ValueError as error:
+        raise BuildError(str(error)) from None
+    return True
 
 
 def from_script(path, layout):

@@ -4,6 +4,8 @@ import math
 import numbers
 from dataclasses import dataclass, field, fields
 
+import klayout.db as db
+
 from . import kit, straps
 from .devices import DEVICES, MIN_GATE_ROW, VIA_BETWEEN, count, cuts
 from .draw import Canvas, boxes, cut_positions, grid_length, snap
@@ -11,6 +13,8 @@ from .draw import Canvas, boxes, cut_positions, grid_length, snap
 STRIP_LAYERS = ("Metal1", "Metal2", "Metal3")
 BUS_LAYERS = ("Metal4", "Metal5", "TopMetal1")
 GATE_LAYERS = ("Metal1", "Metal2")
+TIE_KINDS = {"nmos": "ptap", "pmos": "ntap"}
+STRAP_WIDTH = 1.0
 
 
 class SwitchPairError(ValueError):
@@ -274,6 +278,56 @@ class SwitchPair:
                 canvas.box("Metal2", left, y0 + 0.12, right, y0 + 0.66)
                 cuts(canvas, "Via1", left, y0 + 0.12, right, y0 + 0.66, side=True)
                 cuts(canvas, "Via2", left, y0 + 0.12, right, y0 + 0.66, side=True)
+
+    # joining a ring
+    @property
+    def tie_kind(self):
+        return TIE_KINDS[self.kind]
+
+    def check_ring(self, ring, prefix="ring "):
+        """Refuse a ring that cannot be joined to the tie: another kind of tap, or another net."""
+        if ring.kind != self.tie_kind:
+            raise SwitchPairError(f"{prefix}kind {ring.kind!r}: the innermost ring must be {self.tie_kind}, "
+                                  f"the kind of the {self.kind} pair's tie")
+        if ring.names[0] != self.names[4]:
+            raise SwitchPairError(f"{prefix}names {list(ring.names)!r}: the innermost ring must be on the "
+                                  f"pair's source net {self.names[4]}, to which the tie is joined")
+
+    def join_ring(self, layout, cell, ring, trans=None):
+        """Join the innermost ring of a GuardRing drawn in cell around the pair to the pair's tie.
+
+        trans places the pair's cell in cell, as katrf.route.place returns it. The join is a
+        1 um Metal1 strap from the middle of the tie to the ring's nearest inner edge, and its
+        box in um is returned.
+        """
+        self.check_ring(ring)
+        if "tie" not in getattr(self, "geometry", {}):
+            raise SwitchPairError("the pair is not drawn yet, so it has no tie to join")
+        if not getattr(ring, "inner_edges", None):
+            raise SwitchPairError("the ring is not drawn yet, so it has no edge to join")
+        tie = db.DBox(*self.geometry["tie"]).transformed(trans or db.DCplxTrans())
+        x0, y0, x1, y1 = ring.inner_edges[0]
+        if not tie.inside(db.DBox(x0, y0, x1, y1)):
+            raise SwitchPairError(f"the ring's inner edge ({x0}, {y0}) to ({x1}, {y1}) does not enclose the "
+                                  f"pair's tie at ({tie.left:.3f}, {tie.bottom:.3f}) to "
+                                  f"({tie.right:.3f}, {tie.top:.3f})")
+
+        # the tie lies along the pair's outer edge, so the nearest side of the ring faces it
+        half = STRAP_WIDTH / 2
+        middle = tie.center()
+        gaps = {"bottom": tie.bottom - y0, "top": y1 - tie.top, "left": tie.left - x0, "right": x1 - tie.right}
+        if tie.width() >= tie.height():
+            side = min(("bottom", "top"), key=gaps.get)
+            x = snap(middle.x)
+            strap = (snap(x - half), y0, snap(x + half), snap(middle.y)) if side == "bottom" else \
+                (snap(x - half), snap(middle.y), snap(x + half), y1)
+        else:
+            side = min(("left", "right"), key=gaps.get)
+            y = snap(middle.y)
+            strap = (x0, snap(y - half), snap(middle.x), snap(y + half)) if side == "left" else \
+                (snap(middle.x), snap(y - half), x1, snap(y + half))
+        Canvas(layout, cell).box("Metal1", *strap)
+        return strap
 
     def report(self):
         plan = self.plan

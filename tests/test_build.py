@@ -8,6 +8,7 @@ import pytest
 
 from katrf import build, kit
 from katrf.cap_array import CapArray
+from katrf.checks import nets
 from katrf.mirror import RatioedMirror
 from katrf.resistor import Resistor
 from katrf.transistor import Transistor
@@ -26,6 +27,12 @@ finger_width = 2.0
 drain = 2.0
 source = 2.0
 gate = 0.5
+"""
+
+RING = """
+[[ring]]
+kind = "{kind}"
+names = {names}
 """
 
 SCRIPT = """\
@@ -74,6 +81,18 @@ def refused(path, capsys):
 ])
 def test_refused_parameter(tmp_path, capsys, text, words):
     line = refused(write(tmp_path, text.replace("{extra}", "")), capsys)
+    for word in words:
+        assert word in line
+
+
+@pytest.mark.parametrize("rings, words", [
+    ([("ntap", '["vss"]')], ["ring.kind 'ntap'", "the innermost ring must be ptap"]),
+    ([("ptap", '["vdd"]')], ["ring.names ['vdd']", "on the pair's source net vss"]),
+    ([("ptap", '["vss"]'), ("ptap", '["vss"]')], ["ring.kind 'ptap' of ring 2", "through the substrate alone"]),
+])
+def test_refused_ring(tmp_path, capsys, rings, words):
+    text = PAIR.format(extra="") + "".join(RING.format(kind=kind, names=names) for kind, names in rings)
+    line = refused(write(tmp_path, text), capsys)
     for word in words:
         assert word in line
 
@@ -147,3 +166,26 @@ def test_default_names_unique(make, name):
     cells = [device.draw(layout).name for _ in range(3)]
     assert cells == [name, f"{name}_2", f"{name}_3"]
     assert all("$" not in cell.name for cell in layout.each_cell() if not cell.is_pcell_variant())
+
+
+# rings joined in metal
+
+@pytest.mark.parametrize("text", [
+    PAIR.format(extra="") + RING.format(kind="ptap", names='["vss"]'),
+    PAIR.format(extra="") + '\n[[ring]]\nkind = "ptap"\ndouble = true\nnames = ["vss", "vdd"]\n',
+    PAIR.format(extra='kind = "pmos"\nnames = ["outp", "outn", "gatep", "gaten", "vdd"]')
+    + RING.format(kind="ntap", names='["vdd"]') + RING.format(kind="ptap", names='["vss"]'),
+])
+def test_pair_in_its_rings_is_one_piece(tmp_path, capsys, text):
+    out, _ = build.build(write(tmp_path, text), tmp_path / "gds")
+    assert nets.main([str(out)]) == 0
+    assert "pair: net check passed" in capsys.readouterr().out
+
+
+def test_primitive_without_a_tie_keeps_its_ring_apart(tmp_path):
+    text = 'cell = "mirror"\nprimitive = "RatioedMirror"\nreference = 1\noutput = 2\n' \
+        + RING.format(kind="ptap", names='["vss"]')
+    out, mirror = build.build(write(tmp_path, text), tmp_path / "gds")
+    assert not hasattr(mirror, "join_ring")
+    found, pieces = nets.NetCheck(out).findings()
+    assert found == [] and len(pieces["vss"]) == 1

@@ -1,9 +1,15 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
 from katrf import kit
+from katrf.build import build
 from katrf.checks.guard_rings import Check
+from katrf.checks.nets import NetCheck
 from katrf.guard_ring import GuardRing, RingError, min_width
+
+CELL = Path(__file__).resolve().parent / "cases" / "guard_ring"
 
 
 def new():
@@ -159,3 +165,27 @@ def test_contacts_keep_the_kit_spacing_on_a_crowded_side():
     contacts = db.Region(top.begin_shapes_rec(kit.layer(layout, "Cont")))
     assert contacts.space_check(kit.to_nm(kit.rule("Cnt_b"))).is_empty()
     assert ring.contact_count == 36
+
+
+def test_test_cell_joins_its_vss_rings_in_metal_apart_from_vdd(tmp_path):
+    path, _ = build(CELL / "layout.py", tmp_path)
+
+    # the check keeps the extracted nets that the pieces refer to
+    check = NetCheck(path)
+    found, pieces = check.findings()
+    assert found == []
+    assert len(pieces["vss"]) == 1 and len(pieces["vdd"]) == 1
+    assert pieces["vss"][0].net.cluster_id != pieces["vdd"][0].net.cluster_id
+
+    # the bridge crosses the nmos group's ntap half on Metal2, with Via1 on the two ptap rings alone
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    bridge = db.Region(top.begin_shapes_rec(kit.layer(layout, "Metal2"))).merged()
+    vias = db.Region(top.begin_shapes_rec(kit.layer(layout, "Via1")))
+    low = db.Region(top.begin_shapes_rec(kit.layer(layout, "Metal1"))).bbox().bottom
+    crossing = [polygon for polygon in bridge.each() if polygon.bbox().bottom == low]
+    assert len(crossing) == 1
+    ends = vias.interacting(db.Region(crossing[0]))
+    assert ends.count() == 4
+    assert len({box.bottom for box in (shape.bbox() for shape in ends.each())}) == 2

@@ -6,6 +6,10 @@ import pytest
 
 from katrf import kit
 from katrf.build import build
+from katrf.checks.nets import NetCheck
+from katrf.draw import Canvas, lift_labels, snap
+from katrf.guard_ring import GuardRing
+from katrf.route import place
 from katrf.straps import SizingError
 from katrf.switch_pair import Currents, SwitchPair, SwitchPairError
 
@@ -25,7 +29,7 @@ def built(tmp_path_factory):
         seconds = time.monotonic() - start
         layout = db.Layout()
         layout.read(str(path))
-        cells[name] = (layout, seconds)
+        cells[name] = (layout, seconds, path)
     return cells
 
 
@@ -123,7 +127,7 @@ def test_strip_current_limit():
 
 @pytest.mark.parametrize("name", ["switch_pair", "switch_pair_oneside"])
 def test_cell_and_ports(built, name):
-    layout, seconds = built[name]
+    layout, seconds, _ = built[name]
     assert seconds < 10
     assert [cell.name for cell in layout.top_cells()] == [name]
     top = layout.cell(name)
@@ -140,14 +144,14 @@ def test_cell_and_ports(built, name):
 
 
 def test_gate_contacts_both_ends(built):
-    layout, _ = built["switch_pair"]
+    layout, _, _ = built["switch_pair"]
     ends = gate_ends(layout, layout.cell("switch_pair"))
     assert len(ends) == FINGERS
     assert all(above and below for above, below in ends)
 
 
 def test_gate_contacts_one_end(built):
-    layout, _ = built["switch_pair_oneside"]
+    layout, _, _ = built["switch_pair_oneside"]
     ends = gate_ends(layout, layout.cell("switch_pair_oneside"))
     assert len(ends) == FINGERS
     assert all(above and not below for above, below in ends)
@@ -155,7 +159,7 @@ def test_gate_contacts_one_end(built):
 
 def test_drain_riser_width(built):
     # 10 mA over 12 drain strips is 0.833 mA on Metal3 alone, past 0.6 mA, so 0.833 / 2 = 0.42 um
-    layout, _ = built["switch_pair"]
+    layout, _, _ = built["switch_pair"]
     top = layout.cell("switch_pair")
     activ = region(layout, top, "Activ")
     risers = region(layout, top, "Metal3") - activ - region(layout, top, "Metal4")
@@ -172,3 +176,102 @@ def test_pmos_pair():
     assert not top.bbox().empty()
     assert not region(layout, top, "NWell").is_empty()
     assert len(gate_ends(layout, top)) == FINGERS
+
+
+# a ring joined to the tie
+
+def small_pair(kind="nmos", names=("outp", "outn", "gatep", "gaten", "vss")):
+    return SwitchPair(kind=kind, fingers=4, finger_width=2.0, currents=Currents(2.0, 2.0, 0.5), names=names)
+
+
+@pytest.mark.parametrize("name", ["switch_pair", "switch_pair_oneside"])
+def test_built_pair_and_ring_are_one_piece_of_vss(built, name):
+    _, _, path = built[name]
+    found, pieces = NetCheck(path).findings()
+    assert found == []
+    assert len(pieces["vss"]) == 1
+
+
+def test_ring_joined_at_the_middle_of_the_tie():
+    pair = small_pair()
+    layout = kit.new_layout()
+    top = pair.draw(layout, "pair")
+    ring = GuardRing(names=("vss",))
+    ring.draw(layout, top, top)
+    x0, y0, x1, _ = pair.geometry["tie"]
+    middle = snap((x0 + x1) / 2)
+    strap = pair.join_ring(layout, top, ring)
+    assert strap == pytest.approx((middle - 0.5, ring.inner_edges[0][1], middle + 0.5, y0 + 0.39))
+
+    # the ring, the strap and the tie are one shape of Metal1
+    metal = region(layout, top, "Metal1").merged()
+    joined = metal.interacting(db.Region(db.Box(*(kit.to_nm(value) for value in strap))))
+    assert joined.count() == 1
+    assert joined.bbox() == db.Box(*(kit.to_nm(value) for value in ring.outline))
+
+
+def test_ring_joined_to_a_placed_and_mirrored_pair(tmp_path):
+    pair = small_pair()
+    layout = kit.new_layout()
+    group = layout.create_cell("group")
+    trans = place(Canvas(layout, group), pair.draw(layout, "group_pair"), 10.0, 20.0, mirror_y=True)
+    ring = GuardRing(names=("vss",))
+    ring.draw(layout, group, group)
+    strap = pair.join_ring(layout, group, ring, trans)
+
+    # mirrored about its horizontal axis, the tie faces the ring's upper side
+    assert strap[3] == ring.inner_edges[0][3]
+    lift_labels(layout, group)
+    path = tmp_path / "group.gds"
+    layout.write(str(path))
+    found, pieces = NetCheck(path).findings()
+    assert found == []
+    assert len(pieces["vss"]) == 1
+
+
+def test_pmos_pair_joins_its_well_ring():
+    pair = small_pair("pmos", ("outp", "outn", "gatep", "gaten", "vdd"))
+    layout = kit.new_layout()
+    top = pair.draw(layout, "pair")
+    well = GuardRing(kind="ntap", names=("vdd",))
+    well.draw(layout, top, top)
+    assert pair.tie_kind == "ntap"
+    assert pair.join_ring(layout, top, well)[1] == well.inner_edges[0][1]
+
+
+@pytest.mark.parametrize("ring, words", [
+    (GuardRing(kind="ntap", names=("vss",)), "ring kind 'ntap': the innermost ring must be ptap"),
+    (GuardRing(names=("vdd",)), r"ring names \['vdd'\]: .* on the pair's source net vss"),
+])
+def test_ring_that_cannot_be_joined_is_refused(ring, words):
+    pair = small_pair()
+    with pytest.raises(SwitchPairError, match=words):
+        pair.check_ring(ring)
+    layout = kit.new_layout()
+    top = pair.draw(layout, "pair")
+    ring.draw(layout, top, top)
+    with pytest.raises(SwitchPairError, match=words):
+        pair.join_ring(layout, top, ring)
+
+
+def test_join_refused_before_drawing():
+    pair = small_pair()
+    layout = kit.new_layout()
+    ring = GuardRing(names=("vss",))
+    with pytest.raises(SwitchPairError, match="pair is not drawn yet"):
+        pair.join_ring(layout, layout.create_cell("top"), ring)
+    top = pair.draw(layout, "pair")
+    with pytest.raises(SwitchPairError, match="ring is not drawn yet"):
+        pair.join_ring(layout, top, ring)
+
+
+def test_join_refused_for_a_ring_elsewhere():
+    pair = small_pair()
+    layout = kit.new_layout()
+    top = pair.draw(layout, "pair")
+    ring = GuardRing(names=("vss",))
+    ring.draw(layout, top, (100.0, 0.0, 110.0, 10.0))
+    metal = region(layout, top, "Metal1").count()
+    with pytest.raises(SwitchPairError, match="does not enclose the pair's tie"):
+        pair.join_ring(layout, top, ring)
+    assert region(layout, top, "Metal1").count() == metal

@@ -36,11 +36,7 @@ def pair_group(layout, name):
     canvas.place(pair.draw(layout, f"{name}_core"))
     ring = GuardRing(kind="ptap", names=("vss",))
     ring.draw(layout, group, group)
-
-    # ring to the pair's own tap at the middle of the pair
-    x0, y0, x1, _ = pair.geometry["tie"]
-    middle = snap((x0 + x1) / 2)
-    canvas.box("Metal1", middle - 0.5, ring.inner_edges[0][1], middle + 0.5, snap(y0 + 0.39))
+    pair.join_ring(layout, group, ring)
     return group, ring
 
 

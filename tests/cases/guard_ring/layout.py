@@ -2,24 +2,22 @@
 
 from katrf.draw import Canvas, lift_labels, snap
 from katrf.guard_ring import GuardRing
+from katrf.route import stack
 from katrf.switch_pair import Currents, SwitchPair
 
 GAP = 2.0
+BRIDGE = 1.0
 
 
 def pair_group(layout, name, kind, names, ring):
-    """A group cell holding a small switch pair and its rings, each ring joined to the pair's tap."""
+    """A group cell holding a small switch pair and its rings, the innermost ring joined to the pair's tap."""
     pair = SwitchPair(kind=kind, fingers=4, finger_width=2.0, gate_contacts="both", names=names,
                       currents=Currents(2.0, 2.0, 0.5))
     group = layout.create_cell(name)
     canvas = Canvas(layout, group)
     canvas.place(pair.draw(layout, f"{name}_pair"))
     ring.draw(layout, group, group)
-
-    # the innermost ring reaches the pair's tap at the middle of the pair
-    x0, y0, x1, y1 = pair.geometry["tie"]
-    middle = snap((x0 + x1) / 2)
-    canvas.box("Metal1", middle - 0.5, ring.inner_edges[0][1], middle + 0.5, snap(y0 + 0.39))
+    pair.join_ring(layout, group, ring)
     return group, ring
 
 
@@ -43,6 +41,17 @@ def draw(layout):
     low = nmos_box[1]
     canvas.box("Metal1", snap(nmos_box[2] - width), low, snap(pmos_box[0] + x + width), snap(low + width))
 
-    GuardRing(kind="ptap", names=("vss",)).draw(layout, top, top)
+    outer = GuardRing(kind="ptap", names=("vss",))
+    outer.draw(layout, top, top)
+
+    # the outer ring reaches the nmos group's ptap ring across its ntap half on Metal2
+    middle = snap((nmos_box[0] + nmos_box[2]) / 2)
+    x0, x1 = middle - BRIDGE / 2, middle + BRIDGE / 2
+    inner_low, outer_low = nmos_ring.inner_edges[0][1], outer.inner_edges[0][1]
+    bottom = snap(outer_low - outer.width)
+    stack(canvas, (x0, snap(inner_low - nmos_ring.width), x1, inner_low), "Metal1", "Metal2")
+    stack(canvas, (x0, bottom, x1, outer_low), "Metal1", "Metal2")
+    canvas.box("Metal2", x0, bottom, x1, inner_low)
+
     lift_labels(layout, top)
     return top
