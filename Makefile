@@ -56,7 +56,7 @@ check-guards: gds examples
 
 # metal, vias and poly alone: every labelled net and the metal on each substrate or well's taps in one piece
 check-nets: gds examples
-	@status=0; for gds in $(GDS) build/gds/pair_mirror.gds; do \
+	@status=0; for gds in $(GDS) build/gds/cmcd_pa.gds build/gds/pair_mirror.gds; do \
 	  $(PYTHON) -m katrf.checks.nets $$gds || status=1; \
 	done; \
 	exit $$status

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
 
 from katrf import kit  # noqa: E402
+from katrf.draw import cut_positions  # noqa: E402
 from katrf.straps import METALS  # noqa: E402
 from katrf.switch_pair import Currents, SwitchPair  # noqa: E402
 
@@ -144,3 +145,36 @@ for name, value in zip(("low", "high"), strap_r):
     show("  Q of tank C with it alone", tank_x / value, "")
     show("  as R across the drains (Q X_C)", tank_x ** 2 / value * 1e-3, "kohm")
 show("chokes' R across the drains at Q = 10", 10 * choke_x, "ohm")
+
+# vss: the spine from the middle of the source bus to the top side's middle pin, and the frame
+core = kit.new_layout()
+cmcd_pa.draw(core)
+source_low, source_high = pair.geometry["source_bus"]
+drain_low = pair.geometry["drain_bus"][0]
+landing_height = drain_low - kit.rule("TM1_b") - source_low
+size, space, enclosure, _ = kit.cut_rules("TopVia2", array=True)
+landing_cuts = len(cut_positions(0, cmcd_pa.SPINE, size, space, enclosure)) * \
+    len(cut_positions(0, landing_height, size, space, enclosure))
+# via6 of the kit's Magic extraction rules, 1100 mohm a cut
+topvia2_ohm = 1.1
+top = core.top_cell().dbbox().top
+spine_length = top - cmcd_pa.FRAME / 2 - (source_low + landing_height / 2)
+spine_r = METALS["TopMetal2"].sheet_mohm * 1e-3 * spine_length / cmcd_pa.SPINE
+frame_sheet = parallel_sheet(("TopMetal1", "TopMetal2"))
+frame_width = cmcd_pa.FRAME + cmcd_pa.OUTER_RING_WIDTH
+box = core.top_cell().dbbox()
+# top middle to a bottom pin at x = 80 round either side, the ports' gaps in TopMetal2 left out
+near = box.width() / 2 + box.height() + (box.width() / 2 - 80)
+far = box.width() / 2 + box.height() + (box.width() / 2 + 80)
+frame_r = 1 / sum(1 / (frame_sheet * length / frame_width) for length in (near, far))
+
+print()
+print("vss, source bus to the top side's middle pin, and the frame")
+show("spine landing, TopVia2 cuts", landing_cuts, "")
+show("R of the landing's cuts", topvia2_ohm / landing_cuts * 1e3, "mohm")
+show("spine length, landing middle to pin middle", spine_length, "um")
+show("R of the spine, TopMetal2", spine_r * 1e3, "mohm")
+show("source bus middle to top middle pin", (topvia2_ohm / landing_cuts + spine_r) * 1e3, "mohm")
+show("frame width, TopMetal1 and TopMetal2", frame_width, "um")
+show("frame sheet, the two in parallel", frame_sheet * 1e3, "mohm/sq")
+show("top middle pin to bottom pin at x = 80", frame_r * 1e3, "mohm")

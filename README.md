@@ -19,8 +19,10 @@ On a fresh machine, from the repository root:
 (`pip install -e .` in a virtual environment; `.ci/run` makes one in `.venv`),
 and the kit under `$PDK_ROOT/ihp-sg13g2`. katrf refuses to draw when PDK names
 another kit, so PDK must be unset or ihp-sg13g2 (the Makefile sets it). `make test` also runs the kit's KLayout
-LVS deck on every test cell and on the core (`make klvs`) and the guard-ring
-check on every layout (`make check-guards`), and `make signoff` runs both sign-off
+LVS deck on every test cell and on the core (`make klvs`), the guard-ring
+check (`make check-guards`) and the net check (`make check-nets`, metal, vias and
+poly alone) on every layout, and the core's ground resistance from Magic's
+resistance extraction (`make check-ground`). `make signoff` runs both sign-off
 configurations. `make characterise` runs the full input sweep of the core, from
 20 dB below to 6 dB above the rated drive at tt, ss and ff, outside CI.
 
@@ -70,8 +72,8 @@ too, because the kit's PCell library imports it.
 | katrf/ | kit access, strap sizing, the primitives and the hand analysis (katrf/hand.py) |
 | katrf/route.py | wires, via stacks and pin look-up for layout scripts |
 | katrf/netlist.py | joins the parallel fingers of Magic's netlist of the core |
-| katrf/checks/ | the guard-ring check |
-| katrf/measure/ | post scripts of the benches and the study's measurements |
+| katrf/checks/ | the guard-ring check and the net check |
+| katrf/measure/ | post scripts of the benches, the study's measurements and the ground resistance |
 | tests/cases/ | test cells: layout parameters or scripts, ring groups and hand-written schematics |
 | tests/faults/ | deliberate test bugs that signoff's fault entries plant |
 | cells/ | the hand-written schematic of the core, cmcd_pa |
