@@ -625,7 +625,8 @@ def bottom_rows(layout, canvas, band):
 
 
 ROW_GAP_Y = 3.0
-SUPPLY_PAD = 6.0
+# narrow, so that the columns from the rows below find room on either side of it
+SUPPLY_PAD = 4.0
 GROUP_SPACE = 4.0
 RESISTOR_SOURCE = Resistor(width=2.0, length=3.6, current=0.3, names=("rs", "vss"))
 RESISTOR_CASCODE = Resistor(width=2.0, length=5.0, current=0.1, names=("refc", "vcas"))
@@ -649,10 +650,11 @@ def bias_passives(layout, canvas, band, right_edge, top):
         box = cell.dbbox()
         trans = place(canvas, cell, snap(x - box.right), snap(top - box.top))
         x = snap(x - box.width() - 10.0)
+        # each column keeps to the pad's right end, clear of the centre where the cascode gate columns drop
         for net in resistor.names:
             pad = landing(canvas, pin(layout, cell, net, "Metal2", trans))
             if net in band.lines:
-                band.column(net, pad)
+                band.column(net, pad, prefer=pad[2])
     caps = BIAS_CAPACITORS.draw(layout, f"{TOP}_bias_capacitors")
     box = caps.dbbox()
     trans = place(canvas, caps, snap(x - box.right), snap(top - box.top))
