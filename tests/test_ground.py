@@ -175,6 +175,10 @@ def test_refuses_a_garbled_point(tmp_path, capsys, text):
     assert "point" in refusal(tmp_path, capsys, None, "--point", text)
 
 
+def test_refuses_a_point_on_a_layer(tmp_path, capsys):
+    assert "names a layer" in refusal(tmp_path, capsys, None, "--point", "tap=Metal1:9,-1,11,1")
+
+
 def test_refuses_a_garbled_limit(tmp_path, capsys):
     assert "--max-point" in refusal(tmp_path, capsys, None, "--max-point", "abc")
 

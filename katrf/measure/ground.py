@@ -6,7 +6,8 @@ tells which of Magic's nodes belong to the net, because it names them
 NET__BASEPIECE after Magic's BASE.PIECE. Pins are the labelled pin boxes of the
 net in the GDS top cell, and a pin or a point stands for every node inside its
 box, joined. Nodes carry no layer, so a box takes the nodes of every layer
-under it.
+under it. katrf.measure.ground_metal gives the same figures from the metal and
+vias alone.
 """
 
 import argparse
@@ -58,6 +59,7 @@ class Box:
     y0: float
     x1: float
     y1: float
+    layer: str = None
 
     def holds(self, x, y, margin=1e-6):
         return self.x0 - margin <= x <= self.x1 + margin and self.y0 - margin <= y <= self.y1 + margin
@@ -190,21 +192,34 @@ def read_pins(path, net):
             if any(box.contains(point) for point in points):
                 unit = box.to_dtype(layout.dbu)
                 centre = unit.center()
-                found.append(Box(f"{name} ({centre.x:g}, {centre.y:g})", unit.left, unit.bottom, unit.right, unit.top))
+                found.append(Box(f"{name} ({centre.x:g}, {centre.y:g})", unit.left, unit.bottom, unit.right, unit.top,
+                                 name))
     return found
 
 
 def parse_point(text):
-    """NAME=x0,y0,x1,y1 in um."""
-    match = re.fullmatch(r"([\w.-]+)=(.*)", text)
-    values = match.group(2).split(",") if match else []
+    """NAME=x0,y0,x1,y1 or NAME=LAYER:x0,y0,x1,y1 in um."""
+    match = re.fullmatch(r"([\w.-]+)=(?:(\w+):)?(.*)", text)
+    values = match.group(3).split(",") if match else []
     try:
         x0, y0, x1, y1 = (float(value) for value in values)
     except ValueError:
-        raise GroundError(f"point {text!r} is not NAME=x0,y0,x1,y1") from None
+        raise GroundError(f"point {text!r} is not NAME=x0,y0,x1,y1 or NAME=LAYER:x0,y0,x1,y1") from None
     if not all(math.isfinite(value) for value in (x0, y0, x1, y1)) or x0 >= x1 or y0 >= y1:
         raise GroundError(f"point {text!r} is not a box with x0 < x1 and y0 < y1")
-    return Box(match.group(1), x0, y0, x1, y1)
+    return Box(match.group(1), x0, y0, x1, y1, match.group(2))
+
+
+def parse_limit(text):
+    if text is None:
+        return None
+    try:
+        limit = float(text)
+    except ValueError:
+        raise GroundError(f"--max-point {text!r} is not a number") from None
+    if not math.isfinite(limit) or limit < 0:
+        raise GroundError(f"--max-point {text!r} is not a resistance")
+    return limit
 
 
 # the net's network
@@ -252,63 +267,77 @@ class Network:
             columns.append(index[words[b]])
             conductances.append(1 / ohms)
         self.resistor_count = len(conductances)
-        size = len(self.names)
-        rows, columns = numpy.array(rows), numpy.array(columns)
-        conductances = numpy.array(conductances)
-        across = coo_matrix((numpy.concatenate([-conductances, -conductances]),
-                             (numpy.concatenate([rows, columns]), numpy.concatenate([columns, rows]))),
-                            shape=(size, size))
-        diagonal = numpy.bincount(rows, conductances, size) + numpy.bincount(columns, conductances, size)
-        self.laplacian = (across + coo_matrix((diagonal, (numpy.arange(size), numpy.arange(size))),
-                                              shape=(size, size))).tocsr()
+        self.laplacian = laplacian(len(self.names), rows, columns, conductances)
 
     def inside(self, box):
         return sorted({number for number, x, y in self.places if box.holds(x, y)})
 
     def resistance(self, source, sink):
-        """Ohms from the joined source nodes to the joined sink nodes, or None with no resistive path."""
-        source, sink = set(source), set(sink)
-        if not source or not sink:
-            raise GroundError("a group of no node")
-        if source & sink:
-            return 0.0
+        return resistance(self.laplacian, source, sink)
 
-        # join each group into one node, the sink last
-        size = len(self.names)
-        kept = [number for number in range(size) if number not in source and number not in sink]
-        target = numpy.empty(size, dtype=int)
-        target[kept] = numpy.arange(len(kept))
-        target[list(source)] = len(kept)
-        target[list(sink)] = len(kept) + 1
-        joined = len(kept) + 2
-        projection = csr_matrix((numpy.ones(size), (target, numpy.arange(size))), shape=(joined, size))
-        reduced = (projection @ self.laplacian @ projection.T).tocsr()
 
-        _, component = connected_components(reduced, directed=False)
-        if component[joined - 2] != component[joined - 1]:
-            return None
-        members = numpy.flatnonzero(component == component[joined - 1])[:-1]
-        matrix = reduced[members][:, members].tocsc()
-        current = numpy.zeros(len(members))
-        current[-1] = 1.0
-        voltage = spsolve(matrix, current)
-        ohms = float(voltage[-1])
-        if not math.isfinite(ohms) or ohms <= 0:
-            raise GroundError(f"the solve gave {ohms!r} ohm")
-        return ohms
+def laplacian(size, rows, columns, conductances):
+    """The conductance matrix of resistors between nodes rows[k] and columns[k]."""
+    rows, columns = numpy.asarray(rows, dtype=int), numpy.asarray(columns, dtype=int)
+    conductances = numpy.asarray(conductances, dtype=float)
+    across = coo_matrix((numpy.concatenate([-conductances, -conductances]),
+                         (numpy.concatenate([rows, columns]), numpy.concatenate([columns, rows]))),
+                        shape=(size, size))
+    diagonal = numpy.bincount(rows, conductances, size) + numpy.bincount(columns, conductances, size)
+    return (across + coo_matrix((diagonal, (numpy.arange(size), numpy.arange(size))), shape=(size, size))).tocsr()
+
+
+def resistance(matrix, source, sink):
+    """Ohms from the joined source nodes to the joined sink nodes, or None with no resistive path."""
+    source, sink = set(source), set(sink)
+    if not source or not sink:
+        raise GroundError("a group of no node")
+    if source & sink:
+        return 0.0
+
+    # join each group into one node, the sink last
+    size = matrix.shape[0]
+    kept = [number for number in range(size) if number not in source and number not in sink]
+    target = numpy.empty(size, dtype=int)
+    target[kept] = numpy.arange(len(kept))
+    target[list(source)] = len(kept)
+    target[list(sink)] = len(kept) + 1
+    joined = len(kept) + 2
+    projection = csr_matrix((numpy.ones(size), (target, numpy.arange(size))), shape=(joined, size))
+    reduced = (projection @ matrix @ projection.T).tocsr()
+
+    _, component = connected_components(reduced, directed=False)
+    if component[joined - 2] != component[joined - 1]:
+        return None
+    members = numpy.flatnonzero(component == component[joined - 1])[:-1]
+    reduced = reduced[members][:, members].tocsc()
+    current = numpy.zeros(len(members))
+    current[-1] = 1.0
+    voltage = spsolve(reduced, current)
+    ohms = float(voltage[-1])
+    if not math.isfinite(ohms) or ohms <= 0:
+        raise GroundError(f"the solve gave {ohms!r} ohm")
+    return ohms
 
 
 # measurement
 
-def measure(netlist, resext, gds, net, points=()):
-    extraction = read_resext(resext)
-    network = Network(extraction, read_netlist_nodes(netlist), net, str(netlist))
-    pins = read_pins(gds, net)
+def check_ports(gds, net, pins, points):
     if len(pins) < 2:
         raise GroundError(f"{gds}: net {net} has {len(pins)} pin{'' if len(pins) == 1 else 's'}, two are needed")
     names = [point.name for point in points]
     if len(set(names)) != len(names):
         raise GroundError("two points of one name")
+
+
+def measure(netlist, resext, gds, net, points=()):
+    layered = [point.name for point in points if point.layer]
+    if layered:
+        raise GroundError(f"point {layered[0]} names a layer, which Magic's nodes do not carry")
+    extraction = read_resext(resext)
+    network = Network(extraction, read_netlist_nodes(netlist), net, str(netlist))
+    pins = read_pins(gds, net)
+    check_ports(gds, net, pins, points)
 
     pin_nodes, point_nodes = [], []
     for kind, boxes, found in (("pin", pins, pin_nodes), ("point", points, point_nodes)):
@@ -317,16 +346,21 @@ def measure(netlist, resext, gds, net, points=()):
             if not found[-1]:
                 raise GroundError(f"{kind} {box.name} at ({box.x0:g}, {box.y0:g}) to ({box.x1:g}, {box.y1:g}) "
                                   f"holds no node of {net}")
+    pairs, nearest = compare(network.resistance, net, pins, points, pin_nodes, point_nodes)
+    return Result(net, len(network.names), network.resistor_count, pins, pairs, nearest)
 
+
+def compare(resistance, net, pins, points, pin_nodes, point_nodes):
+    """Every two pins, and each point to its nearest pin, refusing any pair without a path."""
     pairs, open_pairs = [], []
     for first in range(len(pins)):
         for second in range(first + 1, len(pins)):
-            ohms = network.resistance(pin_nodes[first], pin_nodes[second])
+            ohms = resistance(pin_nodes[first], pin_nodes[second])
             (open_pairs if ohms is None else pairs).append((pins[first].name, pins[second].name, ohms))
 
     nearest = []
     for point, nodes in zip(points, point_nodes):
-        found = [(network.resistance(nodes, pin_nodes[number]), pin.name) for number, pin in enumerate(pins)]
+        found = [(resistance(nodes, pin_nodes[number]), pin.name) for number, pin in enumerate(pins)]
         open_pairs += [(point.name, name, None) for ohms, name in found if ohms is None]
         reached = [(ohms, name) for ohms, name in found if ohms is not None]
         if reached:
@@ -338,7 +372,7 @@ def measure(netlist, resext, gds, net, points=()):
         count = len(open_pairs) - 1
         more = f" and {count} more pair{'s' if count > 1 else ''}" if count else ""
         raise GroundError(f"no resistive path in {net} between {first} and {second}{more}")
-    return Result(net, len(network.names), network.resistor_count, pins, pairs, nearest)
+    return pairs, nearest
 
 
 def table(result):
@@ -352,6 +386,16 @@ def table(result):
         lines += ["", f"{'point':<{width}}  {'nearest pin':<{width}}  ohm"]
         lines += [f"{point:<{width}}  {pin:<{width}}  {ohms:.6g}" for point, pin, ohms in result.points]
     return "\n".join(lines)
+
+
+def report(result, limit):
+    """The table on stdout, a line on stderr for each point over the limit, and the exit status."""
+    print(table(result))
+    over = [(point, pin, ohms) for point, pin, ohms in result.points if limit is not None and ohms > limit]
+    for point, pin, ohms in over:
+        print(f"ground: point {point} is {ohms:.6g} ohm from {pin}, over {limit:g} ohm", file=sys.stderr)
+    return 1 if over else 0
+
 
 
 class Parser(argparse.ArgumentParser):
@@ -370,25 +414,13 @@ def main(argv=None):
     parser.add_argument("--max-point", help="greatest resistance of a point to its nearest pin, in ohm")
     try:
         args = parser.parse_args(argv)
-        limit = None
-        if args.max_point is not None:
-            try:
-                limit = float(args.max_point)
-            except ValueError:
-                raise GroundError(f"--max-point {args.max_point!r} is not a number") from None
-            if not math.isfinite(limit) or limit < 0:
-                raise GroundError(f"--max-point {args.max_point!r} is not a resistance")
+        limit = parse_limit(args.max_point)
         points = [parse_point(text) for text in args.point]
         result = measure(args.netlist, args.resext, args.gds, args.net, points)
     except GroundError as error:
         print(f"ground: {error}", file=sys.stderr)
         return 2
-
-    print(table(result))
-    over = [(point, pin, ohms) for point, pin, ohms in result.points if limit is not None and ohms > limit]
-    for point, pin, ohms in over:
-        print(f"ground: point {point} is {ohms:.6g} ohm from {pin}, over {limit:g} ohm", file=sys.stderr)
-    return 1 if over else 0
+    return report(result, limit)
 
 
 if __name__ == "__main__":

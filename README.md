@@ -48,6 +48,16 @@ runs in spec/table.md and spec/values.csv there. `make characterise` leaves its
 table in build/signoff/characterise.sim.sweep/spec/table.md, with the output
 power, drive margin and common-mode purity at every level.
 
+The core's vss resistance can also be read from its metal and vias alone, with
+no extraction run, by
+
+    python -m katrf.measure.ground_metal --gds build/gds/cmcd_pa.gds --net vss \
+      --point source_bus=TopMetal2:-2,-14.14,2,-8.33
+
+It prints the table of `make check-ground` from KLayout's own resistance
+extractor, with the sheet and per-cut resistances of the kit's Magic rules. Magic's
+figures are lower, because its network joins the taps of vss through the substrate.
+
 ## Tools
 
 | Tool | Use |
