@@ -61,8 +61,9 @@ check-nets: gds examples
 	done; \
 	exit $$status
 
-# the core's vss from Magic's resistance extraction: every two pins, and the switch pair's source bus to its
-# nearest pin within 0.1 ohm
+# the core's vss between every two pins, and from the switch pair's source bus to its nearest pin: from
+# Magic's resistance extraction, whose network joins the tap regions through the substrate, and from the metal
+# and vias alone, which hold the source bus within 0.1 ohm
 RC := build/rc
 SOURCE_BUS := -2,-14.14,2,-8.33
 check-ground: build/gds/cmcd_pa.gds
@@ -71,8 +72,11 @@ check-ground: build/gds/cmcd_pa.gds
 	$(SIGNOFF) extract $(RC)/cmcd_pa_rc.toml cmcd_pa -D extracted= --out $(RC)/log --to $(RC)/out
 	$(PYTHON) -m katrf.measure.ground --netlist $(RC)/out/cmcd_pa.spice \
 	  --resext $(RC)/log/cells/cmcd_pa/rc/flat.res.ext --gds build/gds/cmcd_pa.gds --net vss \
-	  --point source_bus=$(SOURCE_BUS) --max-point 0.1 > $(RC)/ground.txt; \
-	  status=$$?; cat $(RC)/ground.txt; exit $$status
+	  --point source_bus=$(SOURCE_BUS) > $(RC)/ground_magic.txt; \
+	  status=$$?; cat $(RC)/ground_magic.txt; exit $$status
+	$(PYTHON) -m katrf.measure.ground_metal --gds build/gds/cmcd_pa.gds --net vss \
+	  --point source_bus=TopMetal2:$(SOURCE_BUS) --max-point 0.1 > $(RC)/ground_metal.txt; \
+	  status=$$?; cat $(RC)/ground_metal.txt; exit $$status
 
 build/klvs/cmcd_pa/done: build/gds/cmcd_pa.gds cells/cmcd_pa.spice katrf/klvs.py
 	$(PYTHON) -m katrf.klvs cmcd_pa build/gds/cmcd_pa.gds cells/cmcd_pa.spice build/klvs/cmcd_pa
