@@ -1390,6 +1390,19 @@ signoff counts the run as failed and never judges a figure from it.
        neither a kit MOS nor a kit passive, a MOS with other than four nodes, a
        netlist with no such subcircuit or no MOS, a group vector that is not a
        whole number
+   * - ``python -m katrf.measure.ground``
+     - the DC resistance of one net between every two pins and from each named
+       box to its nearest pin, on Magic's resistance network (the .res.ext and the
+       netlist of one ``signoff extract`` run)
+     - a node of the net in the netlist that the .res.ext lacks, a pin or box
+       with no node inside, no resistive path, fewer than two pins, an unparsed
+       line
+   * - ``python -m katrf.measure.ground_metal``
+     - the same figures on the net's metal and vias alone, through KLayout's
+       resistance extractor with the sheet and per-cut figures of the kit's Magic
+       extraction rules
+     - a net in more than one piece, a pin or box on no metal of the net, a cut
+       that is not the kit's size, a missing or garbled rule file
 
 Every command also refuses a missing or empty file, a row with the wrong number of
 columns, a word that is not a number and a value that is not finite, and names
@@ -2529,13 +2542,11 @@ mirrors' tracks meet across the centre line, where columns drop to the band. The
 mirror reference currents (0.84 mA into each of g1p and g1n, 0.87 mA into g5 at tt,
 section Circuit) run on
 0.8 um lines and columns, every other line is 0.4 um and every column 0.3 um.
-vdd_drv is pinned on TopMetal1 over the rail of the reference's pmos row, which
-carries the bias currents (about 3.2 mA at tt, the sum of the mirror and reference
-currents of section Circuit), and vss on the switch pair's source bus and on the
-two TopMetal1 straps that return each tail half's 6.8 mA (half of the 13.5 mA of
-section Circuit at tt) to the
-bottom edge. Both vss pins must be joined to ground outside the block, because
-inside it they meet only through the Metal1 rings.
+The reference's pmos row carries the bias currents from vdd_drv on its rail (about
+3.2 mA at tt, the sum of the mirror and reference currents of section Circuit),
+and each tail half returns its 6.8 mA (half of the 13.5 mA of section Circuit at
+tt) to the bottom side on a TopMetal1 strap. Both reach the block's edge as section
+Block edge and ground describes.
 
 Every port of the block is labelled on metal in the top cell, and so is every
 internal net that a bench probes (the band nets, the channel tracks, the mirror
@@ -2547,6 +2558,208 @@ each four units of 40 um, because the kit's largest single MIM is 5625 um2.
 
 signoff's drc, lvs and pex pass on the core, and so do ``make klvs`` and ``make
 check-guards``.
+
+Block edge and ground
+^^^^^^^^^^^^^^^^^^^^^
+
+vss is one piece of metal. A frame of TopMetal1 and TopMetal2, 8 um wide, lies
+over the 2 um outer ring and 6 um beyond it, and the block's edge is the frame's
+outer edge. Via stacks tie the ring's Metal1 to the frame's TopMetal1 every 15 um
+and under every vss pin, each clear of the stacks already on the ring. TopMetal2
+covers the whole frame except where a port crosses it, on TopVia2 arrays in tiles
+of at most 12 um that break at every pin, so that Magic's resistance network has
+a node inside each pin. The switch pair's source bus is doubled on TopMetal2 from
+end to end. From its middle a TopMetal2 spine 16 um wide runs straight up over the
+tank to the top side, landing on a TopMetal1 pad grown up between the two switches
+to 1.64 um short of the drain buses (104 TopVia2 cuts), and at both ends the
+doubled bus runs out to the left and right sides. The tail straps reach the frame
+at the bottom side. The ring's own Metal1 terminal is removed, so every vss pin is
+on TopMetal2, and Magic makes the top side's middle pin the port of its resistance
+extraction.
+
+Every port reaches the edge on TopMetal2 from a landing on its own bus, with vss
+pins 6 um long beside every RF port and beside vdd_drv, 2 um away. The gates are
+probe ports and stay inside on their Metal5 bus, because a pad there would load
+them. The currents are those of the extracted core at tt and VDD_PA = 1.0 V (CI
+run of commit 87150d7, section Loss split), and the logic pins carry only gate
+leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Current
+     - Edge, centre (um)
+     - TopMetal2 width (um)
+   * - loadp, loadn
+     - output
+     - RF
+     - 18 mA RMS into the 50 ohm load
+     - top, x = -47.8 and 47.8
+     - 10
+   * - outp, outn
+     - inout
+     - VDD_PA through the chokes
+     - 17 mA DC each
+     - left and right, y = 16.3
+     - 6
+   * - drvp, drvn
+     - inout
+     - VDD_DRV through L1 and L2
+     - 6 mA DC each
+     - left and right, y = -101.3
+     - 6
+   * - inp, inn
+     - input
+     - RF
+     - under 5 mA
+     - left and right, y = -210.0
+     - 6
+   * - vdd_drv
+     - supply
+     - VDD_DRV
+     - 3.2 mA
+     - bottom, x = -0.3
+     - 4
+   * - pd, en0 to en6
+     - input
+     - VDD_DRV logic
+     - leakage
+     - bottom, x = -117.5 to -86.0, 4.5 um apart
+     - 2
+   * - vss
+     - ground
+     -
+     - 52 mA in all
+     - 23 pins: top at x = 0 (the spine), beside each RF port on every side,
+       beside vdd_drv, and at the tail straps
+     - 6 to 16
+   * - gatep, gaten
+     - probe
+     -
+     -
+     - inside, Metal5 at the top of C5 and C6
+     -
+
+The block grew by the frame to 270.0 by 440.9 um (1.19e5 um2). ``make check-nets``
+(katrf/checks/nets.py) follows metal, vias and poly alone, with the rppd bodies
+left out, and fails when a labelled net of the top cell lies on more than one
+piece of metal, when two names lie on one piece, or when the metal on the taps of
+the substrate, or of one NWell, is more than one piece. On the core of commit
+cbf28e3 vss was two pieces, the switch pair's source bus with its tie and ring
+(-120.04, -14.14 to 120.04, 13.90) and everything else, and every other labelled
+net one piece. Now every one of the 63 labelled nets is one piece, and the fault
+entry ground_split, which leaves the spine out, is caught by the check's
+substrate finding. Four test cells (switch_pair, switch_pair_oneside,
+switch_pair_core and guard_ring) had the same fault between their ring and the
+pair and are joined now (section Switch pair).
+
+The two halves are mirror images down to the pull groups, and above the band a
+comparison of the layout with its mirror image differs only in the centre
+columns and in the ring's tie stacks. The reference serves both sides from one
+row, so its lines to g1p and g1n are drawn to equal metal instead. The row's
+outputs to g1p and g1n flank its diode, which sits on the centre line, and the
+power-down pulls of g1p and g1n sit at the outer ends of row B, one in each half.
+The damper resistor's vss end is tied to both driver rings.
+
+.. list-table:: Metal of g1p and g1n by layer (um2), from the net check's extraction
+   :header-rows: 1
+
+   * - Net
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5
+     - all, with poly
+   * - g1p, commit cbf28e3
+     - 73.1
+     - 85.8
+     - 120.2
+     - 128.2
+     - 4185.8
+     - 4861.8
+   * - g1n, commit cbf28e3
+     - 73.1
+     - 87.3
+     - 144.7
+     - 125.0
+     - 4185.8
+     - 4884.6
+   * - g1p
+     - 73.1
+     - 84.6
+     - 133.8
+     - 130.7
+     - 4185.8
+     - 4876.8
+   * - g1n
+     - 73.1
+     - 90.0
+     - 133.0
+     - 121.1
+     - 4185.8
+     - 4871.7
+
+Metal3 now differs by 0.6 % and the whole net by 0.1 %. Metal2 and Metal4 still
+differ by 5 and 8 um2, because the two pulls' tracks lie at different heights in
+their channels. Every other p and n pair of ports (gatep and gaten, drvp and drvn,
+outp and outn, inp and inn, loadp and loadn, fixp and fixn) has equal metal on
+every layer.
+
+Ground resistance
+"""""""""""""""""
+
+``make check-ground`` gives the DC resistance of vss between every two pins and
+from the middle of the switch pair's source bus (a 4 um box on TopMetal2) to its
+nearest pin twice. katrf/measure/ground.py reads Magic's resistance extraction,
+the netlist that ``signoff extract`` writes with parasitics = "rc" and its
+.res.ext. katrf/measure/ground_metal.py builds the network of the net's metal
+and vias alone with KLayout's resistance extractor, with the sheet and per-cut
+figures of the kit's Magic extraction rules, and holds the source bus within
+0.1 ohm of its nearest pin. Both were run on commit 8cafab7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Magic (ohm)
+     - metal and vias (ohm)
+     - by hand (ohm)
+   * - source bus to its nearest pin, the top middle pin
+     - 0.0070
+     - 0.048
+     - 0.064
+   * - top middle pin to the bottom pins at x = -80 and 80
+     - 0.0032, 0.0021
+     - 0.402, 0.371
+     - 0.30
+   * - top middle pin to the left and right pins above outp and outn
+     - 0.061, 0.0056
+     - 0.152, 0.152
+     -
+   * - greatest of the 253 pairs
+     - 0.153
+     - 0.457 (bottom x = -80 to top x = 57.8)
+     -
+
+The hand figures are from tests/cases/core_layout/hand.py: 10.6 mohm in the
+spine's cuts and 53.7 mohm in the spine, and the frame's two ways round at
+6.8 mohm a square. The metal network agrees with sheet times squares to the
+digit on straps drawn in its tests. Magic's network does not describe the metal.
+It joins every tap region of vss through the substrate and the tap diffusion with
+next to no resistance, and places nodes only roughly, so on a layout that is its
+own mirror image it reads 0.06 ohm from the top pin to the left pins and 0.003 ohm
+to the right ones, and on the copy of the ground_split fault, whose output stage
+meets the frame only through the substrate, it still reads 0.059 ohm from the
+source bus to its nearest pin. The metal network refuses that copy, since its
+source bus lies on no metal joined to vss. Every R and C figure of the core
+carries the same short of its ground, which stands in signoff/pending as
+katrf:ground-substrate. With the port at the top middle pin, 0.048 ohm from the
+source bus, the output stage's 35 mA lifts its sources by 1.7 mV, against 3.5 mV
+for the 0.1 ohm bound.
 
 Extracted netlist
 ^^^^^^^^^^^^^^^^^
@@ -2666,6 +2879,89 @@ corner. The two aims beyond the table at ss are not reached: 39.9 % of drain
 efficiency against 45 %, and 10.90 dBm against 12 dBm, because the driver and the
 switches are those of the schematic, which reached 40.4 % and 10.99 dBm there.
 
+With the vss frame and the ports on the edge (section Block edge and ground), the
+CI run of a clean clone of commit 8cafab7 reads pout 12.20, 10.87 and 13.07 dBm,
+drain_eff 47.9, 39.8 and 53.9 % and power_gain 17.10, 15.76 and 17.96 dB at tt,
+ss and ff, within 0.04 dB and 0.1 points of the figures above. The other rows
+read, worst over the corners: pout_agreement 0.146 dB, K 19.5, B1f 0.033,
+mc_yield 40 of 40, ctrl_monotonic 0.241 dB, ctrl_pd_supply 1.41 uA, pd_leakage
+1.0e-3 uA, cm_decay 4.5e-5, cm_resistance 2.72 ohm, cm_purity -65.2 dBc (from
+-57.2 dBc), sweep_monotonic 0.91 dB, startup_cm_purity -55.6 dBc, device_voltage
+and device_voltage_codes 3.24 V. The stretch rows read
+pae 25.3, 19.8 and 29.6 %, zvs 0.73, 0.88 and 0.58, drive_margin 2.73, 1.91 and
+4.21 dB and area 1.19e5 um2.
+
+R and C baseline
+^^^^^^^^^^^^^^^^
+
+The rows are signed off on Magic's capacitance extraction. Magic's extraction
+with resistance of the same layout (``signoff extract`` with parasitics = "rc",
+commit e0fd3ef, whose layout is that of commit 8cafab7: 738 devices, one a
+finger, 12,749 resistors and 3,042 capacitors) was simulated whole with the tran
+bench at each corner (``signoff sim`` with ``options = "reltol=1e-4 klu"`` and the
+bench's time-out raised to 150 min). Each run took 27 to 33 min of processor time,
+nine runs sharing six cores. This is the baseline of the redraw of the switch,
+gate and driver paths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - pout (dBm)
+     - at least 10
+     - 9.40
+     - 7.94
+     - 10.69
+   * - drain_eff (%)
+     - at least 30
+     - 34.2
+     - 27.9
+     - 40.4
+   * - power_gain (dB)
+     - at least 15
+     - 14.30
+     - 12.83
+     - 15.59
+   * - pout_agreement (dB)
+     - at most 0.2
+     - 0.064
+     - 0.036
+     - 0.103
+   * - peak_vds at 1.1 V (V)
+     - at most 3.6
+     - 1.58
+     - 1.51
+     - 1.83
+   * - peak_vdg at 1.1 V (V)
+     - at most 3.6
+     - 1.33
+     - 1.03
+     - 1.70
+   * - device_voltage at 1.1 and 2.2 V (V)
+     - at most 3.6
+     - 2.74
+     - 2.68
+     - 2.81
+   * - pae (%, stretch)
+     - at least 30
+     - 18.9
+     - 14.0
+     - 24.1
+
+pout and power_gain miss at tt and ss, and drain_eff misses at ss. Against the
+same bench on the resistance extraction of commit cbf28e3 at review (9.81, 8.42
+and 11.00 dBm), the output is 0.3 to 0.5 dB lower. The loss split that would
+place this difference was not run. Two things changed between the two
+extractions: the ports moved to the edge, so the chokes, L1 and L2 and the load
+now reach their buses through the TopMetal2 straps and from the buses' outer ends,
+and vss is one piece whose port is the top middle pin. Magic's network joins vss
+through the substrate in both (section Ground resistance), so neither netlist
+holds the ground's metal resistance.
+
 Switch and wiring
 ^^^^^^^^^^^^^^^^^
 
@@ -2757,14 +3053,15 @@ that it adds is tuned out, and its wiring resistance is not in these netlists
 Area
 ^^^^
 
-The block is 258.1 by 425.5 um, 1.10e5 um2 (0.110 mm2), against the plan's first
+The block is 270.0 by 440.9 um, 1.19e5 um2 (0.119 mm2), against the plan's first
 estimate of 0.03 to 0.05 mm2 and the stretch row's 0.1 mm2. The estimate counted
 the switches, 15 to 35 pF of MIM and the mirrors. The MIM alone is 27,700 um2 of
 plates (about 41 pF at 1.5 fF/um2), and the pair with its buses and ring 240 by
 30 um. The bias, power-down and leg-switch devices, which the estimate left out,
 take the lowest 141 um of the height (103 um of rows and 32 um of the band of
 joining lines above them), and the driver row with its cascode tracks and the
-damper another 109 um. The stretch row is a listed miss.
+damper another 109 um. The vss frame (section Block edge and ground) adds 6 um
+on every side, 9,500 um2 of the total. The stretch row is a listed miss.
 
 CI time
 ^^^^^^^

@@ -214,10 +214,98 @@ One damping network that the differential signal sees only as a load was run: 1.
 
 The core now carries the damper of case 18 of the fourth review, which was chosen from the candidates of tests/cases/cm_study (design notes, section Common-mode stability).
 
+Fifth review
+------------
+
+Probes of the core as signed off after its layout (commit cbf28e3) found cases 27 to 33, and one reviewer of the changed plan found cases 34 to 38. The ground and the block's edge (cases 29, 31 and 36) are taken first, because the loss split and the redraw of case 27 depend on where the block is grounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 18 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 27
+     - The tran bench on Magic's R and C netlist of commit cbf28e3 reads 9.81, 8.42 and 11.00 dBm and gains of 14.70, 13.31 and 15.90 dB at tt, ss and ff, against 12.20, 10.90 and 13.05 dBm on the capacitance-only netlist that CI signs off, so pout and power_gain miss at tt and ss.
+     - high
+     - A reduced R and C netlist held to the full one, a loss split by net group, and the switch, gate and driver paths redrawn from it.
+     - the tran bench on the full R and C netlist at tt, ss and ff (design notes, section R and C baseline)
+     - Open (katrf:review5-27). The baseline of the grounded layout is recorded
+   * - 28
+     - The full R and C netlist takes 586 to 797 s a tran run with KLU, against 28 s for the joined capacitance netlist.
+     - high
+     - Node merging and finger groups, KLU and a precharged settle.
+     - spec stage time on the reduced netlist
+     - Open (katrf:review5-28)
+   * - 29
+     - Following metal, vias and poly, vss was two pieces, the switch pair's source bus with its tie and ring and everything else, and both LVS decks pass because they join the pieces through the substrate.
+     - high
+     - vss is one piece on a TopMetal1 and TopMetal2 frame, with the source bus doubled on TopMetal2 and a spine to the top side. A net check of metal, vias and poly alone fails on a net or a substrate's taps in pieces, and a planted case cuts the spine.
+     - make check-nets on every layout in make test, and the fault entry ground_split, caught by the check's substrate finding
+     - Closed: every labelled net of the core and of every test cell is one piece (design notes, section Block edge and ground)
+   * - 30
+     - The switches lie end to end as one 240 um row with the tank at the inner end, every strap at its current-density minimum, each gate row fed only at its outer link and drain metal over the gate rows.
+     - high
+     - Switches in sections around the tank, buses on thick metal, gates fed at both ends, no drain metal over a gate row.
+     - the redraw from the loss split
+     - Open (katrf:review5-30)
+   * - 31
+     - Only vss reached the block's edge. The RF ports lay 36 to 85 um inside, vdd_drv 79 um, and the control pins were 1.0 by 0.4 um Metal3 pins among the band's columns.
+     - medium
+     - Every port on TopMetal2 at the edge, wide enough for its current, with vss pins beside each RF port and beside vdd_drv.
+     - the pin table, signoff's drc and lvs and make klvs on the core
+     - Closed: every port but the probed gates is on the edge (design notes, section Block edge and ground)
+   * - 32
+     - At 6 dB over the rated drive, ff, VDD_PA 1.1 V and VDD_DRV 2.2 V, 20 cascode junction pairs reach up to 3.68 V, while make characterise sweeps to 6 dB over.
+     - medium
+     - An absolute maximum input set by a stress run at every corner and code, or the design mended.
+     - a stress run over the drive sweep
+     - Open (katrf:review5-32)
+   * - 33
+     - Thirteen edits of the measurement and ring-check code survive their tests.
+     - medium
+     - Twelve cases, each an input and the result it must give.
+     - the twelve cases
+     - Open (katrf:review5-33)
+   * - 34
+     - The spec stage counts 12,769 simulated periods, 129 to 151 min on 2 cores at the reduced netlist's rate.
+     - high
+     - Count by bench at the R and C rate, with the reduced netlist near 85 s for a 142-period tran on one core.
+     - the count and the measured CI time
+     - Open (katrf:review5-34)
+   * - 35
+     - The ctrl bench stepping up and down is about 95 transients over three corners, past signoff's 30 min a bench run.
+     - medium
+     - CI steps up once, the bench's minutes are set above its measured run, and the downward sequence runs in make characterise.
+     - the ctrl bench's run time
+     - Open (katrf:review5-35)
+   * - 36
+     - The R and C figures depend on which vss label Magic makes the port: one switch reads 3.99 ohm with the port on the pair's source bus and 14.0 ohm at the other pins, and a check that only counts pieces passes a 10 ohm path.
+     - high
+     - Ground joined in metal and ports moved before the loss split, and the DC resistance between the pins of each supply measured, the pair's source bus within 0.1 ohm of its nearest vss pin.
+     - make check-ground: Magic's network and the metal network of the layout, every two vss pins and the source bus to its nearest pin
+     - Closed for the metal: 0.048 ohm from the source bus to the top middle pin, which Magic makes the port, and 0.46 ohm at most between two pins. Magic's own network joins the tap regions through the substrate (katrf:ground-substrate), so its figures are not the metal's (design notes, section Block edge and ground)
+   * - 37
+     - The reduced netlist is checked once, at one corner, with a tolerance as large as a row's margin.
+     - medium
+     - A DC-resistance comparison of the full and reduced networks at every build, recorded full runs of tran and cm at ss.
+     - the comparison at every build
+     - Open (katrf:review5-37)
+   * - 38
+     - A precharge error of about 30 mV passes every check, 0.09 to 0.14 dB of Pout.
+     - medium
+     - The tran post script refuses a record whose mean gate voltage drifts by more than about 4 mV between its halves.
+     - a test of the post script
+     - Open (katrf:review5-38)
+
 Faults of the core
 ------------------
 
-Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, planted by a patch in tests/faults (written by tests/faults/write_core_patches.py from the sources) that signoff applies to a copy of the project, whose build it then makes again. Every entry was caught in the CI run of a clean clone of commit 8d04f51 (fault stage 106 s on 8 cores). The spec figures with the fault are those that the fault stage printed, and the same as a ``signoff sim signoff/cmcd_pa.toml tran`` run on a patched copy; those without it are from the same CI run.
+Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, planted by a patch in tests/faults (written by tests/faults/write_core_patches.py from the sources) that signoff applies to a copy of the project, whose build it then makes again. Every entry was caught in the CI run of a clean clone of commit 8d04f51 (fault stage 106 s on 8 cores). All sixteen, with ground_split, were caught in the CI run of a clean clone of commit 8cafab7 (fault stage 402 s on 2 cores). The spec figures with the fault are those that the fault stage printed, and the same as a ``signoff sim signoff/cmcd_pa.toml tran`` run on a patched copy; those without it are from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +340,11 @@ Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, pl
      - the outer ring, or one group's ring, drawn into a cell that is then deleted
      - ``make check-guards``, as a command fault with its says
      - the check names the missing outer ring or the group
+   * - output stage's ground joined only through the substrate
+     - ground_split
+     - the spine and the doubled source bus left out, so the pair's source bus, tie and ring meet the frame only through the substrate
+     - ``make check-nets``, as a command fault with its says
+     - both LVS decks stay clean
 
 The design's margin hides two of the spec faults at some corners, and the rows catch them at ss only. The quarter switch leaves drain efficiency at 30.9 % at tt and 34.5 % at ff, over the 30 % limit, and the halved mirror leaves power_gain at 15.47 dB at tt and 16.75 dB at ff and pout at 10.57 and 11.86 dBm there. A row holds only when every corner meets it, so each entry is caught.
 

@@ -5,14 +5,14 @@ A cell of one's own is drawn from the public classes of katrf, either from the
 parameters of one primitive in a layout.toml or by a layout script that places
 several primitives, draws guard rings around them and joins them. Beside its
 drawing the cell has a hand-written schematic and its ring groups (rings.toml).
-The kit's KLayout LVS deck, the guard-ring check and signoff judge the three
-together.
+The kit's KLayout LVS deck, the guard-ring check, the net check and signoff
+judge the three together.
 
 examples/pair_mirror is such a cell. It holds a 2:5 nmos mirror of 4 um fingers
 and a switch pair of two nmos of four 2 um fingers side by side, each group in a
 ptap ring of its own, inside an outer ptap ring, all on vss. ``make`` draws it into
-build/gds/pair_mirror.gds, and ``make test`` runs the kit's KLayout LVS deck and
-the guard-ring check on it.
+build/gds/pair_mirror.gds, and ``make test`` runs the kit's KLayout LVS deck, the
+guard-ring check and the net check on it.
 
 Building
 --------
@@ -560,11 +560,17 @@ Checks
 ``python -m katrf.klvs CELL GDS SCHEMATIC RUN_DIR`` runs the kit's KLayout LVS
 deck and passes only when its log says that the netlists match. ``python -m
 katrf.checks.guard_rings GDS --groups rings.toml`` prints every finding with its
-place and exits with 1 when there is one. The Makefile runs both on the
-example. Its target ``examples`` draws build/gds/pair_mirror.gds, ``make klvs``
-runs the deck into build/klvs/pair_mirror, and ``make check-guards`` checks the
-rings with examples/pair_mirror/rings.toml. A cell of one's own in this tree is
-added by the same three rules.
+place and exits with 1 when there is one. ``python -m katrf.checks.nets GDS``
+follows metal, vias and poly alone and exits with 1 when a net labelled in the top
+cell lies on more than one piece of metal, when two names lie on one piece, or when
+the metal on the taps of the substrate or of one NWell is more than one piece,
+each finding with where its pieces lie. Both LVS decks join such pieces through
+the substrate and pass them, so a ring that is not joined in metal to the
+devices' ground is found only here. The Makefile runs all three on the example.
+Its target ``examples`` draws build/gds/pair_mirror.gds, ``make klvs`` runs the
+deck into build/klvs/pair_mirror, ``make check-guards`` checks the rings with
+examples/pair_mirror/rings.toml, and ``make check-nets`` checks its nets. A cell
+of one's own in this tree is added by the same four rules.
 
 signoff judges a configuration's cells with the kit's DRC, Magic's extraction
 compared by netgen, and every ``[[spec]]`` row at every corner on the extracted

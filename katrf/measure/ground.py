@@ -24,6 +24,7 @@ from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
 
 from katrf import kit
+from katrf.checks import nets
 
 PIN_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 NODE = re.compile(r"(.+?)(?:\.([nt]\d+))?")
@@ -165,18 +166,10 @@ def read_netlist_nodes(path):
 
 def read_pins(path, net):
     """Labelled pin boxes of the net in the top cell, on any metal, each named by its layer and centre."""
-    path = Path(path)
-    if not path.is_file():
-        raise GroundError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GroundError(f"{path}: cannot be read ({str(error).splitlines()[0]})") from None
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise GroundError(f"{path}: {len(tops)} top cells")
-    top = layout.cell(tops[0])
+        layout, top = nets.read(path)
+    except nets.InputError as error:
+        raise GroundError(str(error)) from None
 
     found = []
     for name in PIN_LAYERS:
