@@ -2580,9 +2580,10 @@ extraction.
 Every port reaches the edge on TopMetal2 from a landing on its own bus, with vss
 pins 6 um long beside every RF port and beside vdd_drv, 2 um away. The gates are
 probe ports and stay inside on their Metal5 bus, because a pad there would load
-them. The currents are those of the extracted core at tt and VDD_PA = 1.0 V (CI
-run of commit 87150d7, section Loss split), and the logic pins carry only gate
-leakage.
+them. The currents are those of the capacitance-only extraction of the core at tt
+and VDD_PA = 1.0 V (CI run of commit 87150d7, section Loss split). With resistance
+extracted as well, the bias reference and the currents that it sets are lower. The
+logic pins carry only gate leakage.
 
 .. list-table::
    :header-rows: 1
@@ -2820,11 +2821,13 @@ commit 87150d7) gives pout in dBm, drain efficiency in % and power gain in dB:
 than 1.6 nH chokes, and was chosen.
 
 
-Rows after extraction
-^^^^^^^^^^^^^^^^^^^^^
+Rows after Magic's capacitance extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Every row of the specification's table and every own row of signoff/cmcd_pa.toml
-is met after extraction at tt, ss and ff. The figures below are from the CI run of
+is met after Magic's capacitance extraction at tt, ss and ff. With resistance
+extracted as well, pout and power_gain miss at tt and ss and drain_eff misses at
+ss (section R and C baseline). The figures below are from the CI run of
 a clean clone of commit 87150d7 on 2 cores, and the schematic's from ``signoff sim
 signoff/cmcd_pa.toml tran --schematic`` runs of 2026-12-24 with the layout's finger
 counts and the schematic's inductors (2.2 and 1.8 nH). Each cell gives the
@@ -2864,7 +2867,7 @@ schematic, then the extracted core.
      - 1.51, 1.48
      - 2.54, 2.51
 
-The other rows after extraction, worst over the corners: pout_agreement 0.150 dB at
+The other rows after this extraction, worst over the corners: pout_agreement 0.150 dB at
 ff, K 19.4 at ff, B1f 0.033 at ss, mc_yield 40 of 40, ctrl_monotonic 0.229 dB at ff,
 ctrl_pd_supply 1.40 uA at ss, pd_leakage 1.0e-3 uA at ss, cm_decay 4.3e-5 at ff,
 cm_resistance 2.72 ohm at ss, cm_purity -57.2 dBc at ff, sweep_monotonic 0.90 dB

@@ -6,7 +6,9 @@ the kit's SG13_dev PCells and adds what RF layout needs on top of them: gate
 contacts on both ends of every finger, drain and source straps sized by current
 density, interdigitated ratioed mirrors, closed guard rings and MIM capacitor
 arrays. A 2.4 GHz current-mode class-D driver and output stage, built from these
-primitives and signed off after extraction, is the proof of the library.
+primitives, is the proof of the library. It is signed off on Magic's capacitance
+extraction; with resistance extracted as well it misses pout and power gain at tt
+and ss and drain efficiency at ss (signoff/pending).
 
 ## Quick start
 
