@@ -8,7 +8,7 @@ GDS := $(CASES:%=build/gds/%.gds)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all gds examples test klvs check-guards check-nets check-ground signoff characterise clean
+.PHONY: all gds examples test klvs check-guards check-nets check-latchup check-ground signoff characterise clean
 
 all: gds examples build/extracted/cmcd_pa.merged.spice
 
@@ -37,7 +37,7 @@ build/extracted/cmcd_pa.merged.spice: build/gds/cmcd_pa.gds cells/cmcd_pa.spice 
 	$(SIGNOFF) extract signoff/cmcd_pa.toml cmcd_pa -D extracted=
 	$(PYTHON) -m katrf.netlist build/extracted/cmcd_pa.spice --out $@
 
-test: gds examples klvs check-guards check-nets check-ground
+test: gds examples klvs check-guards check-nets check-latchup check-ground
 	$(PYTHON) -m pytest -q tests
 
 # resistor_one_bend is left out because the kit's deck reads a bent rppd longer than its PCell's l
@@ -58,6 +58,14 @@ check-guards: gds examples
 check-nets: gds examples
 	@status=0; for gds in $(GDS) build/gds/cmcd_pa.gds build/gds/pair_mirror.gds; do \
 	  $(PYTHON) -m katrf.checks.nets $$gds || status=1; \
+	done; \
+	exit $$status
+
+# every part of the N+ diffusion in the p-well within the kit's LU.b distance of a contacted substrate tie,
+# which the kit's deck checks only for some part of each shape
+check-latchup: gds examples
+	@status=0; for gds in $(GDS) build/gds/cmcd_pa.gds build/gds/pair_mirror.gds; do \
+	  $(PYTHON) -m katrf.checks.latchup $$gds || status=1; \
 	done; \
 	exit $$status
 

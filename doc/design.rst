@@ -452,6 +452,44 @@ ptap ring cut; the full double ring declared as a single ring; a single ring
 declared in the older form; the guard_ring cell with its group file; and a wrong,
 misspelt or listed outer.
 
+Latch-up check
+~~~~~~~~~~~~~~
+
+The kit's rule LU.b asks that every part of the N+ diffusion in the p-well lie
+within 20 um of a substrate tie. The kit's DRC deck, which signoff's drc runs,
+flags a shape only when no part of it comes within that distance, so a wide shape
+passes when one end is near a tie. ``make check-latchup``
+(katrf/checks/latchup.py) measures every part, on every test cell, the core and
+the example, and fails on any part beyond the limit.
+
+The check derives its layers as the deck does. The p-well is the top cell's box
+outside NWell and PWell:block, N+ diffusion is Activ outside pSD and nSD:block,
+and a tie is Activ under pSD in the p-well. A tie counts only when it holds a
+contact. The deck's digisub gap is left out, because no layout here draws
+digisub. Each tie is grown by a polygon of 256 sides with its corners on a circle
+of the limit's radius, rounded to the nm, which is exact along the axes and within
+2 nm of the circle in other directions. For every N+ shape that the grown ties do
+not cover, the check bisects the distance at which they would, and prints it to
+5 nm above with the box of the part beyond the limit. ``python -m
+katrf.checks.latchup GDS`` exits with 1 on a finding and with 2 on a layout that
+it cannot read, and ``--limit`` gives another distance in um.
+
+The pytest cases (tests/test_latchup.py, layouts drawn by
+tests/cases/latchup/draw.py) cover an edge at exactly 20 um (pass) and 20.005 um
+(fail) along an axis, a corner at 19.99 and 20.01 um off the axes, a shape 60 um
+wide with a tie 2 um from one end, which the deck's form passes and the check
+fails at the hand figure of 62 um, the nearer of two ties at unequal distances
+drawn in both orders, two shapes at unequal distances in both orders, a ptap
+without a contact, a tie in an NWell and an N+ tap in an NWell, a layout with no
+N+ diffusion, and missing, empty, garbled, blank and ambiguous layouts and bad
+limits.
+
+In the run of 2026-12-25 every layout passed. The farthest part of the core's
+N+ diffusion lies 16.03 um from a tie (the check at ``--limit 16``), the middle
+of the top edge of each driver mirror's diffusion, and 16.03 um is also the hand
+figure from the mirror's diffusion edge at y = -161.21 um to the top of the ptap
+bar under it at -177.24 um (section Layout of the core).
+
 Guard-ring test cell
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -2496,7 +2534,8 @@ devices lie in four rows at the bottom.
      - ptap on vss
    * - driver_p, driver_n
      - M1 with M2 (fixed part and seven legs, 3 units of two 10 um fingers each) and
-       its cascodes (5 um fingers), and half of M5/M6 (20 um fingers)
+       its cascodes (5 um fingers), half of M5/M6 (20 um fingers), and a substrate
+       tie across the ring between the two
      - RatioedMirror (twice)
      - ptap on vss
    * - reference_p
@@ -2524,7 +2563,16 @@ devices lie in four rows at the bottom.
      - ptap on vss, 2 um wide
 
 layout/cmcd_pa.rings.toml declares the nine groups, 63 MOS devices and 26 cap_cmim
-and rppd devices, and ``make check-guards`` passes the core with it. The tank is
+and rppd devices, and ``make check-guards`` passes the core with it.
+
+Each driver group's ring is 50.3 um wide and 62.3 um tall, and a ring alone
+would leave the middle of the tail half's and of the mirror's N+ diffusion more
+than the 20 um of LU.b from a tie (23.67 and 24.66 um, by ``make check-latchup``
+on the copy of the fault entry latchup_tie). A ptap bar on vss, 0.5 um tall, runs
+across the ring between the two, in the middle of the band that clears both rows'
+shapes by the ring's 1 um clearance, and its Metal1 reaches the ring's sides. The
+layout script places it from the rows' shapes and refuses to draw when no band
+of 0.5 um is left. The tank is
 one CapArray whose halves share their bottom net ctm, joined across the gap, with
 RCT above it to the outer ring. The damper is the same with dmid and RDM. The
 bleed resistors lie along the top edge, 78 um long and straight, each from its
@@ -2556,8 +2604,8 @@ and the mirror rows' end dummies (XD1, XD2) for the kit's KLayout deck, and its
 finger counts are those drawn. XM5 and XM6 are each two halves, and C5 and C6 are
 each four units of 40 um, because the kit's largest single MIM is 5625 um2.
 
-signoff's drc, lvs and pex pass on the core, and so do ``make klvs`` and ``make
-check-guards``.
+signoff's drc, lvs and pex pass on the core, and so do ``make klvs``, ``make
+check-guards`` and ``make check-latchup``.
 
 Block edge and ground
 ^^^^^^^^^^^^^^^^^^^^^

@@ -307,11 +307,17 @@ Probes of the core as signed off after its layout (commit cbf28e3) found cases 2
      - Each names the capacitance extraction and the R and C misses.
      - the statements, read
      - Closed
+   * - 40
+     - A later reading found the middle of each driver group's tail half and mirror farther than the kit's 20 um (LU.b) from a substrate tie, which the kit's deck passes because each shape has some part within it.
+     - medium
+     - A ptap bar across each driver group's ring between the two rows, and a check of every part of the N+ diffusion on every layout.
+     - make check-latchup, and the fault entry latchup_tie
+     - Closed: every part of the core's N+ diffusion within 16.03 um of a tie (design notes, section Latch-up check)
 
 Faults of the core
 ------------------
 
-Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, planted by a patch in tests/faults (written by tests/faults/write_core_patches.py from the sources) that signoff applies to a copy of the project, whose build it then makes again. Every entry was caught in the CI run of a clean clone of commit 8d04f51 (fault stage 106 s on 8 cores). All sixteen, with ground_split, were caught in the CI run of a clean clone of commit 8cafab7 (fault stage 402 s on 2 cores). The spec figures with the fault are those that the fault stage printed, and the same as a ``signoff sim signoff/cmcd_pa.toml tran`` run on a patched copy; those without it are from the same CI run.
+Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, planted by a patch of the layout script or the schematic in tests/faults that signoff applies to a copy of the project, whose build it then makes again. Every entry was caught in the CI run of a clean clone of commit 8d04f51 (fault stage 106 s on 8 cores). All sixteen, with ground_split, were caught in the CI run of a clean clone of commit 8cafab7 (fault stage 402 s on 2 cores). The spec figures with the fault are those that the fault stage printed, and the same as a ``signoff sim signoff/cmcd_pa.toml tran`` run on a patched copy; those without it are from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -351,6 +357,11 @@ Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, pl
      - the spine and the doubled source bus left out, so the pair's source bus, tie and ring meet the frame only through the substrate
      - ``make check-nets``, as a command fault with its says
      - both LVS decks stay clean
+   * - substrate tie left out
+     - latchup_tie
+     - the ptap bar across the driver_p group's ring left out
+     - ``make check-latchup``, as a command fault with its says
+     - signoff's drc stays clean
 
 The design's margin hides two of the spec faults at some corners, and the rows catch them at ss only. The quarter switch leaves drain efficiency at 30.9 % at tt and 34.5 % at ff, over the 30 % limit, and the halved mirror leaves power_gain at 15.47 dB at tt and 16.75 dB at ff and pout at 10.57 and 11.86 dBm there. A row holds only when every corner meets it, so each entry is caught.
 

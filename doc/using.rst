@@ -566,11 +566,17 @@ cell lies on more than one piece of metal, when two names lie on one piece, or w
 the metal on the taps of the substrate or of one NWell is more than one piece,
 each finding with where its pieces lie. Both LVS decks join such pieces through
 the substrate and pass them, so a ring that is not joined in metal to the
-devices' ground is found only here. The Makefile runs all three on the example.
-Its target ``examples`` draws build/gds/pair_mirror.gds, ``make klvs`` runs the
-deck into build/klvs/pair_mirror, ``make check-guards`` checks the rings with
-examples/pair_mirror/rings.toml, and ``make check-nets`` checks its nets. A cell
-of one's own in this tree is added by the same four rules.
+devices' ground is found only here. ``python -m katrf.checks.latchup GDS`` exits
+with 1 when some part of the N+ diffusion in the p-well lies farther than the
+kit's 20 um (LU.b) from a contacted substrate tie, each finding with the box of
+that part and its distance. The kit's DRC deck passes a shape when any part of it
+is near enough, so a wide row in a large ring is found only here. The Makefile
+runs all four on the example. Its target ``examples`` draws
+build/gds/pair_mirror.gds, ``make klvs`` runs the deck into
+build/klvs/pair_mirror, ``make check-guards`` checks the rings with
+examples/pair_mirror/rings.toml, ``make check-nets`` checks its nets, and ``make
+check-latchup`` its ties. A cell of one's own in this tree is added by the same
+five rules.
 
 signoff judges a configuration's cells with the kit's DRC, Magic's extraction
 compared by netgen, and every ``[[spec]]`` row at every corner on the extracted

@@ -8,8 +8,8 @@ import klayout.db as db
 from katrf import kit
 from katrf.cap_array import CapArray
 from katrf.devices import cuts
-from katrf.draw import Canvas, snap
-from katrf.guard_ring import GuardRing
+from katrf.draw import Canvas, cut_array, snap
+from katrf.guard_ring import CLEARED, GuardRing
 from katrf.mirror import METAL_SPACE, RatioedMirror
 from katrf.resistor import Resistor
 from katrf.route import RouteError, moved, pin, pins, place, stack
@@ -255,7 +255,7 @@ def driver_group(layout, side):
     source_low = mirror.geometry["source_bus"][0]
     tail_top = tail_geometry["top"]
     gap = 3.0
-    place(canvas, mirror_cell)
+    mirror_trans = place(canvas, mirror_cell)
     tail_trans = place(canvas, tail_cell, snap(middle - tail_middle), snap(source_low - gap - tail_top))
     bus = moved(tail_geometry["buses"]["tail"], tail_trans)
     canvas.box("Metal3", bus[0], bus[1], bus[2], source_low)
@@ -278,7 +278,52 @@ def driver_group(layout, side):
             "ring": ring.outline, "tail_source": moved((tail_geometry["left"], tail_geometry["source_bus"][0],
                                                         tail_geometry["right"], tail_geometry["source_bus"][1]),
                                                        tail_trans)}
+    tie_across(layout, canvas, ring, [(tail_cell, tail_trans), (mirror_cell, mirror_trans)])
     return group, info
+
+
+TIE_WIDTH = 0.5
+
+
+def tie_across(layout, canvas, ring, rows):
+    """A ptap bar on vss across the inside of a ring, between two rows of devices given as (cell, placement)
+    from the bottom up, in the middle of the tallest band between their diffusions that clears their shapes
+    by the ring's clearance. Its Metal1 reaches the ring's sides. Without it, the middle of the tail's and
+    the mirror's N+ diffusion lies more than the kit's 20 um (LU.b) from a substrate tie."""
+    x0, _, x1, _ = ring.inner_edges[0]
+    blocked = db.Region()
+    diffusion = []
+    for cell, trans in rows:
+        itrans = trans.to_itrans(layout.dbu)
+        for name in CLEARED["ptap"]:
+            blocked += db.Region(cell.begin_shapes_rec(kit.layer(layout, name))).transformed(itrans)
+        diffusion.append(db.Region(cell.begin_shapes_rec(kit.layer(layout, "Activ"))).transformed(itrans).bbox())
+    low, high = diffusion[0].top, diffusion[1].bottom
+    if high <= low:
+        raise RouteError("the rows to tie across overlap in height")
+    clear = kit.to_nm(ring.clearance)
+    across = db.Box(kit.to_nm(x0) + clear, low, kit.to_nm(x1) - clear, high)
+
+    # the heights that some shape takes anywhere across, and the free bands between them
+    taken = sorted((box.bottom, box.top) for box in (polygon.bbox() for polygon in
+                                                     (blocked.sized(clear) & db.Region(across)).each()))
+    bands, start = [], low
+    for bottom, top in taken + [(high, high)]:
+        if bottom > start:
+            bands.append((start, bottom))
+        start = max(start, top)
+    if not bands or max(top - bottom for bottom, top in bands) < kit.to_nm(TIE_WIDTH):
+        raise RouteError(f"no band of {TIE_WIDTH} um across the ring between the rows for a substrate tie")
+    bottom, top = max(bands, key=lambda band: band[1] - band[0])
+    centre = (bottom + top) / 2000
+    y0, y1 = snap(centre - TIE_WIDTH / 2), snap(centre + TIE_WIDTH / 2)
+    left, right = snap(x0 + ring.clearance), snap(x1 - ring.clearance)
+    canvas.box("Activ", left, y0, right, y1)
+    implant = kit.rule("pSD_c1")
+    canvas.box("pSD", left - implant, y0 - implant, right + implant, y1 + implant)
+    enclosure = kit.rule("Cnt_c")
+    cut_array(canvas, "Cont", left, y0, right, y1, kit.rule("Cnt_a"), kit.rule("Cnt_b"), enclosure, enclosure)
+    canvas.box("Metal1", snap(x0 - ring.width), y0, snap(x1 + ring.width), y1)
 
 
 def schematic_name(net, side):

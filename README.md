@@ -22,8 +22,10 @@ On a fresh machine, from the repository root:
 and the kit under `$PDK_ROOT/ihp-sg13g2`. katrf refuses to draw when PDK names
 another kit, so PDK must be unset or ihp-sg13g2 (the Makefile sets it). `make test` also runs the kit's KLayout
 LVS deck on every test cell and on the core (`make klvs`), the guard-ring
-check (`make check-guards`) and the net check (`make check-nets`, metal, vias and
-poly alone) on every layout, and the core's ground resistance from Magic's
+check (`make check-guards`), the net check (`make check-nets`, metal, vias and
+poly alone) and the latch-up check (`make check-latchup`, every part of the N+
+diffusion within the kit's 20 um of a substrate tie) on every layout, and the
+core's ground resistance from Magic's
 resistance extraction (`make check-ground`). `make signoff` runs both sign-off
 configurations. `make characterise` runs the full input sweep of the core, from
 20 dB below to 6 dB above the rated drive at tt, ss and ff, outside CI.
