@@ -484,11 +484,12 @@ without a contact, a tie in an NWell and an N+ tap in an NWell, a layout with no
 N+ diffusion, and missing, empty, garbled, blank and ambiguous layouts and bad
 limits.
 
-In the run of 2026-12-25 every layout passed. The farthest part of the core's
-N+ diffusion lies 16.03 um from a tie (the check at ``--limit 16``), the middle
-of the top edge of each driver mirror's diffusion, and 16.03 um is also the hand
-figure from the mirror's diffusion edge at y = -161.21 um to the top of the ptap
-bar under it at -177.24 um (section Layout of the core).
+In the CI run of a clean clone of commit f5eebdf every layout passed. On that
+commit's core the check at ``--limit 16`` reads 16.03 um for the farthest part of
+the N+ diffusion, the middle of the top edge of each driver mirror's diffusion,
+and passes at 16.03 um. The hand figure is the same, from the mirror's diffusion
+edge at y = -161.21 um to the top of the ptap bar under it at -177.24 um (section
+Layout of the core).
 
 Guard-ring test cell
 ~~~~~~~~~~~~~~~~~~~~
@@ -2572,7 +2573,9 @@ on the copy of the fault entry latchup_tie). A ptap bar on vss, 0.5 um tall, run
 across the ring between the two, in the middle of the band that clears both rows'
 shapes by the ring's 1 um clearance, and its Metal1 reaches the ring's sides. The
 layout script places it from the rows' shapes and refuses to draw when no band
-of 0.5 um is left. The tank is
+of 0.5 um is left. The CI run of a clean clone of commit f5eebdf, with the bars,
+reads every figure of the commit 8cafab7 run given in section Rows after Magic's
+capacitance extraction to the digits given there. The tank is
 one CapArray whose halves share their bottom net ctm, joined across the gap, with
 RCT above it to the outer ring. The damper is the same with dmid and RDM. The
 bleed resistors lie along the top edge, 78 um long and straight, each from its
@@ -3130,7 +3133,10 @@ same form on a clean clone of commit 359fe9d, the fault stage of the core took
 entries on spec rows each extract the faulted layout and run one bench at three
 corners, and the twelve layout entries take a GDS build and one deck each. The spec stage
 grew from 994 s on the schematic because every run now starts from Magic's
-extraction and the extracted mirrors and bias rows hold more nodes.
+extraction and the extracted mirrors and bias rows hold more nodes. In the CI run
+of a clean clone of commit f5eebdf, with seventeen fault entries and ``make
+check-latchup``, the spec stage of the core took 1639 s, its fault stage 295 s and
+the whole of .ci/run 41 min 22 s.
 
 LVS decks and tap devices
 -------------------------

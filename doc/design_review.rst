@@ -317,7 +317,7 @@ Probes of the core as signed off after its layout (commit cbf28e3) found cases 2
 Faults of the core
 ------------------
 
-Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, planted by a patch of the layout script or the schematic in tests/faults that signoff applies to a copy of the project, whose build it then makes again. Every entry was caught in the CI run of a clean clone of commit 8d04f51 (fault stage 106 s on 8 cores). All sixteen, with ground_split, were caught in the CI run of a clean clone of commit 8cafab7 (fault stage 402 s on 2 cores). The spec figures with the fault are those that the fault stage printed, and the same as a ``signoff sim signoff/cmcd_pa.toml tran`` run on a patched copy; those without it are from the same CI run.
+Each fault of the specification is a [[fault]] entry of signoff/cmcd_pa.toml, planted by a patch of the layout script or the schematic in tests/faults that signoff applies to a copy of the project, whose build it then makes again. Every entry was caught in the CI run of a clean clone of commit 8d04f51 (fault stage 106 s on 8 cores). All sixteen, with ground_split, were caught in the CI run of a clean clone of commit 8cafab7 (fault stage 402 s on 2 cores). All seventeen, with latchup_tie, were caught in the CI run of a clean clone of commit f5eebdf (fault stage 295 s on 2 cores). The spec figures with the fault are those that the fault stage printed, and the same as a ``signoff sim signoff/cmcd_pa.toml tran`` run on a patched copy; those without it are from the same CI run.
 
 .. list-table::
    :header-rows: 1
