@@ -2566,10 +2566,11 @@ devices lie in four rows at the bottom.
 layout/cmcd_pa.rings.toml declares the nine groups, 63 MOS devices and 26 cap_cmim
 and rppd devices, and ``make check-guards`` passes the core with it.
 
-Each driver group's ring is 50.3 um wide and 62.3 um tall, and a ring alone
-would leave the middle of the tail half's and of the mirror's N+ diffusion more
-than the 20 um of LU.b from a tie (23.67 and 24.66 um, by ``make check-latchup``
-on the copy of the fault entry latchup_tie). A ptap bar on vss, 0.5 um tall, runs
+Each driver group's ring is 50.3 um wide and 62.3 um tall on Activ (read from the
+GDS of commit f5eebdf), and a ring alone would leave the middle of the tail half's
+and of the mirror's N+ diffusion more than the 20 um of LU.b from a tie (23.67 and
+24.66 um, by ``python -m katrf.checks.latchup`` on a copy of f5eebdf's sources
+with the patch of the fault entry latchup_tie applied). A ptap bar on vss, 0.5 um tall, runs
 across the ring between the two, in the middle of the band that clears both rows'
 shapes by the ring's 1 um clearance, and its Metal1 reaches the ring's sides. The
 layout script places it from the rows' shapes and refuses to draw when no band
